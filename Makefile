@@ -1,0 +1,41 @@
+SIGNOFF_CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(SIGNOFF_CONFIGS))
+PYTHON ?= python3
+CORNER ?= tt
+
+.PHONY: all rtl sim test logic check signoff clean
+
+all: rtl
+
+rtl: build/sequencer.vvp
+
+build/sequencer.vvp: rtl/sequencer.sv
+	@mkdir -p build
+	iverilog -g2012 -o $@ $<
+
+build/sequencer_tb.vvp: rtl/sequencer.sv tb/sequencer_tb.sv
+	@mkdir -p build
+	iverilog -g2012 -o $@ $^
+
+# four-lane transient at typical, held outputs and plot
+sim: rtl
+	signoff sim signoff/channel.toml steps --corner $(CORNER)
+	$(PYTHON) benches/plot_steps.py build/signoff/channel.sim.steps/spec/steps/$(CORNER)/channel.txt doc/steps.png
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+logic: build/sequencer_tb.vvp
+	vvp -n $<
+
+signoff: rtl
+	@for config in $(CONFIGS); do \
+		echo "== signoff run $$config"; \
+		signoff run $$config || exit 1; \
+	done
+	@echo "== signoff/pending"; cat signoff/pending
+
+check: test logic signoff
+
+clean:
+	rm -rf build

@@ -1,0 +1,131 @@
+CTIA loop gain opened at the OTA output in reset, integrate and sample
+
+* One copy of the integrator core for each state. The copy repeats the
+* integrator's netlist with a break between the OTA output and the rest of the
+* loop, where a series voltage source and a shunt current source inject in turn.
+.subckt ctia_open vdd ret sel out vinj_ac=0 iinj_ac=0 shift=0.4
+xbias vdd 0 ib_ota ib_buf bias
+xbufload ib_buf ib_buf vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+vref_source vref_src 0 0.4
+rref vref_src vref 1k
+vpark_source vpark_src 0 0.4
+rpark vpark_src vpark 1k
+vtest_source vtest_src 0 1.0
+rtest vtest_src vtest 1k
+
+xota vdd 0 vref sum ota_out ib_ota ota
+xarray sum out tbot cap_array
+xreset vdd 0 sum out ret_gate reset_switch
+xlane0 vdd 0 in0 sum vpark sel_gate lane_switch
+xlane1 vdd 0 in1 sum vpark 0 lane_switch
+xlane2 vdd 0 in2 sum vpark 0 lane_switch
+xlane3 vdd 0 in3 sum vpark 0 lane_switch
+csum_wire sum 0 50f
+cout_wire out 0 30f
+xinjector vdd 0 vtest tbot 0 test_injector
+
+* sequencer lines
+rret ret ret_gate 2k
+rsel sel sel_gate 2k
+
+* photodiodes
+ipd0 in0 0 dc 200n
+cpd0 in0 0 1p
+cpd1 in1 0 1p
+cpd2 in2 0 1p
+cpd3 in3 0 1p
+
+* hold and output route
+* Stand-in for the sample-and-hold until its netlist exists: the 2 pF hold
+* capacitor tracking the output, with the route to the holds.
+xhold out 0 sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
+cint_route out 0 40f
+
+* loop break
+vinj out ota_out dc 0 ac {vinj_ac}
+iinj 0 ota_out dc 0 ac {iinj_ac}
+
+* DC path for the operating point
+* The 1 MH inductor closes the loop at DC only and puts the output at
+* shift above the summing node, so the integrating states have a defined bias.
+lservo out servo 1e6
+vshift servo sum dc {shift}
+.ends ctia_open
+
+vsupply vdd 0 {vdd}
+vhigh high 0 {vdd}
+
+xreset_state vdd high high out_reset ctia_open shift=0
+xintegrate_state vdd 0 high out_integrate ctia_open shift=0.4
+
+* At the sample the lane is already deselected, so the summing node carries the
+* least capacitance and the feedback factor is at its highest.
+xsample_state vdd 0 0 out_sample ctia_open shift=0.4
+cbus_wire out_sample 0 40f
+xbias_buffer vdd 0 ib_spare ib_buffer bias
+xspareload ib_spare ib_spare vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xbuffer vdd 0 out_sample adc ib_buffer buffer
+cadc adc 0 2p
+
+.control
+set num_threads=1
+
+* voltage injection
+alterparam ctia_open vinj_ac = 1
+alterparam ctia_open iinj_ac = 0
+reset
+ac dec 40 10k 1g
+let tv_reset = -v(xreset_state.ota_out)/v(out_reset)
+let tv_integrate = -v(xintegrate_state.ota_out)/v(out_integrate)
+let tv_sample = -v(xsample_state.ota_out)/v(out_sample)
+
+* current injection
+alterparam ctia_open vinj_ac = 0
+alterparam ctia_open iinj_ac = 1
+reset
+ac dec 40 10k 1g
+let ti_reset = (1 + i(v.xreset_state.vinj))/(-i(v.xreset_state.vinj))
+let ti_integrate = (1 + i(v.xintegrate_state.vinj))/(-i(v.xintegrate_state.vinj))
+let ti_sample = (1 + i(v.xsample_state.vinj))/(-i(v.xsample_state.vinj))
+
+* loop gain from both injections
+let tv_reset = ac1.tv_reset
+let tv_integrate = ac1.tv_integrate
+let tv_sample = ac1.tv_sample
+let t_reset = (tv_reset*ti_reset - 1)/(tv_reset + ti_reset + 2)
+let t_integrate = (tv_integrate*ti_integrate - 1)/(tv_integrate + ti_integrate + 2)
+let t_sample = (tv_sample*ti_sample - 1)/(tv_sample + ti_sample + 2)
+let db_reset = db(t_reset)
+let db_integrate = db(t_integrate)
+let db_sample = db(t_sample)
+let ph_reset = 180/pi*cph(t_reset)
+let ph_integrate = 180/pi*cph(t_integrate)
+let ph_sample = 180/pi*cph(t_sample)
+
+meas ac f_reset when db_reset=0 fall=1
+meas ac f_integrate when db_integrate=0 fall=1
+meas ac f_sample when db_sample=0 fall=1
+meas ac phase_reset find ph_reset at=f_reset
+meas ac phase_integrate find ph_integrate at=f_integrate
+meas ac phase_sample find ph_sample at=f_sample
+
+let pm_reset_deg = 180 + phase_reset
+let pm_integrate_deg = 180 + phase_integrate
+let pm_sample_deg = 180 + phase_sample
+let pm_deg = min(pm_reset_deg, min(pm_integrate_deg, pm_sample_deg))
+let ugf_reset_mhz = f_reset/1e6
+let ugf_integrate_mhz = f_integrate/1e6
+let ugf_sample_mhz = f_sample/1e6
+let dc_loop_gain_integrate_db = db_integrate[0]
+echo pm_deg = $&pm_deg
+echo pm_reset_deg = $&pm_reset_deg
+echo pm_integrate_deg = $&pm_integrate_deg
+echo pm_sample_deg = $&pm_sample_deg
+echo ugf_reset_mhz = $&ugf_reset_mhz
+echo ugf_integrate_mhz = $&ugf_integrate_mhz
+echo ugf_sample_mhz = $&ugf_sample_mhz
+echo loop_gain_10khz_integrate_db = $&dc_loop_gain_integrate_db
+.endc
+
+.end

@@ -1,0 +1,178 @@
+Architecture
+============
+
+nevctia converts four monitor-photodiode currents into held voltages for the housekeeping ADC. One capacitive-feedback transimpedance amplifier (CTIA) serves the four lanes in turn. A lane is integrated on Cint = 3.5 pF for 7 us, sampled onto its own 2 pF hold capacitor and read through a unity-gain buffer while the next lane integrates.
+
+The photodiode cathode is on the lane pin and its anode on VSS, so the photocurrent leaves the pin. The summing node is held at VREF = 0.4 V, and the integrator output rises from VREF by I·Tint/Cint, which is 0.8 V for 400 nA. The held output spans 0.4 V (dark) to 1.2 V (full scale).
+
+A lane that is not integrated is parked. Its lane switch is a changeover that ties the photodiode to VPARK, a pin of its own near 0.4 V, so the diode never floats and one lane's light never moves another lane's reference. VREF feeds only the OTA's gate.
+
+The hold of the lane being integrated tracks the integrator output for the whole slot. It is reset with the integrator, follows the ramp and opens at the end of the slot. The read bus joins it two cycles before the end of integration, while the integrator output still drives the hold, so the bus never shares charge with a floating hold and the buffer has settled before the sample is taken. The held value then stays on the bus and drives the buffer through the next slot.
+
+::
+
+   IN0..IN3 --> lane switches (select, or park to VPARK) --+
+                                                           v
+   VTEST --> test injector --> Ctest --------------------> SUM --> OTA, Cint, reset switch --> OUT_INT
+                                                                                                 |
+                                 sample-and-hold x4 (2 pF, tracks OUT_INT in its own slot) <-----+
+                                           |
+                                 read bus (joined at cycle 13) --> buffer --> OUT --> ADC (2 pF)
+
+   bias (constant-gm with start-up) --> OTA, buffer
+   sequencer (clk, rst_n, test_mode) --> ret, sel, sh, rd, tstep, valid, lane, test
+
+Blocks
+------
+
+Every block is one hand-written SPICE subcircuit on the kit's 1.8 V devices. Every switch block contains its own driver, which turns the switch on slowly (at least 5 ns at the fast corner) and off quickly, so switches whose controls change on the same clock edge never overlap.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - File
+     - Ports
+     - Content
+   * - OTA
+     - ``spice/ota.spice``
+     - vdd vss inp inn out ibias
+     - folded cascode, low-Vt PMOS input pair, tail and cascode mirror, 20 uA tail, wide-swing cascode bias from the 10 uA drawn out of ibias
+   * - capacitor array
+     - ``spice/cap_array.spice``
+     - sum out tbot
+     - ten 350 fF cap_mim_m3_1 units for Cint, one for Ctest, top plates on sum
+   * - reset switch
+     - ``spice/reset_switch.spice``
+     - vdd vss sum out ret
+     - TG across Cint
+   * - lane switch
+     - ``spice/lane_switch.spice``
+     - vdd vss in sum vpark sel
+     - select TG (in to sum) and park TG (in to vpark), break-before-make
+   * - integrator
+     - ``spice/integrator.spice``
+     - vdd vss in0..in3 vref vpark tbot out sel0..sel3 ret ibias
+     - OTA, array, reset switch and four lane switches, with wire loads of 50 fF on sum and 30 fF on out
+   * - sample-and-hold
+     - ``spice/sample_hold.spice``
+     - vdd vss in bus sh rd
+     - sample TG and read TG on low-Vt devices, 2 pF MIM hold
+   * - buffer
+     - ``spice/buffer.spice``
+     - vdd vss inp out ibias
+     - two-stage Miller follower, complementary low-Vt input pairs whose tail is steered by a current switch near 0.7 V
+   * - bias
+     - ``spice/bias.spice``
+     - vdd vss ib_ota ib_buf
+     - constant-gm reference with start-up, res_high_po, two 10 uA sinks
+   * - test injector
+     - ``spice/test_injector.spice``
+     - vdd vss vtest tbot tstep
+     - changeover that ties Ctest's bottom plate to VTEST or VSS
+   * - channel
+     - ``spice/channel.spice``
+     - vdd vss in0..in3 vref vpark vtest out ret sel0..sel3 sh0..sh3 rd0..rd3 tstep
+     - the whole IP, with wire loads of 40 fF on OUT_INT, 40 fF on the bus, 30 fF on OUT and 10 fF on Ctest's bottom plate
+
+The sample and read switches are low-Vt on both sides, because a standard PMOS leaves the middle of the range with almost no overdrive at 1.62 V and -40 C. A low-Vt PMOS has little margin when its source sits near VDD, so an integrator output clipped by a lane far above full scale leaks into the other holds and the bus.
+
+The sequencer (``rtl/sequencer.sv``) runs from the 2 MHz bench clock. The benches run it inside ngspice through d_cosim with Icarus, and its outputs reach the switch drivers through bridges with 1 ns edges and 2 kOhm series resistors.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Use
+   * - clk, rst_n
+     - in
+     - 2 MHz clock, asynchronous reset with a two-flop synchronous release
+   * - test_mode
+     - in
+     - passed through two flops and taken at cycle 15 for the next slot
+   * - ret
+     - out
+     - integrator reset
+   * - sel[3:0], sh[3:0], rd[3:0]
+     - out
+     - lane select, sample (track while high), read
+   * - tstep
+     - out
+     - test injector high (Ctest bottom plate on VTEST)
+   * - valid, lane[1:0], test
+     - out
+     - the held output is settled, which lane it carries, and whether that lane was integrated in test mode
+
+Reset drives ret and every sh line high and every other output low, so every hold tracks the reset level of the integrator. A hold that was never sampled would otherwise sit at whatever voltage power-up left on it, which can lie below VSS, and its off read switch would then leak into the bus while another lane is read. valid stays low for a lane until that lane has been sampled since reset.
+
+Timing
+------
+
+A slot is 16 cycles of 500 ns and belongs to lane k. Four slots make a 32 us frame.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cycle
+     - ret
+     - sel[k]
+     - sh[k]
+     - rd[k-1]
+     - rd[k]
+     - tstep (test mode)
+     - valid (lane k-1)
+   * - 0
+     - 1
+     - 1
+     - 1
+     - 1
+     - 0
+     - 1
+     - 0
+   * - 1
+     - 0
+     - 1
+     - 1
+     - 1
+     - 0
+     - 1
+     - 0
+   * - 2
+     - 0
+     - 1
+     - 1
+     - 1
+     - 0
+     - 0
+     - 0
+   * - 3 to 12
+     - 0
+     - 1
+     - 1
+     - 1
+     - 0
+     - 0
+     - 1
+   * - 13, 14
+     - 0
+     - 1
+     - 1
+     - 0
+     - 1
+     - 0
+     - 0
+   * - 15
+     - 0
+     - 0
+     - 1
+     - 0
+     - 1
+     - 0
+     - 0
+
+Integration runs from the fall of ret to the fall of sel[k], exactly 14 cycles. The lane is selected during reset, so whatever charge its photodiode gathered while switching is absorbed by the reset. The hold is reset through sh[k] while the integrator is reset, and the sample is taken when sh[k] opens at the end of cycle 15, before ret closes again. The read of lane k starts at cycle 13 of its own slot, while the integrator output is still rising, so the buffer has 1.5 us to follow it before the sample, and the last 0.5 us of that is flat. valid covers cycles 3 to 12 of the next slot. In test mode Ctest's bottom plate moves to VTEST under reset and steps down to VSS one cycle into the integration, which raises the output by Ctest·VTEST/Cint (0.1 V for VTEST = 1.0 V).
+
+The read was first placed at cycle 15, half a cycle before the sample. A buffer still slewing from the previous lane then rebalances its input pair after the hold has opened, and the gate charge of its large input devices moves the floating hold. In the steps testbench at typical, with the read at cycle 15, the first reading after reset followed a bus left at 0.79 V by power-up and came out 2.0 mV above the later dark readings.
+
+The buffer's idle NMOS pair has its source held by a bleed of about 0.5 uA. Without it that node drifted for several microseconds after the tail current was steered to the PMOS pair, and dragged the held bus through the gate capacitance of the input devices.

@@ -1,0 +1,61 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had no part in it and were given only the requirements and the plan. A second reading of the plan added the last case. Each row gives the case that failed, its severity, what was changed and the run that covers it. No limit of the specification was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 30 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covering run
+   * - A read bus reset to VREF and then shared with the 2 pF hold loses 0.75 to 2% of every held step to 15 to 40 fF of bus capacitance, so the test gain fails at every corner.
+     - serious
+     - The bus joins the hold while the integrator output still drives it, and it is never reset.
+     - ``testmode`` at every corner and in the 16-sample mismatch run, with the bus wire load of ``spice/channel.spice`` (40 fF) beside it.
+   * - Low-Vt input pairs hand over near 0.45 V at the fast corner, between the dark and test levels, and a 5 to 7 mV offset step sigma enters the 100 mV test step and the INL.
+     - serious
+     - A current switch in the buffer places the hand-over between 0.6 and 0.8 V, and the input devices are sized for an offset step sigma of 1 mV.
+     - ``buffer_dc`` at every corner (row ``buffer_handover``), ``test_gain_mismatch``.
+   * - Parked photodiodes drawn from VREF through 1 kOhm move every other lane's reset level by 0.4 mV per full-scale lane, up to 4 mV for a lane at 4 uA.
+     - serious
+     - A separate VPARK pin carries the parked current, and VREF feeds only the OTA's gate.
+     - ``readout`` with the other lanes dark and then at full scale, ``overload`` with one lane at 4 uA (row ``overload_residue``).
+   * - Matching of Ctest to Cint was taken from the older model at 0.22% sigma, against 0.037% in the combined models that are simulated.
+     - moderate
+     - The test-mode budget carries 0.44%, and the total stays at 0.82%.
+     - ``test_gain_mismatch`` with 16 samples.
+   * - A hold reset to 0.4 V meeting an output at 1.2 V pulls the summing node near -0.1 V, where the off switches conduct at 95 C.
+     - moderate
+     - The hold tracks the integrator output through its own slot and is reset with the integrator, so the sample has no step.
+     - ``linearity`` at the fast corner.
+   * - valid rose on a lane that had only been reset, readings carried no mode, and rst_n and test_mode were not synchronised.
+     - moderate
+     - valid is gated per lane until it has been sampled, a test flag travels with the lane number, and both inputs pass two flops.
+     - The sequencer testbench in Icarus (``make logic``).
+   * - At slow with high capacitance the 0.8 V swing rests on points near 1.28 V, and at the fast, hot, low-supply crossing 400 nA reaches 1.32 V.
+     - moderate
+     - The OTA is designed linear to 1.32 V at 1.62 V, ss, -40 C, and the linearity sweep is dense near the top and interpolated.
+     - ``linearity`` at the slow corner (row ``swing``).
+   * - The noise budget missed the OTA noise frozen at the opening of reset and the photodiode charge taken at deselect.
+     - moderate
+     - The budget has both terms and adds to 138 uV.
+     - ``noise``, which prints each term.
+   * - A standard TG at 1.62 V and -40 C has about 0.1 V of overdrive near 0.9 V.
+     - moderate
+     - The sample and read switches use low-Vt devices.
+     - On-resistance sweep of the sample-and-hold at the slow corner.
+   * - Every bench needs 10 us of start-up and one slot past its last frame, and a mismatch row at three corners would triple the cost.
+     - moderate
+     - ``test_gain_mismatch`` runs at typical only, and the cost of a channel frame is measured.
+     - CPU time of each bench and of ``signoff run``, in the run record.
+   * - The settle window overlapped the sample, the INL budget lacked the buffer's gain variation, and the noise total was mis-added.
+     - minor
+     - valid ends before the next read starts, and the budgets were corrected.
+     - ``readout`` (row ``settle``).
+   * - The bus joins at the last cycle of a slot and the sample opens 0.5 us later. A buffer still slewing from a 1.2 V lane to a 0.4 V lane leaves its input pair unbalanced, and its gate charge moves the floating hold when it rebalances.
+     - moderate
+     - See the run record.
+     - ``readout`` (rows ``residue`` and ``read_history``).

@@ -1,0 +1,31 @@
+* nevctia channel: integrator, four sample-and-holds on one read bus, output buffer
+
+.subckt channel vdd vss in0 in1 in2 in3 vref vpark vtest out
++ ret sel0 sel1 sel2 sel3 sh0 sh1 sh2 sh3 rd0 rd1 rd2 rd3 tstep
+
+* references
+xbias vdd vss ib_ota ib_buf bias
+
+* integrator core
+xintegrator vdd vss in0 in1 in2 in3 vref vpark tbot out_int sel0 sel1 sel2 sel3 ret ib_ota integrator
+xinjector vdd vss vtest tbot tstep test_injector
+
+* holds
+xhold0 vdd vss out_int bus sh0 rd0 sample_hold
+xhold1 vdd vss out_int bus sh1 rd1 sample_hold
+xhold2 vdd vss out_int bus sh2 rd2 sample_hold
+xhold3 vdd vss out_int bus sh3 rd3 sample_hold
+
+* readout
+xbuffer vdd vss bus out ib_buf buffer
+
+* estimated wire loads
+* the integrator output runs about 200 um to the four hold switches
+cwire_out_int out_int vss 40f
+* the bus runs about 200 um on metal 2 past four 2 pF holds (about 0.2 fF/um)
+cwire_bus bus vss 40f
+* the output route to the ADC is about 150 um
+cwire_out out vss 30f
+* Ctest bottom plate to the injector, about 50 um
+cwire_tbot tbot vss 10f
+.ends channel
