@@ -56,27 +56,24 @@ let kt = 1.380649e-23*300.15
 * reset: noise on the integrator output is frozen on the summing node when reset opens
 noise v(out_int) vref_source dec 20 1k 1g
 
-* sample state: OTA, switches and references on the bus, then the buffer on OUT
+* sample state: OTA, switches, references, the hold's own kT/C and the buffer, at OUT
 alter vret dc=0
-noise v(bus) vref_source dec 20 1k 1g
 noise v(out) vref_source dec 20 1k 1g
 
 let reset_uv = 1e6*noise2.onoise_total*1.42/3.5
-let bus_uv = 1e6*noise4.onoise_total
-let buffer_uv = 1e6*sqrt(max(noise6.onoise_total^2 - noise4.onoise_total^2, 0))
+let sample_out_uv = 1e6*noise4.onoise_total
 
-* kT/C terms with Cint 3.5 pF, 1.42 pF on the summing node (photodiode, Ctest, wires) and a 2 pF hold
+* kT/C terms with Cint 3.5 pF and 1.42 pF on the summing node (photodiode, Ctest, wires)
+* the hold's kT/2pF is not added, because the sample switch's noise on the hold is part of
+* the sample-state run
 let ktc_reset_uv = 1e6*sqrt(kt*(3.5e-12+1.42e-12))/3.5e-12
 let ktc_diode_uv = 1e6*sqrt(kt*1e-12)/3.5e-12
-let ktc_hold_uv = 1e6*sqrt(kt/2e-12)
 
-let held_uv = sqrt(reset_uv^2 + bus_uv^2 + buffer_uv^2 + ktc_reset_uv^2 + ktc_diode_uv^2 + ktc_hold_uv^2)
+let held_uv = sqrt(reset_uv^2 + sample_out_uv^2 + ktc_reset_uv^2 + ktc_diode_uv^2)
 echo "reset_frozen_uv = $&reset_uv"
-echo "sample_bus_uv = $&bus_uv"
-echo "buffer_uv = $&buffer_uv"
+echo "sample_out_uv = $&sample_out_uv"
 echo "ktc_reset_uv = $&ktc_reset_uv"
 echo "ktc_diode_uv = $&ktc_diode_uv"
-echo "ktc_hold_uv = $&ktc_hold_uv"
 echo "held_uv = $&held_uv"
 .endc
 .end

@@ -14,7 +14,7 @@ The plan was reviewed before design work by reviewers who had no part in it and 
    * - A read bus reset to VREF and then shared with the 2 pF hold loses 0.75 to 2% of every held step to 15 to 40 fF of bus capacitance, so the test gain fails at every corner.
      - serious
      - The bus joins the hold while the integrator output still drives it, and it is never reset.
-     - ``testmode`` at every corner and in the 16-sample mismatch run, with the bus wire load of ``spice/channel.spice`` (40 fF) beside it.
+     - ``testmode`` at every corner and in the 16-sample mismatch run, with the bus capacitance of the netlist from ``buscap`` beside it.
    * - Low-Vt input pairs hand over near 0.45 V at the fast corner, between the dark and test levels, and a 5 to 7 mV offset step sigma enters the 100 mV test step and the INL.
      - serious
      - A current switch in the buffer places the hand-over between 0.6 and 0.8 V, and the input devices are sized for an offset step sigma of 1 mV.
@@ -53,9 +53,9 @@ The plan was reviewed before design work by reviewers who had no part in it and 
      - CPU time of each bench and of ``signoff run``, in the run record.
    * - The settle window overlapped the sample, the INL budget lacked the buffer's gain variation, and the noise total was mis-added.
      - minor
-     - valid ends before the next read starts, and the budgets were corrected.
+     - valid ends one cycle before the next read starts, and the budgets were corrected.
      - ``readout`` (row ``settle``).
    * - The bus joins at the last cycle of a slot and the sample opens 0.5 us later. A buffer still slewing from a 1.2 V lane to a 0.4 V lane leaves its input pair unbalanced, and its gate charge moves the floating hold when it rebalances.
      - moderate
-     - See the run record.
-     - ``readout`` (rows ``residue`` and ``read_history``).
+     - The read starts at cycle 13, so the buffer follows the last microsecond of the ramp and a flat half cycle before the sample, and valid ends at cycle 12. With the read at cycle 15 the first reading after reset came out 2.0 mV high at typical.
+     - ``readout`` at every corner: rows ``residue``, ``settle`` and ``read_history`` (a full-scale lane read after a dark lane and after a full-scale lane).

@@ -1,0 +1,53 @@
+# nevctia
+
+nevctia is a four-lane received-power monitor front end for a quad optical transceiver on the SKY130 process. It turns each lane's monitor-photodiode current (0 to 400 nA full scale) into a held voltage of 0.4 V to 1.2 V for the chip's housekeeping ADC. One capacitive-feedback transimpedance amplifier (CTIA) with a 3.5 pF MIM integrating capacitor integrates each lane in turn for 7 us, four 2 pF sample-and-holds keep the results, and a rail-to-rail buffer drives the 2 pF ADC. A test mode steps a bench voltage onto a 350 fF on-chip capacitor, drawn from the same unit as the integrating capacitor, so that gain can be checked in the dark.
+
+```
+ IN0..IN3 --> lane switches (select, or park to VPARK) --+
+                                                         v
+ VTEST --> test injector --> Ctest --------------------> SUM --> OTA, Cint, reset switch --> OUT_INT
+                                                                                               |
+                               sample-and-hold x4 (2 pF, tracks OUT_INT in its own slot) <-----+
+                                         |
+                               read bus (joined at cycle 13) --> buffer --> OUT --> ADC (2 pF)
+
+ bias (constant-gm with start-up) --> OTA, buffer
+ sequencer (clk, rst_n, test_mode) --> ret, sel, sh, rd, tstep, valid, lane, test
+```
+
+## Results
+
+Every figure below comes from the schematic (no block is drawn yet), simulated in ngspice with the kit's combined models by `signoff run signoff/channel.toml`, at the three corners of the specification: tt (1.8 V, 27 C), slow (ss, 1.62 V, -40 C, high R and C) and fast (ff, 1.98 V, 95 C, low R and C). The worst corner is given.
+
+RESULTS_TABLE
+
+The figures of each run are in `build/signoff/channel/spec/table.md` after `make check`. The design and its timing are described in [doc/architecture.rst](doc/architecture.rst), the review of the plan in [doc/design_review.rst](doc/design_review.rst), and every design failure met so far in [doc/failures/](doc/failures/).
+
+![steps testbench at typical](doc/steps.png)
+
+## Use
+
+Two commands set up a fresh machine and run everything:
+
+```
+make sim      # four-lane transient at typical: prints the held outputs and writes doc/steps.png
+make check    # unit tests, the sequencer testbench in Icarus, then signoff run on each configuration
+```
+
+`bash .ci/run` installs what the project needs (Debian packages, then pytest, NumPy and matplotlib from PyPI) and runs `make check`.
+
+## Tools
+
+The project needs ngspice 45 with XSPICE d_cosim, Icarus Verilog, Python 3 with NumPy and matplotlib, the SKY130 kit in `$PDK_ROOT`, and `signoff`, the sign-off command installed on the build machine. `signoff run` judges every row of the specification over the corners and the mismatch run and prints a verdict as its last line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure stands in `signoff/pending`, the list of what is not met or not built yet, which `make check` prints after each run.
+
+## Files
+
+| Folder | Contents |
+|---|---|
+| `spice/` | one subcircuit a block, and the whole channel |
+| `rtl/` | the sequencer |
+| `benches/` | the ngspice testbenches and their measurement scripts |
+| `tb/` | the sequencer's self-checking testbench |
+| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `tests/` | unit tests of the measurement scripts, with planted faults in `tests/faults/` |
+| `doc/` | architecture, design review, design failures and run records |
