@@ -27,7 +27,8 @@ let below = handover-0.25
 let above = handover+0.25
 meas dc offset_below find offset at=$&below
 meas dc offset_above find offset at=$&above
-let offset_step_mv = abs(offset_above-offset_below)
+let step_signed_mv = offset_above-offset_below
+let offset_step_mv = abs(step_signed_mv)
 meas dc offset_peak max offset_mag
 
 * gain error from the end points of the held range
@@ -37,6 +38,7 @@ let gain_error_pct = 100*(offset_full-offset_dark)/1000/0.8
 meas dc idd_dark find idd at=0.4
 echo "handover_v = $&handover"
 echo "offset_step_mv = $&offset_step_mv"
+echo "step_signed_mv = $&step_signed_mv"
 echo "offset_max_mv = $&offset_peak"
 echo "gain_error_pct = $&gain_error_pct"
 echo "idd_ua = $&idd_dark"

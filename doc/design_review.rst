@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it and were given only the requirements and the plan. A second reading of the plan added the last case. Each row gives the case that failed, its severity, what was changed and the run that covers it. No limit of the specification was eased.
+The plan was reviewed before design work by reviewers who had no part in it and were given only the requirements and the plan. A second reading of the plan added the read-timing case. The changes made during the first build (read at cycle 13, holds tracking in reset, a bleed on the buffer's idle pair, low-Vt PMOS devices in the OTA, and standard PMOS devices in the sample and read switches, since withdrawn) were reviewed again in the same way, by hand calculation and small scratch simulations, and gave the last two cases. Each row gives the case that failed, its severity, what was changed and the run that covers it. No limit of the specification was eased.
 
 .. list-table::
    :header-rows: 1
@@ -59,3 +59,11 @@ The plan was reviewed before design work by reviewers who had no part in it and 
      - moderate
      - The read starts at cycle 13, so the buffer follows the last microsecond of the ramp and a flat half cycle before the sample, and valid ends at cycle 12. With the read at cycle 15 the first reading after reset came out 2.0 mV high at typical.
      - ``readout`` at every corner: rows ``residue``, ``settle`` and ``read_history`` (a full-scale lane read after a dark lane and after a full-scale lane).
+   * - Standard PMOS devices in the sample and read switches leave both devices nearly off from 0.85 to 1.08 V at 1.62 V, ss, -40 C (about 1 MOhm·um at 0.95 V against 30 kOhm·um with two low-Vt devices), and a hold ramping to 0.97 V ends 9 mV short for 3/6 um switches.
+     - serious
+     - The standard PMOS devices were withdrawn before the review ended, because the linearity testbench at slow showed the same failure (7.8% INL). Both switches are low-Vt again.
+     - ``linearity`` and ``readout`` at slow (rows ``inl``, ``swing``, ``read_history``).
+   * - A lane far above full scale drives OUT_INT within 0.1 V of VDD, where low-Vt PMOS switches leak 0.2 to 2.3 uA at ff and 95 C into the other holds, and the lane's own hold at 1.9 V leaks into the bus through its off read switch for the rest of the frame.
+     - moderate
+     - Open. Longer standard PMOS devices stop the leak but widen the dead band of the previous case. A T-switch with its middle node tied to VREF while off, or a clamp on OUT_INT well below VDD, is needed.
+     - ``overload`` at every corner (row ``overload_residue``, on the pending list).

@@ -55,6 +55,8 @@ xno out first vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.80 as=5.80 pd=40.58 
 xpo out ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=96 l=4 ad=27.84 as=27.84 pd=192.6 ps=192.6
 
 * miller compensation
-xrz first comp vss sky130_fd_pr__res_high_po_0p35 l=12
-xcc comp out sky130_fd_pr__cap_mim_m3_1 w=38 l=38
+* short rz, so the zero no longer widens the noise bandwidth
+xrz first comp vss sky130_fd_pr__res_high_po_0p35 l=5
+* twice the area halves the loop bandwidth and the output noise power
+xcc comp out sky130_fd_pr__cap_mim_m3_1 w=54 l=54
 .ends buffer_amp
