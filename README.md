@@ -17,9 +17,31 @@ nevctia is a four-lane received-power monitor front end for a quad optical trans
 
 ## Results
 
-Every figure below comes from the schematic (no block is drawn yet), simulated in ngspice with the kit's combined models by `signoff run signoff/channel.toml`, at the three corners of the specification: tt (1.8 V, 27 C), slow (ss, 1.62 V, -40 C, high R and C) and fast (ff, 1.98 V, 95 C, low R and C). The worst corner is given.
+Every figure below comes from the schematic (no block is drawn yet), simulated in ngspice with the kit's combined models by `signoff run signoff/channel.toml`, at the three corners of the specification: tt (1.8 V, 27 C), slow (ss, 1.62 V, -40 C, high R and C) and fast (ff, 1.98 V, 95 C, low R and C). Start-up 0 us means that the bias current had passed half its value before the supply reached 90%.
 
-RESULTS_TABLE
+| Row | Limit | tt | slow | fast | Status |
+|---|---|---|---|---|---|
+| Integration nonlinearity, 0.4 to 1.2 V (% FS) | at most 0.5 | 0.002 | 0.062 | 0.004 | met |
+| Linear held-output swing (V) | at least 0.8 at slow | | 0.884 | | met |
+| OTA DC gain over 0.4 to 1.2 V (dB) | at least 60 | 66.6 | 64.9 | 63.2 | met |
+| Residue after a full-scale lane (mV) | at most 1 | 0.029 | 0.246 | 0.001 | met |
+| Settling on 2 pF to 0.5 mV (us) | at most 2 | 1.31 | 1.45 | 1.23 | met |
+| Held-output noise, estimate from .noise and kT/C (uV rms) | at most 200 at tt | 178 | | | met |
+| Test-mode gain error (%) | within 1 | -0.14 | -0.25 | 0.12 | met |
+| Test-mode gain error, 16 mismatch samples (%) | within 1 | -0.23 to 0.18 | | | met |
+| Read-bus capacitance, every hold off (fF) | printed beside the test gain | 774 | 850 | 831 | larger than the 40 fF planned, harmless since the bus never shares charge with a floating hold |
+| Supply current (uA) | at most 200 at tt | 139 | | | met |
+| Hold droop over 32 us at 95 C (mV), stretch | at most 0.5 | 0.095 | 0.098 | 0.092 | met |
+| Gain error of four rising steps (%) | within 3 at tt, 20 at every corner | -0.03 | -11.6 | 14.0 | met |
+| CTIA loop phase margin (deg) | at least 60 | 72.2 | 74.5 | 66.0 | met |
+| Buffer loop phase margin (deg) | at least 60 | 77.3 | 78.6 | 74.7 | met |
+| Bias start-up (us) | at most 10 | 0 | 0.13 | 0 | met |
+| Buffer hand-over (V) | 0.6 to 0.8 | 0.747 | 0.767 | 0.744 | met |
+| Buffer hand-over step, mismatch sigma (mV) | at most 1 | 0.37 | | | met |
+| Full-scale lane read after a full-scale lane rather than a dark one (mV) | at most 1 | 0.001 | 0.039 | 0.00002 | met |
+| Dark lanes beside a lane at ten times full scale (mV) | at most 1 | 6.5 | 42 | 734 | open |
+| Model agreement, logic bench, sequencer flow | | | | | not built yet |
+| Dynamic range on the model (dB), stretch | at least 74 | | | | not built yet |
 
 The figures of each run are in `build/signoff/channel/spec/table.md` after `make check`. The design and its timing are described in [doc/architecture.rst](doc/architecture.rst), the review of the plan in [doc/design_review.rst](doc/design_review.rst), and every design failure met so far in [doc/failures/](doc/failures/).
 
