@@ -91,6 +91,15 @@ The figures below come from one whole ``signoff run signoff/channel.toml`` on th
      - 6.5
      - 42
      - 734
+
+CPU time
+--------
+
+The time of one run of each testbench at typical was measured with ``/usr/bin/time`` around ``signoff sim signoff/channel.toml BENCH --corner tt --samples 0`` on the 8-core build machine, one ngspice thread a run. User time includes ngspice and the measurement script.
+
+.. list-table::
+   :header-rows: 1
+
    * - Testbench
      - What it simulates
      - CPU time (s)
@@ -136,4 +145,4 @@ The figures below come from one whole ``signoff run signoff/channel.toml`` on th
 
 A channel transient costs 0.3 to 0.4 CPU seconds per simulated microsecond, so a 32 us frame takes 10 to 13 CPU seconds against the one CPU minute that the plan estimated. The 16 mismatch samples of testmode took 457 CPU seconds in all, and those of buffer_dc 275.
 
-A whole ``signoff run signoff/channel.toml`` (three corners, 16 mismatch samples of testmode and of buffer_dc, and one planted fault) took 3 minutes 19 seconds of wall time and 21 CPU minutes of CPU time on this machine, against the 15 to 20 minutes on 8 cores that the plan estimated.
+A whole ``signoff run signoff/channel.toml`` (three corners, 16 mismatch samples of testmode and of buffer_dc, and one planted fault) took 3 minutes 19 seconds of wall time and 21 minutes of CPU time on this machine, against the 15 to 20 minutes on 8 cores that the plan estimated.
