@@ -3,9 +3,18 @@ CONFIGS := $(filter-out %.limits.toml,$(SIGNOFF_CONFIGS))
 PYTHON ?= python3
 CORNER ?= tt
 
-.PHONY: all rtl sim test logic check signoff clean
+.PHONY: all deps rtl sim test logic check signoff clean
 
 all: rtl
+
+# python packages the scripts import
+deps: build/.deps
+
+build/.deps:
+	@mkdir -p build
+	$(PYTHON) -m pip install -q --disable-pip-version-check --break-system-packages pytest numpy matplotlib
+	$(PYTHON) -c "import pytest, numpy, matplotlib"
+	@touch $@
 
 rtl: build/sequencer.vvp
 
@@ -18,11 +27,11 @@ build/sequencer_tb.vvp: rtl/sequencer.sv tb/sequencer_tb.sv
 	iverilog -g2012 -o $@ $^
 
 # four-lane transient at typical, held outputs and plot
-sim: rtl
+sim: deps rtl
 	signoff sim signoff/channel.toml steps --corner $(CORNER)
 	$(PYTHON) benches/plot_steps.py build/signoff/channel.sim.steps/spec/steps/$(CORNER)/channel.txt doc/steps.png
 
-test:
+test: deps
 	$(PYTHON) -m pytest -q tests
 
 logic: build/sequencer_tb.vvp

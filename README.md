@@ -56,7 +56,7 @@ make sim      # four-lane transient at typical: prints the held outputs and writ
 make check    # unit tests, the sequencer testbench in Icarus, then signoff run on each configuration
 ```
 
-`bash .ci/run` installs what the project needs (Debian packages, then pytest, NumPy and matplotlib from PyPI) and runs `make check`.
+Both install pytest, NumPy and matplotlib from PyPI on first use. `bash .ci/run` also installs the Debian packages that the project needs and then runs `make check`. `doc/steps.png` is written by `make sim` (`benches/plot_steps.py`).
 
 ## Tools
 
