@@ -2,12 +2,11 @@
 
 import sys
 
-from readings import held_readings, main
-from readout import by_frame
+from readings import frames, held_readings, main
 
 
 def measure(data, params, vdd):
-    grouped = by_frame(held_readings(data, vdd), 3)
+    grouped = frames(held_readings(data, vdd), 3, partial=True)
     dark, loaded, after = grouped[0], grouped[1], grouped[2]
     changes = [loaded[lane].value - dark[lane].value for lane in (1, 2, 3)]
     changes.append(after[0].value - dark[0].value)

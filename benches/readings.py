@@ -141,17 +141,22 @@ def held_readings(data, vdd):
     return readings
 
 
-def frames(readings, count):
-    """Group readings into four-lane frames, lane 0 first; exactly count frames are needed."""
+def frames(readings, count, partial=False):
+    """Group readings into four-lane frames, lane 0 first.
+
+    At least count frames are needed. Only the first count are returned, unless
+    partial is set, which keeps every frame, a partial last one too.
+    """
     grouped = [readings[i:i + 4] for i in range(0, len(readings), 4)]
-    grouped = [group for group in grouped if len(group) == 4]
+    if not partial:
+        grouped = [group for group in grouped if len(group) == 4]
     for number, group in enumerate(grouped):
         lanes = [reading.lane for reading in group]
-        if lanes != [0, 1, 2, 3]:
+        if lanes != list(range(len(group))):
             raise MeasurementError(f"frame {number} reads lanes {lanes}")
     if len(grouped) < count:
-        raise MeasurementError(f"{len(grouped)} whole frames, {count} needed")
-    return grouped[:count]
+        raise MeasurementError(f"{len(grouped)} frames, {count} needed")
+    return grouped if partial else grouped[:count]
 
 
 def read_starts(data, vdd):

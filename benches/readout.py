@@ -6,24 +6,12 @@ then lane 0 at full scale once more, read after a full-scale lane 3.
 
 import sys
 
-from readings import MeasurementError, held_readings, main, worst_settle
-
-
-def by_frame(readings, count):
-    """Readings as frames of four, lane 0 first; the last frame may be partial."""
-    grouped = [readings[i:i + 4] for i in range(0, len(readings), 4)]
-    for number, group in enumerate(grouped):
-        lanes = [reading.lane for reading in group]
-        if lanes != list(range(len(group))):
-            raise MeasurementError(f"frame {number} reads lanes {lanes}")
-    if len(grouped) < count:
-        raise MeasurementError(f"{len(grouped)} frames, {count} needed")
-    return grouped
+from readings import MeasurementError, frames, held_readings, main, worst_settle
 
 
 def measure(data, params, vdd):
     readings = held_readings(data, vdd)
-    grouped = by_frame(readings, 4)
+    grouped = frames(readings, 4, partial=True)
     dark = grouped[0]
     if len(dark) < 4 or len(grouped[1]) < 4 or len(grouped[2]) < 4:
         raise MeasurementError("the first three frames must be whole")
