@@ -1,7 +1,5 @@
 nevctia buscap: capacitance of the read bus with every hold off, as the netlist gives it
 
-
-
 vsupply vdd 0 {vdd}
 xbias vdd 0 ib_ota ib_buf bias
 

@@ -53,6 +53,10 @@ set num_threads=1
 option sparse
 let kt = 1.380649e-23*300.15
 
+* Cint, and the summing node's photodiode, Ctest and wires
+let cint = 3.5e-12
+let cin = 1.42e-12
+
 * reset: noise on the integrator output is frozen on the summing node when reset opens
 noise v(out_int) vref_source dec 20 1k 1g
 
@@ -60,14 +64,14 @@ noise v(out_int) vref_source dec 20 1k 1g
 alter vret dc=0
 noise v(out) vref_source dec 20 1k 1g
 
-let reset_uv = 1e6*noise2.onoise_total*1.42/3.5
+let reset_uv = 1e6*noise2.onoise_total*cin/cint
 let sample_out_uv = 1e6*noise4.onoise_total
 
-* kT/C terms with Cint 3.5 pF and 1.42 pF on the summing node (photodiode, Ctest, wires)
+* kT/C terms
 * the hold's kT/2pF is not added, because the sample switch's noise on the hold is part of
 * the sample-state run
-let ktc_reset_uv = 1e6*sqrt(kt*(3.5e-12+1.42e-12))/3.5e-12
-let ktc_diode_uv = 1e6*sqrt(kt*1e-12)/3.5e-12
+let ktc_reset_uv = 1e6*sqrt(kt*(cint+cin))/cint
+let ktc_diode_uv = 1e6*sqrt(kt*1e-12)/cint
 
 let held_uv = sqrt(reset_uv^2 + sample_out_uv^2 + ktc_reset_uv^2 + ktc_diode_uv^2)
 echo "reset_frozen_uv = $&reset_uv"

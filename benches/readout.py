@@ -6,15 +6,13 @@ then lane 0 at full scale once more, read after a full-scale lane 3.
 
 import sys
 
-from readings import MeasurementError, frames, held_readings, main, worst_settle
+from readings import frames, held_readings, main, worst_settle
 
 
 def measure(data, params, vdd):
     readings = held_readings(data, vdd)
     grouped = frames(readings, 4, partial=True)
     dark = grouped[0]
-    if len(dark) < 4 or len(grouped[1]) < 4 or len(grouped[2]) < 4:
-        raise MeasurementError("the first three frames must be whole")
 
     def change(frame, lane):
         return 1e3 * (grouped[frame][lane].value - dark[lane].value)

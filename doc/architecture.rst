@@ -173,6 +173,6 @@ A slot is 16 cycles of 500 ns and belongs to lane k. Four slots make a 32 us fra
 
 Integration runs from the fall of ret to the fall of sel[k], exactly 14 cycles. The lane is selected during reset, so whatever charge its photodiode gathered while switching is absorbed by the reset. The hold is reset through sh[k] while the integrator is reset, and the sample is taken when sh[k] opens at the end of cycle 15, before ret closes again. The read of lane k starts at cycle 13 of its own slot, while the integrator output is still rising, so the buffer has 1.5 us to follow it before the sample, and the last 0.5 us of that is flat. valid covers cycles 3 to 12 of the next slot. In test mode Ctest's bottom plate moves to VTEST under reset and steps down to VSS one cycle into the integration, which raises the output by Ctest·VTEST/Cint (0.1 V for VTEST = 1.0 V).
 
-The read was first placed at cycle 15, half a cycle before the sample. A buffer still slewing from the previous lane then rebalances its input pair after the hold has opened, and the gate charge of its large input devices moves the floating hold. In the steps testbench at typical, with the read at cycle 15, the first reading after reset followed a bus left at 0.79 V by power-up and came out 2.0 mV above the later dark readings.
+The read was first placed at cycle 15, half a cycle before the sample. A buffer still slewing from the previous lane then rebalances its input pair after the hold has opened, and the gate charge of its large input devices moves the floating hold. In the steps testbench at typical on the schematic, with the read at cycle 15, the first reading after reset followed a bus left at 0.79 V by power-up and came out 2.0 mV above the later dark readings.
 
 The buffer's idle NMOS pair has its source held by a bleed of about 0.5 uA. Without it that node drifted for several microseconds after the tail current was steered to the PMOS pair, and dragged the held bus through the gate capacitance of the input devices.
