@@ -3,7 +3,7 @@ CONFIGS := $(filter-out %.limits.toml,$(SIGNOFF_CONFIGS))
 PYTHON ?= python3
 CORNER ?= tt
 
-.PHONY: all deps rtl sim test logic check signoff clean
+.PHONY: all deps rtl layout crossings sim test logic check signoff clean
 
 all: rtl
 
@@ -26,6 +26,23 @@ build/sequencer_tb.vvp: rtl/sequencer.sv tb/sequencer_tb.sv
 	@mkdir -p build
 	iverilog -g2012 -o $@ $^
 
+# integrator core GDS, drawn with the klayout module
+LAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
+
+layout: build/.klayout
+	$(LAYOUT_PYTHON) layout/core.py build/layout
+
+build/.klayout:
+	@mkdir -p build
+	$(LAYOUT_PYTHON) -c "import klayout.db" 2>/dev/null || \
+		$(LAYOUT_PYTHON) -m pip install -q --disable-pip-version-check --break-system-packages klayout
+	$(LAYOUT_PYTHON) -c "import klayout.db"
+	@touch $@
+
+# block benches at the crossings that the three corners never visit, outside CI
+crossings: rtl layout
+	benches/crossings.sh
+
 # four-lane transient at typical, held outputs and plot
 sim: deps rtl
 	signoff sim signoff/channel.toml steps --corner $(CORNER)
@@ -37,7 +54,7 @@ test: deps
 logic: build/sequencer_tb.vvp
 	vvp -n $<
 
-signoff: rtl
+signoff: rtl layout
 	@for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \
 		signoff run $$config || exit 1; \

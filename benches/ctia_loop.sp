@@ -1,11 +1,11 @@
-CTIA loop gain opened at the OTA output in reset, integrate and sample
+CTIA loop gain opened at the OTA output in reset, integrate, read and sample
 
 * One copy of the integrator core for each state. The copy repeats the
 * integrator's netlist with a break between the OTA output and the rest of the
 * loop, where a series voltage source and a shunt current source inject in turn.
-.subckt ctia_open vdd ret sel out vinj_ac=0 iinj_ac=0 shift=0.4
+* tests/test_ctia_loop.py keeps the copy in step with spice/integrator.spice.
+.subckt ctia_open vdd ret sel sh rd_own rd_last out vinj_ac=0 iinj_ac=0 shift=0.4
 xbias vdd 0 ib_ota ib_buf bias
-xbufload ib_buf ib_buf vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 vref_source vref_src 0 0.4
 rref vref_src vref 1k
@@ -14,6 +14,7 @@ rpark vpark_src vpark 1k
 vtest_source vtest_src 0 1.0
 rtest vtest_src vtest 1k
 
+* integrator
 xota vdd 0 vref sum ota_out ib_ota ota
 xarray sum out tbot cap_array
 xreset vdd 0 sum out ret_gate reset_switch
@@ -21,13 +22,17 @@ xlane0 vdd 0 in0 sum vpark sel_gate lane_switch
 xlane1 vdd 0 in1 sum vpark 0 lane_switch
 xlane2 vdd 0 in2 sum vpark 0 lane_switch
 xlane3 vdd 0 in3 sum vpark 0 lane_switch
-csum_wire sum 0 50f
-cout_wire out 0 30f
+csum_wire sum 0 26f
+cout_wire out 0 8f
 xinjector vdd 0 vtest tbot 0 test_injector
+cwire_tbot tbot 0 10f
 
 * sequencer lines
 rret ret ret_gate 2k
 rsel sel sel_gate 2k
+rsh sh sh_gate 2k
+rrd_own rd_own rd_own_gate 2k
+rrd_last rd_last rd_last_gate 2k
 
 * photodiodes
 ipd0 in0 0 dc 200n
@@ -36,11 +41,21 @@ cpd1 in1 0 1p
 cpd2 in2 0 1p
 cpd3 in3 0 1p
 
-* hold and output route
-* Stand-in for the sample-and-hold until its netlist exists: the 2 pF hold
-* capacitor tracking the output, with the route to the holds.
-xhold out 0 sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
-cint_route out 0 40f
+* holds, bus and buffer as in the channel
+* Hold 0 belongs to the lane being integrated and hold 3 to the lane read out
+* meanwhile. The bus is kept near mid-range through 1 GOhm so that it has an
+* operating point while no read switch joins it to the integrator output.
+cwire_out_int out 0 40f
+xhold0 vdd 0 out bus sh_gate rd_own_gate sample_hold
+xhold1 vdd 0 out bus 0 0 sample_hold
+xhold2 vdd 0 out bus 0 0 sample_hold
+xhold3 vdd 0 out bus 0 rd_last_gate sample_hold
+cwire_bus bus 0 40f
+vbus_level bus_level 0 0.8
+rbus_level bus_level bus 1g
+xbuffer vdd 0 bus adc ib_buf buffer
+cwire_out adc 0 30f
+cadc adc 0 2p
 
 * loop break
 vinj out ota_out dc 0 ac {vinj_ac}
@@ -56,17 +71,18 @@ vshift servo sum dc {shift}
 vsupply vdd 0 {vdd}
 vhigh high 0 {vdd}
 
-xreset_state vdd high high out_reset ctia_open shift=0
-xintegrate_state vdd 0 high out_integrate ctia_open shift=0.4
+* cycle 0: reset, lane and hold selected, the last lane read
+xreset_state vdd high high high 0 high out_reset ctia_open shift=0
 
-* At the sample the lane is already deselected, so the summing node carries the
-* least capacitance and the feedback factor is at its highest.
-xsample_state vdd 0 0 out_sample ctia_open shift=0.4
-cbus_wire out_sample 0 40f
-xbias_buffer vdd 0 ib_spare ib_buffer bias
-xspareload ib_spare ib_spare vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xbuffer vdd 0 out_sample adc ib_buffer buffer
-cadc adc 0 2p
+* cycles 1 to 12: integrating
+xintegrate_state vdd 0 high high 0 high out_integrate ctia_open shift=0.4
+
+* cycles 13 and 14: integrating with the bus joined
+xread_state vdd 0 high high high 0 out_read ctia_open shift=0.4
+
+* cycle 15: the lane is deselected and the bus joins its hold, so the summing
+* node carries the least capacitance and the output the most
+xsample_state vdd 0 0 high high 0 out_sample ctia_open shift=0.4
 
 .control
 set num_threads=1
@@ -78,6 +94,7 @@ reset
 ac dec 40 10k 1g
 let tv_reset = -v(xreset_state.ota_out)/v(out_reset)
 let tv_integrate = -v(xintegrate_state.ota_out)/v(out_integrate)
+let tv_read = -v(xread_state.ota_out)/v(out_read)
 let tv_sample = -v(xsample_state.ota_out)/v(out_sample)
 
 * current injection
@@ -87,43 +104,54 @@ reset
 ac dec 40 10k 1g
 let ti_reset = (1 + i(v.xreset_state.vinj))/(-i(v.xreset_state.vinj))
 let ti_integrate = (1 + i(v.xintegrate_state.vinj))/(-i(v.xintegrate_state.vinj))
+let ti_read = (1 + i(v.xread_state.vinj))/(-i(v.xread_state.vinj))
 let ti_sample = (1 + i(v.xsample_state.vinj))/(-i(v.xsample_state.vinj))
 
 * loop gain from both injections
 let tv_reset = ac1.tv_reset
 let tv_integrate = ac1.tv_integrate
+let tv_read = ac1.tv_read
 let tv_sample = ac1.tv_sample
 let t_reset = (tv_reset*ti_reset - 1)/(tv_reset + ti_reset + 2)
 let t_integrate = (tv_integrate*ti_integrate - 1)/(tv_integrate + ti_integrate + 2)
+let t_read = (tv_read*ti_read - 1)/(tv_read + ti_read + 2)
 let t_sample = (tv_sample*ti_sample - 1)/(tv_sample + ti_sample + 2)
 let db_reset = db(t_reset)
 let db_integrate = db(t_integrate)
+let db_read = db(t_read)
 let db_sample = db(t_sample)
 let ph_reset = 180/pi*cph(t_reset)
 let ph_integrate = 180/pi*cph(t_integrate)
+let ph_read = 180/pi*cph(t_read)
 let ph_sample = 180/pi*cph(t_sample)
 
 meas ac f_reset when db_reset=0 fall=1
 meas ac f_integrate when db_integrate=0 fall=1
+meas ac f_read when db_read=0 fall=1
 meas ac f_sample when db_sample=0 fall=1
 meas ac phase_reset find ph_reset at=f_reset
 meas ac phase_integrate find ph_integrate at=f_integrate
+meas ac phase_read find ph_read at=f_read
 meas ac phase_sample find ph_sample at=f_sample
 
 let pm_reset_deg = 180 + phase_reset
 let pm_integrate_deg = 180 + phase_integrate
+let pm_read_deg = 180 + phase_read
 let pm_sample_deg = 180 + phase_sample
-let pm_deg = min(pm_reset_deg, min(pm_integrate_deg, pm_sample_deg))
+let pm_deg = min(min(pm_reset_deg, pm_integrate_deg), min(pm_read_deg, pm_sample_deg))
 let ugf_reset_mhz = f_reset/1e6
 let ugf_integrate_mhz = f_integrate/1e6
+let ugf_read_mhz = f_read/1e6
 let ugf_sample_mhz = f_sample/1e6
 let dc_loop_gain_integrate_db = db_integrate[0]
 echo pm_deg = $&pm_deg
 echo pm_reset_deg = $&pm_reset_deg
 echo pm_integrate_deg = $&pm_integrate_deg
+echo pm_read_deg = $&pm_read_deg
 echo pm_sample_deg = $&pm_sample_deg
 echo ugf_reset_mhz = $&ugf_reset_mhz
 echo ugf_integrate_mhz = $&ugf_integrate_mhz
+echo ugf_read_mhz = $&ugf_read_mhz
 echo ugf_sample_mhz = $&ugf_sample_mhz
 echo loop_gain_10khz_integrate_db = $&dc_loop_gain_integrate_db
 .endc

@@ -37,7 +37,7 @@ Every block is one hand-written SPICE subcircuit on the kit's 1.8 V devices. Eve
    * - OTA
      - ``spice/ota.spice``
      - vdd vss inp inn out ibias
-     - folded cascode, low-Vt PMOS input pair, tail and cascode mirror, 20 uA tail, wide-swing cascode bias from the 10 uA drawn out of ibias
+     - folded cascode, low-Vt PMOS input quad, 20 uA tail, 2.5 uA cascodes, cascode gates set by replicas that track each cascode's Vdsat, diode clamps on the fold nodes
    * - capacitor array
      - ``spice/cap_array.spice``
      - sum out tbot
@@ -45,7 +45,7 @@ Every block is one hand-written SPICE subcircuit on the kit's 1.8 V devices. Eve
    * - reset switch
      - ``spice/reset_switch.spice``
      - vdd vss sum out ret
-     - TG across Cint
+     - TG across Cint, and a clamp that holds out 0.22 to 0.33 V below VDD
    * - lane switch
      - ``spice/lane_switch.spice``
      - vdd vss in sum vpark sel
@@ -53,15 +53,15 @@ Every block is one hand-written SPICE subcircuit on the kit's 1.8 V devices. Eve
    * - integrator
      - ``spice/integrator.spice``
      - vdd vss in0..in3 vref vpark tbot out sel0..sel3 ret ibias
-     - OTA, array, reset switch and four lane switches, with wire loads of 50 fF on sum and 30 fF on out
+     - OTA, array, reset switch and four lane switches (the drawn core), with wire loads of 26 fF on sum and 8 fF on out for the wiring between the drawn leaves
    * - sample-and-hold
      - ``spice/sample_hold.spice``
      - vdd vss in bus sh rd
-     - sample TG and read TG on low-Vt devices, 2 pF MIM hold
+     - sample TG and read TG on low-Vt devices, long PMOS devices against leakage, 2 pF MIM hold
    * - buffer
      - ``spice/buffer.spice``
      - vdd vss inp out ibias
-     - two-stage Miller follower, complementary low-Vt input pairs whose tail is steered by a current switch near 0.7 V
+     - two-stage Miller follower, complementary low-Vt input pairs whose tail is steered by a current switch near 0.7 V, mirror gates filtered from ibias
    * - bias
      - ``spice/bias.spice``
      - vdd vss ib_ota ib_buf
@@ -75,7 +75,7 @@ Every block is one hand-written SPICE subcircuit on the kit's 1.8 V devices. Eve
      - vdd vss in0..in3 vref vpark vtest out ret sel0..sel3 sh0..sh3 rd0..rd3 tstep
      - the whole IP, with wire loads of 40 fF on OUT_INT, 40 fF on the bus, 30 fF on OUT and 10 fF on Ctest's bottom plate
 
-The sample and read switches are low-Vt on both sides, because a standard PMOS leaves the middle of the range with almost no overdrive at 1.62 V and -40 C. A low-Vt PMOS has little margin when its source sits near VDD, so an integrator output clipped by a lane far above full scale leaks into the other holds and the bus.
+The sample and read switches are low-Vt on both sides, because a standard PMOS leaves the middle of the range with almost no overdrive at 1.62 V and -40 C. A low-Vt PMOS has little margin when its source sits near VDD. At 1.62 V a full-scale hold sits only 0.31 V below the gate of every open PMOS switch, so the PMOS devices are longer than the minimum (L = 0.5 um in the sample switch, L = 1 um in the read switch), where their subthreshold current at 95 C falls to 19 and 0.7 pA/um.
 
 The sequencer (``rtl/sequencer.sv``) runs from the 2 MHz bench clock. The benches run it inside ngspice through d_cosim with Icarus, and its outputs reach the switch drivers through bridges with 1 ns edges and 2 kOhm series resistors.
 
@@ -176,3 +176,15 @@ Integration runs from the fall of ret to the fall of sel[k], exactly 14 cycles. 
 The read was first placed at cycle 15, half a cycle before the sample. A buffer still slewing from the previous lane then rebalances its input pair after the hold has opened, and the gate charge of its large input devices moves the floating hold. In the steps testbench at typical on the schematic, with the read at cycle 15, the first reading after reset followed a bus left at 0.79 V by power-up and came out 2.0 mV above the later dark readings.
 
 The buffer's idle NMOS pair has its source held by a bleed of about 0.5 uA. Without it that node drifted for several microseconds after the tail current was steered to the PMOS pair, and dragged the held bus through the gate capacitance of the input devices.
+
+Headroom and overload
+---------------------
+
+At 1.62 V and 95 C the output of the OTA must still reach 1.32 V, which leaves 0.30 V for the two PMOS devices of the output stack. Each cascode gate of the OTA is therefore set by a copy of its cascode standing on a short device in triode, so the mirror device under each cascode is held just above its own Vdsat at every corner and temperature. The cascodes carry 2.5 uA so that the stack stays near weak inversion. Since the fold sinks then carry less than the whole tail, a fold node can rise far enough to cut off its cascode when the reset closes on a high output, and a diode-connected NMOS on each fold node limits it near 0.7 V.
+
+A lane far above full scale would drive the integrator output into VDD, where the low-Vt PMOS switches of the other holds and of the read bus conduct, and the summing node would fall below VSS. The reset switch block therefore contains a clamp. A sense PMOS on the output is compared with a replica diode one low-Vt PMOS drop below VDD, and above that level the comparison opens a low-Vt NMOS from the output to the summing node, which takes the excess photocurrent and keeps the summing node at VREF. The clamp carries 4 uA at 1.36 to 1.40 V with a 1.62 V supply (0.22 to 0.26 V below VDD), above the 1.32 V that the range needs there, and at up to 1.65 V with 1.98 V. Its NMOS gate sits at VSS below that level, so it leaks less than 5 pA into the summing node. The sense PMOS begins to draw current from the output some 70 mV below the clamp level (about 90 nA at 1.28 V at slow), which the OTA supplies.
+
+Layout
+------
+
+The integrator core (OTA, capacitor array, reset switch and lane switches) is drawn by ``layout/core.py`` with the klayout module. Each leaf is a cell of its own with its ports labelled on metal, and the core places them with straight wires. The array is 5 by 5 units of 13.08 um with Ctest in the centre, the ten Cint units point-symmetric about it and dummies with both plates on out elsewhere. Top plates join the summing node on metal 4, kept off the bottom plates, and bottom plates leave on metal 3. The OTA input pair is placed as a common centroid along one row between dummies. The channel is simulated with the four leaves extracted (capacitance only), and the wiring between them is carried by the integrator's wire loads, set at 0.1 fF/um from the route lengths that the script prints (264 um on sum, 75 um on out).

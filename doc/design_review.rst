@@ -14,7 +14,7 @@ The plan was reviewed before design work by reviewers who had no part in it and 
    * - A read bus reset to VREF and then shared with the 2 pF hold loses 0.75 to 2% of every held step to 15 to 40 fF of bus capacitance, so the test gain fails at every corner.
      - serious
      - The bus joins the hold while the integrator output still drives it, and it is never reset.
-     - ``testmode`` at every corner and in the 16-sample mismatch run, with the bus capacitance of the netlist from ``buscap`` beside it.
+     - ``testmode`` at every corner and in the 16-sample mismatch run, and ``ctia_loop`` with the real bus and buffer on the integrator output in the read and sample states. The bus of the netlist carries about 0.8 pF, nearly all of it the buffer's input devices, which the loop and the readout testbenches see as built.
    * - Low-Vt input pairs hand over near 0.45 V at the fast corner, between the dark and test levels, and a 5 to 7 mV offset step sigma enters the 100 mV test step and the INL.
      - serious
      - A current switch in the buffer places the hand-over between 0.6 and 0.8 V, and the input devices are sized for an offset step sigma of 1 mV.
@@ -64,6 +64,56 @@ The plan was reviewed before design work by reviewers who had no part in it and 
      - The standard PMOS devices were withdrawn before the review ended, because the linearity testbench at slow showed the same failure (7.8% INL). Both switches are low-Vt again.
      - ``linearity`` and ``readout`` at slow (rows ``inl``, ``swing``, ``read_history``).
    * - A lane far above full scale drives OUT_INT within 0.1 V of VDD, where low-Vt PMOS switches leak 0.2 to 2.3 uA at ff and 95 C into the other holds, and the lane's own hold at 1.9 V leaks into the bus through its off read switch for the rest of the frame.
+     - serious
+     - The reset switch block holds OUT_INT 0.22 to 0.33 V below VDD with a clamp from the output to the summing node, which opens only above a replica PMOS drop below VDD, so the summing node stays at VREF as well. The slow corner still misses by 0.05 mV (see the pending list), because the OTA and buffer have not recovered from the step of the read bus after a clamped lane when the next sample is taken.
+     - ``overload`` at every corner and at 1.62 V, 95 C on the slow and fast processes (rows ``overload_residue`` and ``overload_residue_hot_low_supply``).
+
+Review of the corners and the drawn core
+----------------------------------------
+
+The channel's block testbenches were run at the crossings that the three corners never visit, and the changes made for them were reviewed by a reviewer given only the specification and the changed plan. The crossing runs are recorded in the run record.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 30 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covering run
+   * - At ff, 1.62 V, 95 C the OTA's lowest gain over 0.4 to 1.2 V was 42.4 dB (31.7 dB at 1.32 V), and 51.2 dB at ss, 1.62 V, 95 C. The PMOS cascode gates came from a strongly inverted diode whose Vsg rises with temperature, leaving the output cascode 0.08 V of Vds at 1.2 V out.
+     - serious
+     - Each cascode gate is set by a copy of its cascode over a triode device, every PMOS source is one 5/1 unit, and the cascodes carry 2.5 uA. The gain is now at least 64 dB over 0.4 to 1.2 V at every corner and crossing.
+     - ``ota`` at every corner (row ``ota_gain``) and at 1.62 V, 95 C on the slow and fast processes (row ``ota_gain_hot_low_supply``), and the crossing table.
+   * - With 2.5 uA cascodes a fold node rose far enough at the start of a reset to cut off its cascode, and at slow a full-scale lane read after a full-scale lane came out 5.1 mV high.
+     - serious
+     - A diode-connected NMOS on each fold node limits it near 0.7 V.
+     - ``readout`` at every corner (row ``read_history``).
+   * - At ff, 1.62 V, 95 C a full-scale hold at 1.31 V is 0.31 V from the gate of every open low-Vt PMOS switch, which leaked 0.21 nA/um at L = 0.35 um. The held output fell 1.9 mV during its read (settle 6.1 us), and the droop over 32 us was 0.56 mV.
+     - serious
+     - The read PMOS is 4/1 and the sample PMOS 2/0.5, where the leakage is 0.7 and 19 pA/um.
+     - ``readout`` and ``droop`` at 1.62 V, 95 C on the slow and fast processes (rows ``settle_hot_low_supply``, ``residue_hot_low_supply``, ``read_history_hot_low_supply``, ``droop_hot_low_supply``).
+   * - The noise estimate of 178 uV rms left 22 uV to the limit and missed the 159 uV that 74 dB needs. The bias block reached the output through the buffer's PMOS mirrors (45 uV).
      - moderate
-     - Open. Longer standard PMOS devices stop the leak but widen the dead band of the previous case. A T-switch with its middle node tied to VREF while off, or a clamp on OUT_INT well below VDD, is needed.
-     - ``overload`` at every corner (row ``overload_residue``, on the pending list).
+     - The buffer's mirror gates are filtered from ibias, its Miller capacitor and tail current are larger, and the OTA has fewer and less conductive fold sinks.
+     - ``noise`` at typical, with each term printed and the device contributors in the run record.
+   * - The CTIA loop testbench loaded the OTA with a bare 2 pF capacitor and kept its own copy of the integrator, so a clamp or new wire loads would not reach the stability row.
+     - moderate
+     - The loop testbench carries the four sample-and-holds, the bus, the buffer and the ADC load in reset, integrate, read and sample states, and a unit test fails when its copy of the integrator differs from the integrator's netlist.
+     - ``ctia_loop`` at every corner (row ``ctia_stability``), ``tests/test_ctia_loop.py``.
+   * - A stretch row held the read bus to 40 fF, which the design misses twentyfold on purpose, one deck fed no row and another was run by nothing.
+     - minor
+     - The row and the bus capacitance testbench were removed, since no result depends on the bus beyond what the loop and readout testbenches simulate. The two decks were deleted.
+     - None needed.
+   * - The plan gave the clamp as acting 0.22 to 0.33 V below VDD, which at 1.62 V would be 1.29 V, below the 1.32 V of full scale with low capacitance.
+     - serious
+     - The 0.33 V figure belongs to the 1.98 V supply. At 1.62 V the clamp carries 4 uA at 1.36 to 1.40 V over the process and temperature corners, and the plan now says so. At ff, 1.62 V, 95 C with low capacitance the held output is linear to 1.344 V (INL 0.014% FS, linear swing 0.93 V).
+     - ``linearity`` at fast with 1.62 V and 95 C, run outside CI and recorded in the run record.
+   * - At fs, 1.62 V, 95 C the low-Vt PMOS leaks 116 pA/um at L = 0.5 um against 19 pA/um at ff, so a sample PMOS of that length could use up the 31 pA that the droop stretch row allows with a hold at 1.32 V.
+     - moderate (stretch row)
+     - None yet. The droop testbench holds 1.2 V, and at fs, 1.62 V, 95 C it shows 0.137 mV over 32 us. A hold at 1.32 V with fs transistors needs low capacitance as well, a crossing that the droop testbench does not reach.
+     - ``droop`` at fs with 1.62 V and 95 C, outside CI.
+   * - The clamp's loop stability while it conducts, and the start-up of the buffer's filtered bias line, are not given in the plan.
+     - not shown
+     - The overload testbench runs the clamp into conduction at every corner and at both hot low-supply crossings and recovers within the next slot. The start-up testbench covers the bias alone, not the buffer's filter.
+     - ``overload`` (rows ``overload_residue`` and ``overload_residue_hot_low_supply``).

@@ -11,11 +11,10 @@ xlane2 vdd vss in2 sum vpark sel2 lane_switch
 xlane3 vdd vss in3 sum vpark sel3 lane_switch
 
 * estimated wire loads
-* The summing node joins four lane switches, the reset switch, the array's top
-* plates and the input pair, about 300 um of metal 4 and metal 2 at 0.15 fF/um.
-csum_wire sum vss 50f
-* The output joins the OTA, the reset switch and the array's bottom plates, about
-* 200 um inside the core. The run to the holds is the channel's own.
-cout_wire out vss 30f
+* The drawn core joins its leaves with 264 um of metal 4 and metal 2 on sum and 75 um
+* of metal 3 and metal 2 on out (layout/core.py), taken at 0.1 fF/um. The leaves'
+* own wiring comes from their extraction.
+csum_wire sum vss 26f
+cout_wire out vss 8f
 
 .ends integrator

@@ -11,10 +11,12 @@ xsd3p sh_p sh_n vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.
 xsd3n sh_p sh_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * sample switch
-* both channel charges move the pedestal the same way with the level, so the devices
-* are kept small (about 0.7 mV/V, mostly linear) at the cost of 35 kOhm near 0.85 V at slow
-xsn in sh_n hold vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xsp in sh_p hold vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* The pfet is l=0.5 because the l=0.35 bin leaks 0.2 nA/um at ff, 95 C and 1.62 V with
+* 1.31 V on its source, ten times more. The nfet at l=0.35 conducts three to five times
+* better than at l=0.15 from 0.85 to 0.9 V at slow, so the pair stays below 30 kOhm
+* there while w=0.5 keeps the dark-level pedestal near 0.3 mV.
+xsn in sh_n hold vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xsp in sh_p hold vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * hold capacitor
 * the bottom plate sits on vss, so its substrate parasitic is shorted and only the small
@@ -31,6 +33,8 @@ xrd3p rd_p rd_n vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.
 xrd3n rd_p rd_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * read switch
-xrn hold rd_n bus vss sky130_fd_pr__nfet_01v8_lvt w=1.26 l=0.35 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
-xrp hold rd_p bus vdd sky130_fd_pr__pfet_01v8_lvt w=1.26 l=0.35 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+* Three open read switches face the bus while a full-scale lane is read, so the pfet is
+* l=1 (0.7 pA/um at ff, 95 C, 1.62 V) and w=4 for the conductance that l costs.
+xrn hold rd_n bus vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrp hold rd_p bus vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 .ends sample_hold

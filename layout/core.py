@@ -1,0 +1,618 @@
+import os
+import sys
+
+import klayout.db as db
+
+LAYERS = {
+    "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20),
+    "licon": (66, 44), "npc": (95, 20), "nsdm": (93, 44), "psdm": (94, 20),
+    "lvtn": (125, 44), "hvtp": (78, 44), "li": (67, 20), "mcon": (67, 44),
+    "met1": (68, 20), "via1": (68, 44), "met2": (69, 20), "via2": (69, 44),
+    "met3": (70, 20), "via3": (70, 44), "met4": (71, 20), "capm": (89, 44),
+}
+LABELS = {"met2": (69, 5), "met3": (70, 5), "met4": (71, 5)}
+
+layout = db.Layout()
+layout.dbu = 0.001
+index = {name: layout.layer(*pair) for name, pair in LAYERS.items()}
+label_index = {name: layout.layer(*pair) for name, pair in LABELS.items()}
+
+
+def nm(value):
+    return int(round(value * 1000))
+
+
+def snap(value):
+    return round(round(value / 0.005) * 0.005, 3)
+
+
+def box(cell, layer, x1, y1, x2, y2):
+    cell.shapes(index[layer]).insert(db.Box(nm(min(x1, x2)), nm(min(y1, y2)), nm(max(x1, x2)), nm(max(y1, y2))))
+
+
+def label(cell, layer, text, x, y):
+    cell.shapes(label_index[layer]).insert(db.Text(text, db.Trans(nm(x), nm(y))))
+
+
+def cuts(cell, layer, x1, y1, x2, y2, size, space, margin):
+    # centred array of square cuts inside the box shrunk by margin
+    pitch = size + space
+    nx = max(1, int((x2 - x1 - 2 * margin + space) // pitch + 1e-9))
+    ny = max(1, int((y2 - y1 - 2 * margin + space) // pitch + 1e-9))
+    sx = snap((x1 + x2 - (nx * pitch - space)) / 2)
+    sy = snap((y1 + y2 - (ny * pitch - space)) / 2)
+    for i in range(nx):
+        for j in range(ny):
+            x = sx + i * pitch
+            y = sy + j * pitch
+            box(cell, layer, x, y, x + size, y + size)
+
+
+# cap array
+
+UNIT = 13.08
+PLATE_MARGIN = 0.3
+PLATE = UNIT + 2 * PLATE_MARGIN
+CHANNEL = 3.0
+PITCH = PLATE + CHANNEL
+TBOT_WIDTH = 0.6
+
+# (column, row) of each unit from the lower left, and the side of its top-plate contact
+CAP_UNITS = [
+    # name, type, w, l, nets (top, bottom), place, contact side
+    ("xctest", "cap_mim_m3_1", 13.08, 13.08, ("sum", "tbot"), (2, 2), "top"),
+    ("xcint0", "cap_mim_m3_1", 13.08, 13.08, ("sum", "out"), (1, 1), "bottom"),
+    ("xcint1", "cap_mim_m3_1", 13.08, 13.08, ("sum", "out"), (3, 3), "bottom"),
+    ("xcint2", "cap_mim_m3_1", 13.08, 13.08, ("sum", "out"), (2, 1), "bottom"),
+    ("xcint3", "cap_mim_m3_1", 13.08, 13.08, ("sum", "out"), (2, 3), "bottom"),
+    ("xcint4", "cap_mim_m3_1", 13.08, 13.08, ("sum", "out"), (3, 1), "bottom"),
+    ("xcint5", "cap_mim_m3_1", 13.08, 13.08, ("sum", "out"), (1, 3), "bottom"),
+    ("xcint6", "cap_mim_m3_1", 13.08, 13.08, ("sum", "out"), (1, 2), "top"),
+    ("xcint7", "cap_mim_m3_1", 13.08, 13.08, ("sum", "out"), (3, 2), "top"),
+    ("xcint8", "cap_mim_m3_1", 13.08, 13.08, ("sum", "out"), (2, 0), "top"),
+    ("xcint9", "cap_mim_m3_1", 13.08, 13.08, ("sum", "out"), (2, 4), "bottom"),
+]
+
+# sum runs in the channels above rows 0, 2 and 3 and up the channel right of column 1
+SUM_CHANNELS = (0, 2, 3)
+
+
+def plate_origin(column, row):
+    return column * PITCH, row * PITCH
+
+
+def channel_y(row):
+    return row * PITCH + PLATE + CHANNEL / 2
+
+
+def draw_plate(cell, column, row):
+    x, y = plate_origin(column, row)
+    box(cell, "met3", x, y, x + PLATE, y + PLATE)
+    box(cell, "capm", x + PLATE_MARGIN, y + PLATE_MARGIN, x + PLATE_MARGIN + UNIT, y + PLATE_MARGIN + UNIT)
+
+
+def draw_dummy(cell, column, row):
+    # both plates on out, joined by a tab on the outer side, so LVS drops it
+    x, y = plate_origin(column, row)
+    inner = PLATE_MARGIN + 0.2
+    box(cell, "met4", x + inner, y + inner, x + PLATE - inner, y + PLATE - inner)
+    cuts(cell, "via3", x + PLATE_MARGIN, y + PLATE_MARGIN, x + PLATE - PLATE_MARGIN, y + PLATE - PLATE_MARGIN, 0.2, 0.2, 0.4)
+    middle_x, middle_y = x + PLATE / 2, y + PLATE / 2
+    if column in (0, 4):
+        tab_x = x - 1.2 if column == 0 else x + PLATE
+        tab = (tab_x, middle_y - 1.0, tab_x + 1.2, middle_y + 1.0)
+        box(cell, "met4", min(tab_x, x + 1.0), middle_y - 1.0, max(tab_x + 1.2, x + PLATE - 1.0), middle_y + 1.0)
+    else:
+        tab_y = y - 1.2 if row == 0 else y + PLATE
+        tab = (middle_x - 1.0, tab_y, middle_x + 1.0, tab_y + 1.2)
+        box(cell, "met4", middle_x - 1.0, min(tab_y, y + 1.0), middle_x + 1.0, max(tab_y + 1.2, y + PLATE - 1.0))
+    box(cell, "met3", *tab)
+    cuts(cell, "via3", *tab, 0.2, 0.2, 0.1)
+
+
+def draw_top_contact(cell, column, row, side):
+    # a small cluster at one edge, so little metal 4 lies over the bottom plate
+    x, y = plate_origin(column, row)
+    middle = x + PLATE / 2
+    if side == "top":
+        edge = y + PLATE - PLATE_MARGIN - 0.2
+        box(cell, "met4", middle - 0.6, edge - 0.9, middle + 0.6, channel_y(row) + 0.3)
+        rows = (edge - 0.2, edge - 0.6)
+    else:
+        edge = y + PLATE_MARGIN + 0.2
+        box(cell, "met4", middle - 0.6, channel_y(row - 1) - 0.3, middle + 0.6, edge + 0.9)
+        rows = (edge, edge + 0.4)
+    for via_y in rows:
+        for offset in (-0.5, -0.1, 0.3):
+            box(cell, "via3", middle + offset, via_y, middle + offset + 0.2, via_y + 0.2)
+
+
+def draw_cap_array():
+    cell = layout.create_cell("cap_array")
+    units = {place: (nets, side) for _, _, _, _, nets, place, side in CAP_UNITS}
+    bottom = {}
+    for column in range(5):
+        for row in range(5):
+            draw_plate(cell, column, row)
+            if (column, row) in units:
+                nets, side = units[(column, row)]
+                draw_top_contact(cell, column, row, side)
+                bottom[(column, row)] = nets[1]
+            else:
+                draw_dummy(cell, column, row)
+                bottom[(column, row)] = "out"
+
+    # bottom plates: across every row, and up the outer columns
+    for row in range(5):
+        for column in range(4):
+            if bottom[(column, row)] == bottom[(column + 1, row)] == "out":
+                if (column, row) in ((2, 0), (2, 1)):
+                    # tbot runs down this channel
+                    continue
+                x, y = plate_origin(column, row)
+                box(cell, "met3", x + PLATE - 1.0, y + PLATE / 2 - 0.5, x + PITCH + 1.0, y + PLATE / 2 + 0.5)
+    for column in (0, 4):
+        for row in range(4):
+            x, y = plate_origin(column, row)
+            box(cell, "met3", x + PLATE / 2 - 0.5, y + PLATE - 1.0, x + PLATE / 2 + 0.5, y + PITCH + 1.0)
+
+    # top plates on metal 4
+    spine_x = PITCH + PLATE + CHANNEL / 2
+    for row in SUM_CHANNELS:
+        x_start = plate_origin(1, 0)[0] + PLATE / 2 - 0.6
+        x_end = plate_origin(3, 0)[0] + PLATE / 2 + 0.6
+        box(cell, "met4", x_start, channel_y(row) - 0.3, x_end, channel_y(row) + 0.3)
+    top = 4 * PITCH + PLATE + 2.0
+    box(cell, "met4", spine_x - 0.3, channel_y(0) - 0.3, spine_x + 0.3, top)
+    label(cell, "met4", "sum", spine_x, top - 0.3)
+
+    # tbot down the channel right of the centre, out to the left of the middle row
+    x, y = plate_origin(2, 2)
+    track_x = x + PLATE + 1.2
+    box(cell, "met3", x + PLATE - 1.0, y, track_x + TBOT_WIDTH, y + TBOT_WIDTH)
+    box(cell, "met3", track_x, -2.0, track_x + TBOT_WIDTH, y + TBOT_WIDTH)
+    label(cell, "met3", "tbot", track_x + TBOT_WIDTH / 2, -1.7)
+    x, y = plate_origin(0, 2)
+    box(cell, "met3", x - 2.0, y + 1.0, x + 1.0, y + 3.5)
+    label(cell, "met3", "out", x - 1.5, y + 2.0)
+    return cell
+
+
+# transistors
+
+TRACK_PITCH = 0.6
+TAP = 0.41
+TAP_GAP = 0.5
+GROUP_GAP = 1.5
+STACK_PITCH = 0.8
+STACK_END = 0.4
+MAX_FINGER = 20.0
+STRIP = (-0.91, -0.5)
+
+
+def contact_rows(y1, y2, size, pitch):
+    # positions of a column of cuts, at least 0.1 inside both ends
+    count = max(1, int((y2 - y1 - 0.2 - size) // pitch) + 1)
+    start = snap((y1 + y2 - (count - 1) * pitch - size) / 2)
+    return [round(start + k * pitch, 3) for k in range(count)]
+
+
+def contact_column(cell, x, y1, y2):
+    # licon, li and mcon on one column of diffusion or tap, returns where the met1 strap starts
+    rows = contact_rows(y1, y2, 0.17, 0.4)
+    for y in rows:
+        box(cell, "licon", x - 0.085, y, x + 0.085, y + 0.17)
+        box(cell, "mcon", x - 0.085, y, x + 0.085, y + 0.17)
+    box(cell, "li", x - 0.165, rows[0] - 0.08, x + 0.165, rows[-1] + 0.25)
+    return rows[0] - 0.06
+
+
+def strap(cell, x, y_from, y_track, reach_x=None):
+    if reach_x is not None:
+        reach_x[y_track] = min(reach_x.get(y_track, x), x)
+    box(cell, "met1", x - 0.13, y_from, x + 0.13, y_track + 0.16)
+    box(cell, "via1", x - 0.075, y_track - 0.075, x + 0.075, y_track + 0.075)
+
+
+TRACK_ENDS = {}
+
+
+def fingers(w):
+    # wide devices are folded into fingers of at most MAX_FINGER, drain and source alternating
+    count = 1
+    while w / count > MAX_FINGER + 1e-9 or abs(w / count - snap(w / count)) > 1e-6:
+        count += 1
+    return count
+
+
+def kind_of(model):
+    return "n" if model.startswith("nfet") else "p"
+
+
+def draw_mos_cell(name, devices, tracks, port_names, trimmed=False):
+    """One row of devices between tap columns, every terminal strapped up to a met2 track.
+
+    A trimmed cell's tracks start at their leftmost strap and are labelled at the right end.
+    """
+    cell = layout.create_cell(name)
+    reach_x = {}
+    uses = {}
+    for _, _, _, _, (drain, gate, source, _) in devices:
+        for net in (drain, gate, source):
+            uses[net] = uses.get(net, 0) + 1
+
+    def stacked(first, second):
+        # series devices on one gate net, whose middle node goes nowhere else
+        _, model_a, w_a, l_a, (drain, gate_a, _, _) = first
+        _, model_b, w_b, l_b, (_, gate_b, source, _) = second
+        return model_a == model_b and (w_a, l_a, gate_a) == (w_b, l_b, gate_b) and fingers(w_a) == 1 \
+            and drain == source and uses[drain] == 2 and drain not in port_names
+
+    runs = [[devices[0]]]
+    for device in devices[1:]:
+        if stacked(runs[-1][-1], device):
+            runs[-1].append(device)
+        else:
+            runs.append([device])
+    heights = [run[0][3] + 2 * STACK_END if len(run) > 1 else run[0][2] / fingers(run[0][2]) for run in runs]
+    top = max(heights) + 0.62
+    track_y = {net: round(top + 1.0 + k * TRACK_PITCH, 3) for k, net in enumerate(tracks)}
+
+    def tap_column(x, height, kind):
+        box(cell, "tap", x, STRIP[0], x + TAP, height)
+        box(cell, "psdm" if kind == "n" else "nsdm", x - 0.25, STRIP[0] - 0.125, x + TAP + 0.25, height + 0.125)
+        bottom = contact_column(cell, x + TAP / 2, 0, height)
+        box(cell, "li", x + TAP / 2 - 0.165, STRIP[0] + 0.04, x + TAP / 2 + 0.165, bottom + 0.1)
+        strap(cell, x + TAP / 2, bottom, track_y["vss" if kind == "n" else "vdd"], reach_x)
+
+    def implants(model, x1, x2, height):
+        box(cell, "nsdm" if kind_of(model) == "n" else "psdm", x1 - 0.25, -0.125, x2 + 0.25, height + 0.125)
+        threshold = {"lvt": "lvtn", "hvt": "hvtp"}.get(model.rsplit("_", 1)[-1])
+        if threshold:
+            box(cell, threshold, x1 - 0.18, -0.18, x2 + 0.18, height + 0.18)
+
+    def gate_contact(centre, y):
+        box(cell, "licon", centre - 0.085, y, centre + 0.085, y + 0.17)
+        box(cell, "npc", centre - 0.185, y - 0.1, centre + 0.185, y + 0.27)
+        box(cell, "li", centre - 0.165, y - 0.08, centre + 0.165, y + 0.25)
+        box(cell, "mcon", centre - 0.085, y, centre + 0.085, y + 0.17)
+
+    def draw_device(x, device):
+        _, model, w, l, (drain, gate, source, _) = device
+        end = 0.29 if l >= 1 else 0.6
+        reach = end - 0.145 if l >= 1 else 0.35
+        count = fingers(w)
+        w = round(w / count, 3)
+        gate_x = x + end
+        bottom = contact_column(cell, gate_x - reach, 0, w)
+        strap(cell, gate_x - reach, bottom, track_y[source], reach_x)
+        diff_end = gate_x + (count - 1) * (l + 2 * reach) + l + end
+        box(cell, "diff", x, 0, diff_end, w)
+        implants(model, x, diff_end, w)
+
+        # gates contacted above the diffusion, drain and source alternating between them
+        for finger in range(count):
+            finger_x = gate_x + finger * (l + 2 * reach)
+            centre = finger_x + l / 2
+            half = max(l / 2, 0.165)
+            box(cell, "poly", finger_x, -0.13, finger_x + l, w + 0.3)
+            box(cell, "poly", centre - half, w + 0.3, centre + half, w + 0.57)
+            gate_contact(centre, w + 0.35)
+            strap(cell, centre, w + 0.29, track_y[gate], reach_x)
+            bottom = contact_column(cell, finger_x + l + reach, 0, w)
+            strap(cell, finger_x + l + reach, bottom, track_y[drain if finger % 2 == 0 else source], reach_x)
+        return diff_end
+
+    def draw_stack(x, run):
+        # vertical strips under one poly sheet, joined end to end by li, so a long series stack stays short
+        _, model, w, l, (_, gate, _, _) = run[0]
+        height = l + 2 * STACK_END
+        last = x + (len(run) - 1) * STACK_PITCH
+        box(cell, "poly", x - 0.13, STACK_END, last + w + 0.9, STACK_END + l)
+        implants(model, x, last + w + 0.9, height)
+        gate_contact(last + w + 0.535, STACK_END + l / 2)
+        strap(cell, last + w + 0.535, STACK_END + l / 2 - 0.06, track_y[gate], reach_x)
+        ends = {"bottom": 0.1, "top": STACK_END + l + 0.13}
+        for k in range(len(run)):
+            centre = x + k * STACK_PITCH + w / 2
+            box(cell, "diff", centre - w / 2, 0, centre + w / 2, height)
+            for y in ends.values():
+                box(cell, "licon", centre - 0.085, y, centre + 0.085, y + 0.17)
+                box(cell, "li", centre - 0.165, y - 0.08, centre + 0.165, y + 0.25)
+            if k:
+                y = ends["bottom"] if k % 2 else ends["top"]
+                box(cell, "li", centre - STACK_PITCH - 0.165, y - 0.08, centre + 0.165, y + 0.25)
+        free_end = "top" if (len(run) - 1) % 2 else "bottom"
+        for centre, y, net in ((x + w / 2, ends["top"], run[0][4][2]), (last + w / 2, ends[free_end], run[-1][4][0])):
+            box(cell, "mcon", centre - 0.085, y, centre + 0.085, y + 0.17)
+            strap(cell, centre, y - 0.06, track_y[net], reach_x)
+        return last + w + 0.9
+
+    x = 0.0
+    groups = []
+    neighbour = 0
+    for index, run in enumerate(runs):
+        kind = kind_of(run[0][1])
+        for device in run:
+            assert device[4][3] == ("vss" if kind == "n" else "vdd"), device
+        if not groups or groups[-1][0] != kind:
+            if groups:
+                x += GROUP_GAP
+            groups.append([kind, x, x, 0])
+            neighbour = 0
+        height = heights[index]
+        tap_column(x, max(height, 0.5, neighbour), kind)
+        x += TAP + TAP_GAP
+        x = (draw_stack(x, run) if len(run) > 1 else draw_device(x, run[0])) + TAP_GAP
+        following = runs[index + 1] if index + 1 < len(runs) else None
+        if following is None or kind_of(following[0][1]) != kind:
+            tap_column(x, max(height, 0.5), kind)
+            x += TAP
+        neighbour = height
+        groups[-1][2] = x
+        groups[-1][3] = max(groups[-1][3], height)
+
+    # tap strip under each group, so that no diffusion lies far from a tap
+    for kind, x1, x2, height in groups:
+        box(cell, "tap", x1, STRIP[0], x2, STRIP[1])
+        box(cell, "psdm" if kind == "n" else "nsdm", x1 - 0.25, STRIP[0] - 0.125, x2 + 0.25, STRIP[1] + 0.125)
+        box(cell, "li", x1, STRIP[0] + 0.04, x2, STRIP[1] - 0.04)
+        count = int((x2 - x1 - 0.4) // 0.5) + 1
+        for k in range(count):
+            licon_x = snap(x1 + 0.2 + k * 0.5)
+            box(cell, "licon", licon_x, STRIP[0] + 0.12, licon_x + 0.17, STRIP[0] + 0.29)
+        if kind == "p":
+            box(cell, "nwell", x1 - 0.3, STRIP[0] - 0.3, x2 + 0.3, height + 0.3)
+
+    # tracks across the cell, ports labelled at one end
+    for net, y in track_y.items():
+        start = reach_x[y] - 0.3 if trimmed else -1.0
+        box(cell, "met2", start, y - 0.15, x + 1.0, y + 0.15)
+        if net in port_names:
+            label(cell, "met2", net, x + 0.8 if trimmed else -0.8, y)
+    TRACK_ENDS[name] = (track_y, x + 1.0)
+    return cell
+
+
+LVT = "pfet_01v8_lvt"
+
+
+# lane switch
+
+LANE_SWITCH = [
+    # name, type, w, l, (d, g, s, b)
+    ("xmi1n", "nfet_01v8", 0.42, 0.15, ("selb", "sel", "vss", "vss")),
+    ("xmsg1n", "nfet_01v8", 0.84, 0.15, ("sn", "selb", "vss", "vss")),
+    ("xcsn", "nfet_01v8", 4, 4, ("vss", "sn", "vss", "vss")),
+    ("xmsg2n", "nfet_01v8", 0.42, 4, ("sp", "sn", "vss", "vss")),
+    ("xmsn", "nfet_01v8", 1, 0.5, ("in", "sn", "sum", "vss")),
+    ("xmpn", "nfet_01v8", 1, 0.5, ("in", "pn", "vpark", "vss")),
+    ("xmpg2n", "nfet_01v8", 0.42, 4, ("pp", "pn", "vss", "vss")),
+    ("xcpn", "nfet_01v8", 4, 4, ("vss", "pn", "vss", "vss")),
+    ("xmpg1n", "nfet_01v8", 0.84, 0.15, ("pn", "sel", "vss", "vss")),
+    ("xmpg1p", "pfet_01v8", 0.42, 4, ("pn", "sel", "vdd", "vdd")),
+    ("xmpg2p", "pfet_01v8", 0.84, 0.15, ("pp", "pn", "vdd", "vdd")),
+    ("xmpp", "pfet_01v8", 1, 0.5, ("in", "pp", "vpark", "vdd")),
+    ("xmsp", "pfet_01v8", 1, 0.5, ("in", "sp", "sum", "vdd")),
+    ("xmsg2p", "pfet_01v8", 0.84, 0.15, ("sp", "sn", "vdd", "vdd")),
+    ("xmsg1p", "pfet_01v8", 0.42, 4, ("sn", "selb", "vdd", "vdd")),
+    ("xmi1p", "pfet_01v8", 0.84, 0.15, ("selb", "sel", "vdd", "vdd")),
+]
+LANE_SWITCH_PORTS = ["vdd", "vss", "in", "sum", "vpark", "sel"]
+# sum on the top track, so no other strap crosses it
+LANE_SWITCH_TRACKS = ["vdd", "sel", "selb", "sn", "pn", "sp", "pp", "in", "vpark", "vss", "sum"]
+
+
+# reset switch
+
+RESET_SWITCH = [
+    # series stacks, each drawn as one block from vss on the left
+    ("xmcr3", "nfet_01v8", 0.5, 8, ("cr2", "vdd", "vss", "vss")),
+    ("xmcr2", "nfet_01v8", 0.5, 8, ("cr1", "vdd", "cr2", "vss")),
+    ("xmcr1", "nfet_01v8", 0.5, 8, ("vb", "vdd", "cr1", "vss")),
+] + [
+    # sink stack, xmck12 on vss up to xmck1 on cx
+    (f"xmck{k}", "nfet_01v8", 0.5, 8, ("cx" if k == 1 else f"ck{k - 1}", "vdd", "vss" if k == 12 else f"ck{k}", "vss"))
+    for k in range(12, 0, -1)
+] + [
+    ("xmi1n", "nfet_01v8", 0.42, 0.15, ("retb", "ret", "vss", "vss")),
+    ("xmg1n", "nfet_01v8", 0.84, 0.15, ("gn", "retb", "vss", "vss")),
+    ("xcgn", "nfet_01v8", 2, 2, ("vss", "gn", "vss", "vss")),
+    ("xmg2n", "nfet_01v8", 0.42, 0.15, ("gp", "gn", "vss", "vss")),
+    ("xmcp", "nfet_01v8_lvt", 2, 0.5, ("out", "cx", "sum", "vss")),
+    ("xmsn", "nfet_01v8", 1, 0.15, ("sum", "gn", "out", "vss")),
+    ("xmcs", LVT, 1, 1, ("cx", "vb", "out", "vdd")),
+    ("xmcr", LVT, 0.42, 1, ("vb", "vb", "vdd", "vdd")),
+    ("xmsp", "pfet_01v8", 1, 0.15, ("sum", "gp", "out", "vdd")),
+    ("xmg2p", "pfet_01v8", 0.84, 0.15, ("gp", "gn", "vdd", "vdd")),
+    ("xmg1p", "pfet_01v8", 0.42, 4, ("gn", "retb", "vdd", "vdd")),
+    ("xmi1p", "pfet_01v8", 0.84, 0.15, ("retb", "ret", "vdd", "vdd")),
+]
+RESET_SWITCH_PORTS = ["vdd", "vss", "sum", "out", "ret"]
+# vss lies between out and sum, so the long tracks add little to Cint
+RESET_SWITCH_TRACKS = ["vdd", "ret", "retb", "gn", "gp", "vb", "cx", "out", "vss", "sum"]
+
+
+# ota
+
+DUMMY_P = ("vdd", "vdd", "vdd", "vdd")
+
+# the input pair is interleaved min1 mip1 mip2 min2 between dummies, the sinks a b a b a around the vbn diode
+OTA = [
+    ("xmpt3", LVT, 4, 1, ("pcas", "vcp", "vdd", "vdd")),
+    ("xmpc3", LVT, 100, 2, ("vcp", "vcp", "pcas", "vdd")),
+    ("xmpb2", LVT, 5, 1, ("vcn", "ibias", "vdd", "vdd")),
+    ("xmpb1", LVT, 5, 1, ("vbn", "ibias", "vdd", "vdd")),
+    ("xmtail1", LVT, 5, 1, ("tail", "ibias", "vdd", "vdd")),
+    ("xmref1", LVT, 5, 1, ("ibias", "ibias", "vdd", "vdd")),
+    ("xmtail2", LVT, 5, 1, ("tail", "ibias", "vdd", "vdd")),
+    ("xmtail3", LVT, 5, 1, ("tail", "ibias", "vdd", "vdd")),
+    ("xmref2", LVT, 5, 1, ("ibias", "ibias", "vdd", "vdd")),
+    ("xmtail4", LVT, 5, 1, ("tail", "ibias", "vdd", "vdd")),
+    ("dummy1", LVT, 20, 1, DUMMY_P),
+    ("xmin1", LVT, 40, 1, ("folda", "inn", "tail", "vdd")),
+    ("xmip1", LVT, 40, 1, ("foldb", "inp", "tail", "vdd")),
+    ("xmip2", LVT, 40, 1, ("foldb", "inp", "tail", "vdd")),
+    ("xmin2", LVT, 40, 1, ("folda", "inn", "tail", "vdd")),
+    ("dummy2", LVT, 20, 1, DUMMY_P),
+    ("xmla", LVT, 40, 1, ("topa", "mirror", "vdd", "vdd")),
+    ("xmcpa", LVT, 100, 2, ("out", "vcp", "topa", "vdd")),
+    ("xmcpb", LVT, 100, 2, ("mirror", "vcp", "topb", "vdd")),
+    ("xmlb", LVT, 40, 1, ("topb", "mirror", "vdd", "vdd")),
+    ("xmka", "nfet_01v8", 4, 1, ("folda", "folda", "vss", "vss")),
+    ("xmcna", "nfet_01v8", 30, 2, ("out", "vcn", "folda", "vss")),
+    ("xmcnb", "nfet_01v8", 30, 2, ("mirror", "vcn", "foldb", "vss")),
+    ("xmnc2a", "nfet_01v8", 30, 2, ("vcn", "vcn", "ncas", "vss")),
+    ("xmnc2b", "nfet_01v8", 30, 2, ("vcn", "vcn", "ncas", "vss")),
+    ("xmnt2", "nfet_01v8", 5, 4, ("ncas", "vcn", "vss", "vss")),
+    ("xmnb3", "nfet_01v8", 12, 4, ("vcp", "vbn", "vss", "vss")),
+    ("xmsa1", "nfet_01v8", 12, 4, ("folda", "vbn", "vss", "vss")),
+    ("xmsb1", "nfet_01v8", 12, 4, ("foldb", "vbn", "vss", "vss")),
+    ("xmsa2", "nfet_01v8", 12, 4, ("folda", "vbn", "vss", "vss")),
+    ("xmsb2", "nfet_01v8", 12, 4, ("foldb", "vbn", "vss", "vss")),
+    ("xmsa3", "nfet_01v8", 12, 4, ("folda", "vbn", "vss", "vss")),
+    ("xmnb1a", "nfet_01v8", 12, 4, ("vbn", "vbn", "vss", "vss")),
+    ("xmnb1b", "nfet_01v8", 12, 4, ("vbn", "vbn", "vss", "vss")),
+    ("xmsb3", "nfet_01v8", 12, 4, ("foldb", "vbn", "vss", "vss")),
+    ("xmsa4", "nfet_01v8", 12, 4, ("folda", "vbn", "vss", "vss")),
+    ("xmsb4", "nfet_01v8", 12, 4, ("foldb", "vbn", "vss", "vss")),
+    ("xmsa5", "nfet_01v8", 12, 4, ("folda", "vbn", "vss", "vss")),
+    ("xmsb5", "nfet_01v8", 12, 4, ("foldb", "vbn", "vss", "vss")),
+    ("xmkb", "nfet_01v8", 4, 1, ("foldb", "foldb", "vss", "vss")),
+]
+OTA_PORTS = ["vdd", "vss", "inp", "inn", "out", "ibias"]
+OTA_TRACKS = [
+    "vdd", "vss", "ibias", "vbn", "vcn", "ncas", "vcp", "pcas", "tail",
+    "topa", "topb", "mirror", "foldb", "folda", "out", "inp", "inn",
+]
+
+
+# core
+
+ROUTES = {}
+
+
+def wire(cell, net, layer, x1, y1, x2, y2):
+    box(cell, layer, x1, y1, x2, y2)
+    ROUTES.setdefault(net, {}).setdefault(layer, 0.0)
+    ROUTES[net][layer] += max(abs(x2 - x1), abs(y2 - y1))
+
+
+def via_stack(cell, x, y, highest):
+    # met2 up to met3 or met4 on one spot
+    box(cell, "via2", x - 0.1, y - 0.1, x + 0.1, y + 0.1)
+    box(cell, "met3", x - 0.4, y - 0.4, x + 0.4, y + 0.4)
+    if highest == "met4":
+        box(cell, "via3", x - 0.1, y - 0.1, x + 0.1, y + 0.1)
+        box(cell, "met4", x - 0.4, y - 0.4, x + 0.4, y + 0.4)
+
+
+def place(core, cell, x, y):
+    core.insert(db.CellInstArray(cell.cell_index(), db.Trans(db.Point(nm(x), nm(y)))))
+
+
+def draw_core(cells):
+    core = layout.create_cell("core")
+    ota_tracks, ota_end = TRACK_ENDS["ota"]
+    reset_tracks, reset_end = TRACK_ENDS["reset_switch"]
+    lane_tracks, lane_end = TRACK_ENDS["lane_switch"]
+
+    # ota and reset switch end 30 um left of the array, the lane switches stand above it
+    ota_x = -30.0 - ota_end
+    reset_x = -30.0 - reset_end
+    reset_y = snap(cells["ota"].dbbox().top + 6.0 - cells["reset_switch"].dbbox().bottom)
+    lane_y = [92.0 + 14.0 * k for k in range(4)]
+    place(core, cells["ota"], ota_x, 0)
+    place(core, cells["cap_array"], 0, 0)
+    place(core, cells["reset_switch"], reset_x, reset_y)
+    for y in lane_y:
+        place(core, cells["lane_switch"], 0, y)
+
+    sum_x, out_x, lane_sum_x, bus_y = -14.0, -10.0, 72.0, 90.0
+
+    # sum: ota and reset switch up a met4 riser, a met4 bus over to the array and the lane switches
+    for y, start in ((ota_tracks["inn"], ota_x + ota_end), (reset_tracks["sum"] + reset_y, reset_x + reset_end)):
+        wire(core, "sum", "met2", start - 0.5, y - 0.15, sum_x + 0.4, y + 0.15)
+        via_stack(core, sum_x, y, "met4")
+    wire(core, "sum", "met4", sum_x - 0.4, ota_tracks["inn"], sum_x + 0.4, bus_y + 0.4)
+    wire(core, "sum", "met4", sum_x - 0.4, bus_y - 0.4, lane_sum_x + 0.4, bus_y + 0.4)
+    array_sum_x = PITCH + PLATE + CHANNEL / 2
+    wire(core, "sum", "met4", array_sum_x - 0.3, 4 * PITCH + PLATE, array_sum_x + 0.3, bus_y)
+    for y in lane_y:
+        track = lane_tracks["sum"] + y
+        wire(core, "sum", "met2", lane_end - 0.5, track - 0.15, lane_sum_x + 0.4, track + 0.15)
+        via_stack(core, lane_sum_x, track, "met4")
+    wire(core, "sum", "met4", lane_sum_x - 0.4, bus_y, lane_sum_x + 0.4, lane_tracks["sum"] + lane_y[-1] + 0.4)
+    label(core, "met4", "sum", lane_sum_x, bus_y)
+
+    # out: ota and reset switch down a met3 riser to the array's bottom plates
+    array_out_y = 2 * PITCH + 2.0
+    ends = [array_out_y]
+    for y, start in ((ota_tracks["out"], ota_x + ota_end), (reset_tracks["out"] + reset_y, reset_x + reset_end)):
+        wire(core, "out", "met2", start - 0.5, y - 0.15, out_x + 0.4, y + 0.15)
+        via_stack(core, out_x, y, "met3")
+        ends.append(y)
+    wire(core, "out", "met3", out_x - 0.4, min(ends) - 0.4, out_x + 0.4, max(ends) + 0.4)
+    wire(core, "out", "met3", out_x - 0.4, array_out_y - 0.4, -1.0, array_out_y + 0.4)
+    label(core, "met3", "out", out_x, array_out_y)
+
+    # supplies and vpark up met3 risers, met2 out to each block
+    risers = {"vdd": -26.0, "vss": -24.0, "vpark": -22.0}
+    top = {net: lane_tracks[net] + lane_y[-1] for net in risers}
+    bottom = {"vdd": ota_tracks["vdd"], "vss": ota_tracks["vss"], "vpark": lane_tracks["vpark"] + lane_y[0]}
+    for net, x in risers.items():
+        box(core, "met3", x - 0.4, bottom[net] - 0.4, x + 0.4, top[net] + 0.4)
+        taps = [lane_tracks[net] + y for y in lane_y]
+        for y in taps:
+            box(core, "met2", x - 0.4, y - 0.15, -0.5, y + 0.15)
+            via_stack(core, x, y, "met3")
+        if net != "vpark":
+            for y, start in ((ota_tracks[net], ota_x + ota_end), (reset_tracks[net] + reset_y, reset_x + reset_end)):
+                box(core, "met2", start - 0.5, y - 0.15, x + 0.4, y + 0.15)
+                via_stack(core, x, y, "met3")
+        label(core, "met3", net, x, top[net])
+
+    # ports that stay on one block
+    ports = [("vref", ota_x, ota_tracks["inp"]), ("ibias", ota_x, ota_tracks["ibias"])]
+    ret_y = reset_tracks["ret"] + reset_y
+    box(core, "met2", reset_x + reset_end - 0.6, ret_y - 0.15, reset_x + reset_end, ret_y + 0.15)
+    label(core, "met2", "ret", reset_x + reset_end - 0.3, ret_y)
+    for lane, y in enumerate(lane_y):
+        ports += [(f"in{lane}", 0, lane_tracks["in"] + y), (f"sel{lane}", 0, lane_tracks["sel"] + y)]
+    for net, x, y in ports:
+        box(core, "met2", x - 1.0, y - 0.15, x - 0.4, y + 0.15)
+        label(core, "met2", net, x - 0.7, y)
+    tbot_x = 2 * PITCH + PLATE + 1.2 + TBOT_WIDTH / 2
+    box(core, "met3", tbot_x - 0.3, -2.0, tbot_x + 0.3, -1.4)
+    label(core, "met3", "tbot", tbot_x, -1.7)
+    return core
+
+
+def write(cell, folder):
+    options = db.SaveLayoutOptions()
+    options.format = "GDS2"
+    options.select_cell(cell.cell_index())
+    layout.write(os.path.join(folder, cell.name + ".gds"), options)
+
+
+def main():
+    folder = sys.argv[1] if len(sys.argv) > 1 else "build/layout"
+    os.makedirs(folder, exist_ok=True)
+    cells = [
+        draw_cap_array(),
+        draw_mos_cell("lane_switch", LANE_SWITCH, LANE_SWITCH_TRACKS, LANE_SWITCH_PORTS),
+        draw_mos_cell("reset_switch", RESET_SWITCH, RESET_SWITCH_TRACKS, RESET_SWITCH_PORTS, trimmed=True),
+        draw_mos_cell("ota", OTA, OTA_TRACKS, OTA_PORTS),
+    ]
+    core = draw_core({cell.name: cell for cell in cells})
+    for cell in cells + [core]:
+        write(cell, folder)
+        box_um = cell.dbbox()
+        print(f"{cell.name}: {box_um.width():.2f} x {box_um.height():.2f} um")
+    for net in ("sum", "out"):
+        lengths = ", ".join(f"{layer} {length:.1f}" for layer, length in sorted(ROUTES[net].items()))
+        print(f"{net} route: {sum(ROUTES[net].values()):.1f} um ({lengths})")
+
+
+if __name__ == "__main__":
+    main()
