@@ -44,7 +44,7 @@ crossings: rtl layout
 	benches/crossings.sh
 
 # four-lane transient at typical, held outputs and plot
-sim: deps rtl
+sim: deps rtl layout
 	signoff sim signoff/channel.toml steps --corner $(CORNER)
 	$(PYTHON) benches/plot_steps.py build/signoff/channel.sim.steps/spec/steps/$(CORNER)/channel.txt doc/steps.png
 

@@ -1,12 +1,12 @@
 Run record
 ==========
 
-Every figure here comes from the schematic, simulated with the kit's combined models through ``signoff``. No block is drawn yet, so no figure comes from an extracted layout, and no real-number model exists yet.
+The four leaves of the integrator core (ota, cap_array, reset_switch and lane_switch) are simulated from their extracted layout, capacitance only, and every other block (bias, buffer, sample-and-hold and test injector) from its schematic. Every figure below comes from ngspice with the kit's combined models through ``signoff``, and says so where a figure comes from the schematic alone. No real-number model exists yet.
 
 Figures by corner
 -----------------
 
-The figures below come from one whole ``signoff run signoff/channel.toml`` on this machine, with the sources as committed.
+The figures below come from one whole ``signoff run signoff/channel.toml`` on this machine with the sources as committed, which ended SIGNOFF OPEN. signoff labels them "on the schematic" because some blocks of each testbench are not drawn. Stretch rows gate nothing.
 
 .. list-table::
    :header-rows: 1
@@ -16,133 +16,377 @@ The figures below come from one whole ``signoff run signoff/channel.toml`` on th
      - slow
      - fast
    * - Integration nonlinearity, 0.4 to 1.2 V (% FS), at most 0.5
-     - 0.002
-     - 0.062
-     - 0.004
+     - 0.0079
+     - 0.059
+     - 0.0031
    * - Linear held-output swing (V), at least 0.8 at slow
      - -
-     - 0.884
+     - 0.881
      - -
    * - OTA DC gain over 0.4 to 1.2 V (dB), at least 60
-     - 66.6
-     - 64.9
-     - 63.2
+     - 66.0
+     - 63.9
+     - 64.8
    * - Residue after a full-scale lane (mV), at most 1
-     - 0.029
-     - 0.246
-     - 0.001
+     - 0.0070
+     - 0.266
+     - 0.013
    * - Settling on 2 pF to 0.5 mV (us), at most 2
-     - 1.31
+     - 1.35
      - 1.45
-     - 1.23
+     - 1.55
    * - Held-output noise, estimate from .noise and kT/C (uV rms), at most 200 at tt
-     - 178
+     - 145
      - -
      - -
    * - Test-mode gain error (%), within 1
-     - -0.14
-     - -0.25
-     - 0.12
-   * - Test-mode gain error, 16 mismatch samples (%), within 1
-     - -0.23 to 0.18
-     - -
-     - -
-   * - Read-bus capacitance, every hold off (fF), printed beside the test gain
-     - 774
-     - 850
-     - 831
+     - -0.063
+     - -0.194
+     - 0.045
    * - Supply current (uA), at most 200 at tt
-     - 139
+     - 150
      - -
      - -
    * - Hold droop over 32 us at 95 C (mV), stretch, at most 0.5
-     - 0.095
-     - 0.098
-     - 0.092
+     - 0.064
+     - 0.066
+     - 0.060
    * - Gain error of four rising steps (%), within 3 at tt, 20 at every corner
-     - -0.03
-     - -11.6
-     - 14.0
+     - -0.356
+     - -11.9
+     - 13.6
    * - CTIA loop phase margin (deg), at least 60
-     - 72.2
-     - 74.5
-     - 66.0
+     - 73.4
+     - 62.0
+     - 68.4
    * - Buffer loop phase margin (deg), at least 60
      - 77.3
-     - 78.6
-     - 74.7
+     - 77.6
+     - 76.2
    * - Bias start-up (us), at most 10
      - 0
-     - 0.13
+     - 0.130
      - 0
    * - Buffer hand-over (V), 0.6 to 0.8
-     - 0.747
-     - 0.767
-     - 0.744
-   * - Buffer hand-over step, mismatch sigma (mV), at most 1
-     - 0.37
-     - -
-     - -
+     - 0.753
+     - 0.769
+     - 0.753
    * - Full-scale lane read after a full-scale lane rather than a dark one (mV), at most 1
-     - 0.001
-     - 0.039
-     - 0.00002
+     - 0.032
+     - 0.189
+     - 0.0077
    * - Dark lanes beside a lane at ten times full scale (mV), at most 1
-     - 6.5
-     - 42
-     - 734
+     - 0.042
+     - 1.04
+     - 0.082
 
-CPU time
---------
+The gain error of four rising steps at typical is -0.36%, of which about 0.33% is the 11.4 fF that the extracted array adds between the sum and out wiring. The test-mode gain error over 16 fixed-seed mismatch samples at typical lies between -0.15% and 0.08%, and the mismatch sigma of the buffer's hand-over step is 0.72 mV (at most 1). The row on overload at slow is on the pending list.
 
-The time of one run of each testbench at typical was measured with ``/usr/bin/time`` around ``signoff sim signoff/channel.toml BENCH --corner tt --samples 0`` on the 8-core build machine, one ngspice thread a run. User time includes ngspice and the measurement script.
+Hot at low supply
+-----------------
+
+The project rows at 1.62 V and 95 C run the slow and fast processes with their own R and C corners. Same run as above.
 
 .. list-table::
    :header-rows: 1
 
-   * - Testbench
-     - What it simulates
-     - CPU time (s)
-   * - ota
-     - OTA, DC sweep of the output
-     - 1.7
-   * - ctia_loop
-     - three CTIA loops, AC
-     - 3.6
-   * - buffer_loop
-     - buffer loop, AC
-     - 2.0
-   * - buffer_dc
-     - buffer, DC sweep with current senses
-     - 16
-   * - buscap
-     - read bus, AC
-     - 1.7
-   * - startup
-     - bias, 1 us and 1 ms supply ramps
-     - 9.4
-   * - droop
-     - sample-and-hold and buffer, 32 us
-     - 6.2
-   * - noise
-     - channel without sequencer, two .noise runs
-     - 2.4
-   * - steps
-     - channel, 84 us (two frames)
-     - 33
-   * - testmode
-     - channel, 84 us (two frames)
-     - 25
-   * - overload
-     - channel, 92 us
-     - 29
-   * - linearity
-     - channel, 116 us (three frames)
-     - 35
-   * - readout
-     - channel, 124 us (three frames and a slot)
-     - 39
+   * - Row
+     - ss, 1.62 V, 95 C
+     - ff, 1.62 V, 95 C
+   * - OTA DC gain (dB), at least 60
+     - 65.1
+     - 64.9
+   * - Settling (us), at most 2
+     - 1.49
+     - 1.55
+   * - Residue (mV), at most 1
+     - 0.0077
+     - 0.0055
+   * - Read history (mV), at most 1
+     - 0.032
+     - 0.016
+   * - Hold droop (mV), stretch, at most 0.5
+     - 0.066
+     - 0.097
+   * - Overload residue (mV), at most 1
+     - 0.086
+     - 0.378
 
-A channel transient costs 0.3 to 0.4 CPU seconds per simulated microsecond, so a 32 us frame takes 10 to 13 CPU seconds against the one CPU minute that the plan estimated. The 16 mismatch samples of testmode took 457 CPU seconds in all, and those of buffer_dc 275.
+Integrator core
+---------------
 
-A whole ``signoff run signoff/channel.toml`` (three corners, 16 mismatch samples of testmode and of buffer_dc, and one planted fault) took 3 minutes 19 seconds of wall time and 21 minutes of CPU time on this machine, against the 15 to 20 minutes on 8 cores that the plan estimated.
+``signoff run signoff/core.toml`` ended SIGNOFF PASS: zero DRC errors in the kit's KLayout deck and in Magic for each of the four leaves, an LVS match for each, and the lowest OTA gain over 0.4 to 1.2 V on the extracted OTA with a 10 uA bench bias (testbench core_ota) of 65.9, 65.1 and 65.4 dB at tt, slow and fast. The planted fault ``cint_top_plate_open`` (one Cint unit's top-plate contact left out of the layout) fails LVS. In the channel configuration the planted fault ``cint_unit_missing`` (one Cint unit left out of both the schematic and the layout) fails main_typical. ``layout/core.py`` prints the core routes, 264.0 um on sum (52.4 um of metal 2, 211.6 um of metal 4) and 75.2 um on out (41.8 um of metal 2, 33.4 um of metal 3), from which the integrator's wire loads of 26 fF and 8 fF are estimated at 0.1 fF/um.
+
+Crossings
+---------
+
+``make crossings`` (``benches/crossings.sh``) runs every block's testbench once at the crossings that the three corners never visit, outside CI, and prints the figures of each run and the rows that it missed. The names stand for ss at -40 C with 1.62 and 1.98 V, ff at 95 C with 1.62 V, ss at 95 C with 1.62 V, sf and fs at 1.8 V and 27 C, ss at 1.62 V and -40 C with low R and C, and ff at 1.98 V and 95 C with high R and C. The droop testbench always runs at 95 C.
+
+Before the changes for the crossings, schematic throughout, with the CTIA loop testbench that loaded the OTA with a bare 2 pF capacitor:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ss_cold_1v62
+     - ss_cold_1v98
+     - ff_hot_1v62
+     - ss_hot_1v62
+     - sf
+     - fs
+     - ss_low_rc
+     - ff_high_rc
+   * - OTA gain (dB)
+     - 64.9
+     - 67.3
+     - 42.4
+     - 51.2
+     - 66.2
+     - 66.8
+     - 64.6
+     - 64.2
+   * - CTIA phase margin (deg)
+     - 74.5
+     - 73.7
+     - 67.1
+     - 72.1
+     - 72.4
+     - 70.8
+     - 71.3
+     - 69.7
+   * - buffer phase margin (deg)
+     - 78.6
+     - 79.9
+     - 73.5
+     - 80.2
+     - 76.7
+     - 77.8
+     - 73.9
+     - 81.5
+   * - buffer hand-over (V)
+     - 0.766
+     - 0.772
+     - 0.738
+     - 0.738
+     - 0.711
+     - 0.784
+     - 0.792
+     - 0.702
+   * - start-up (us)
+     - 0.130
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0.105
+     - 0
+   * - droop over 32 us at 95 C (mV)
+     - 0.098
+     - 0.080
+     - 0.563
+     - 0.098
+     - 0.095
+     - 0.105
+     - 0.114
+     - 0.080
+   * - residue (mV)
+     - 0.246
+     - 0.047
+     - 0.682
+     - 0.014
+     - 0.0034
+     - 0.079
+     - 0.020
+     - 0.0012
+   * - settle (us)
+     - 1.45
+     - 1.35
+     - 6.14
+     - 1.45
+     - 1.33
+     - 1.31
+     - 1.25
+     - 1.31
+   * - read history (mV)
+     - 0.039
+     - 0.0023
+     - 1.06
+     - 0.0038
+     - 0.0012
+     - 0.0005
+     - 0.0003
+     - 0.0020
+   * - test-mode gain error (%)
+     - -0.245
+     - -0.267
+     - 0.086
+     - -0.068
+     - -0.164
+     - -0.121
+     - -0.267
+     - 0.092
+   * - overload residue (mV)
+     - 42.4
+     - 42.6
+     - 640
+     - 14.6
+     - 1.73
+     - 291
+     - 1.28
+     - 569
+
+After the changes, with the four core leaves extracted and the CTIA loop testbench carrying the sample-and-holds, bus and buffer:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ss_cold_1v62
+     - ss_cold_1v98
+     - ff_hot_1v62
+     - ss_hot_1v62
+     - sf
+     - fs
+     - ss_low_rc
+     - ff_high_rc
+   * - OTA gain (dB)
+     - 63.9
+     - 64.9
+     - 64.9
+     - 65.1
+     - 64.9
+     - 66.9
+     - 65.3
+     - 65.4
+   * - CTIA phase margin (deg)
+     - 62.0
+     - 74.3
+     - 70.9
+     - 78.6
+     - 75.1
+     - 71.4
+     - 44.4
+     - 71.0
+   * - buffer phase margin (deg)
+     - 77.6
+     - 78.9
+     - 75.0
+     - 79.4
+     - 76.8
+     - 77.9
+     - 75.3
+     - 80.8
+   * - buffer hand-over (V)
+     - 0.769
+     - 0.775
+     - 0.747
+     - 0.744
+     - 0.716
+     - 0.791
+     - 0.796
+     - 0.709
+   * - start-up (us)
+     - 0.130
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0.105
+     - 0
+   * - droop over 32 us at 95 C (mV)
+     - 0.066
+     - 0.050
+     - 0.097
+     - 0.066
+     - 0.064
+     - 0.065
+     - 0.079
+     - 0.048
+   * - residue (mV)
+     - 0.266
+     - 0.024
+     - 0.0055
+     - 0.0077
+     - 0.011
+     - 0.023
+     - 0.026
+     - 0.0077
+   * - settle (us)
+     - 1.45
+     - 1.37
+     - 1.55
+     - 1.49
+     - 1.33
+     - 1.54
+     - 1.25
+     - 1.50
+   * - read history (mV)
+     - 0.189
+     - 0.064
+     - 0.016
+     - 0.032
+     - 0.082
+     - 0.0066
+     - 0.0013
+     - 0.031
+   * - test-mode gain error (%)
+     - -0.194
+     - -0.205
+     - 0.044
+     - -0.048
+     - -0.076
+     - -0.060
+     - -0.224
+     - 0.022
+   * - overload residue (mV)
+     - 1.04
+     - 1.49
+     - 0.378
+     - 0.086
+     - 0.127
+     - 0.030
+     - 0.126
+     - 0.881
+
+Three cases still miss there, and stand on the pending list. The sample-state phase margin of the CTIA loop is 44.4 degrees at ss, 1.62 V, -40 C with low R and C (62.0 at slow). In cycle 15 the 2 pF hold sits behind about 30 kOhm of sample switch, so above a few MHz the OTA drives little more than wiring and the loop crosses over near 19 MHz, where the fold and mirror poles act. 300 fF more on OUT_INT, tried in a scratch copy, raised the margin to 53.8 degrees but took read_history at slow from 0.19 to 0.75 mV. The overload residue is 1.49 mV at ss, 1.98 V, -40 C and 1.34 mV at fs, 1.62 V, 95 C, by the same mechanism as the open overload row at slow.
+
+Runs made outside CI for the review of the changed plan, on the same netlists: ``linearity`` at ff, 1.62 V, 95 C with low R and C gave INL 0.014% FS and a linear swing of 0.93 V, with the top point at 1.344 V, so the output clamp stays above the range there. ``droop`` at fs, 1.62 V, 95 C gave 0.137 mV over 32 us.
+
+Noise
+-----
+
+The estimate at typical from the same run is 144.7 uV rms (at most 200): 49.2 uV of OTA noise frozen when reset opens, 128.5 uV at OUT in the sample state (OTA, switches, references, the hold's own kT/C and the buffer), 40.8 uV of kT/C of the reset and 18.4 uV of photodiode charge taken at deselect. It was 178.3 uV before the buffer's bias line was filtered and the OTA reworked. The largest device contributors at OUT in the sample state, from a .noise run with a summary per device at typical on the schematic, are:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Before (uV rms)
+     - After (uV rms)
+   * - buffer output NMOS (xno)
+     - 55.6
+     - 54.6
+   * - buffer summing mirror (xnb2, xnb1)
+     - 55.2, 50.7
+     - 45.1, 42.7
+   * - buffer nulling resistor (xrz)
+     - 50.2
+     - 42.7
+   * - bias diode (xmn1 in bias)
+     - 34.8
+     - 7.0
+   * - buffer top current sources (xpt2, xpt1)
+     - 33.0, 30.3
+     - 26.7, 25.3
+   * - each OTA fold sink (16 before, 10 after)
+     - 18.0
+     - 16.3
+
+In the reset state the largest contributors at OUT_INT are the sample switch NMOS (53.9 uV), the lane switch NMOS (45.2 uV), the OTA's output NMOS cascode (42.7 uV) and the test injector (39.6 uV).
+
+CPU time
+--------
+
+The whole ``signoff run signoff/channel.toml`` above (three corners, the two hot low-supply crossings, 16 mismatch samples of testmode and of buffer_dc, and one planted fault) took 3 minutes 38 seconds of wall time and 23 minutes of CPU time on the 8-core build machine, one ngspice thread a run. ``signoff run signoff/core.toml`` took 9 seconds. ``make crossings`` took 6 minutes 16 seconds of wall time and 28 minutes of CPU time with eight cores.

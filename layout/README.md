@@ -10,7 +10,7 @@
 |---|---|---|
 | cap_array | 83.6 x 84.4 | 5 by 5 MIM units of 13.08 um, Ctest in the centre, the ten Cint units around it, 14 dummies |
 | ota | 217.3 x 32.6 | one row of 38 devices and two dummies, PMOS in one n-well |
-| reset_switch | 63.2 x 17.2 | one row of 27 devices, the clamp's two series stacks folded |
+| reset_switch | 58.0 x 17.2 | one row of 27 devices, the clamp's two series stacks folded |
 | lane_switch | 69.3 x 13.0 | one row of 16 devices |
 
 Every port is labelled on metal in its own cell with the schematic's name. Each cell's devices are a table in `core.py` (name, type, w, l and the drain, gate, source and bulk nets), so a change of size in a netlist is a change of one table entry.
