@@ -119,5 +119,5 @@ The channel's block testbenches were run at the crossings that the three corners
      - ``overload`` (rows ``overload_residue`` and ``overload_residue_hot_low_supply``).
    * - At ss, 1.62 V, -40 C with low R and C the CTIA loop in the sample state (cycle 15) has 44.4 degrees of phase margin. The hold's 2 pF sits behind about 30 kOhm of sample switch, so above a few MHz the OTA drives little more than wiring, and the loop crosses over near 19 MHz.
      - serious
-     - Open. 300 fF more on OUT_INT raised the margin to 53.8 degrees but left the reset too little time at slow (read_history 0.75 mV). The case is on the pending list.
+     - Open. In scratch copies, 300 fF more on OUT_INT raised the margin to 53.8 degrees but left the reset too little time at slow (read_history 0.75 mV), and 800 fF from the summing node to VSS, which lowers the feedback factor, gave 67.9 degrees with read_history 0.69 mV and INL 0.085% at slow. The fold and mirror poles of the OTA, set by its 2.5 uA cascodes, are the likely place for a fix. The case is on the pending list.
      - ``ctia_loop`` at the crossings (``make crossings``).

@@ -350,7 +350,7 @@ After the changes, with the four core leaves extracted and the CTIA loop testben
      - 0.126
      - 0.881
 
-Three cases still miss there, and stand on the pending list. The sample-state phase margin of the CTIA loop is 44.4 degrees at ss, 1.62 V, -40 C with low R and C (62.0 at slow). In cycle 15 the 2 pF hold sits behind about 30 kOhm of sample switch, so above a few MHz the OTA drives little more than wiring and the loop crosses over near 19 MHz, where the fold and mirror poles act. 300 fF more on OUT_INT, tried in a scratch copy, raised the margin to 53.8 degrees but took read_history at slow from 0.19 to 0.75 mV. The overload residue is 1.49 mV at ss, 1.98 V, -40 C and 1.34 mV at fs, 1.62 V, 95 C, by the same mechanism as the open overload row at slow.
+Three cases still miss there, and stand on the pending list. The sample-state phase margin of the CTIA loop is 44.4 degrees at ss, 1.62 V, -40 C with low R and C (62.0 at slow). In cycle 15 the 2 pF hold sits behind about 30 kOhm of sample switch, so above a few MHz the OTA drives little more than wiring and the loop crosses over near 19 MHz, where the fold and mirror poles act. In scratch copies, 300 fF more on OUT_INT raised the margin to 53.8 degrees but took read_history at slow from 0.19 to 0.75 mV, and 800 fF from the summing node to VSS gave 67.9 degrees with read_history 0.69 mV and INL 0.085% at slow. The overload residue is 1.49 mV at ss, 1.98 V, -40 C and 1.34 mV at fs, 1.62 V, 95 C, by the same mechanism as the open overload row at slow.
 
 Runs made outside CI for the review of the changed plan, on the same netlists: ``linearity`` at ff, 1.62 V, 95 C with low R and C gave INL 0.014% FS and a linear swing of 0.93 V, with the top point at 1.344 V, so the output clamp stays above the range there. ``droop`` at fs, 1.62 V, 95 C gave 0.137 mV over 32 us.
 
