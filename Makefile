@@ -3,7 +3,7 @@ CONFIGS := $(filter-out %.limits.toml,$(SIGNOFF_CONFIGS))
 PYTHON ?= python3
 CORNER ?= tt
 
-.PHONY: all deps rtl layout crossings sim test logic check signoff clean
+.PHONY: all deps rtl layout crossings sim model records plots flow test logic check signoff clean
 
 all: rtl
 
@@ -21,10 +21,6 @@ rtl: build/sequencer.vvp
 build/sequencer.vvp: rtl/sequencer.sv
 	@mkdir -p build
 	iverilog -g2012 -o $@ $<
-
-build/sequencer_tb.vvp: rtl/sequencer.sv tb/sequencer_tb.sv
-	@mkdir -p build
-	iverilog -g2012 -o $@ $^
 
 # integrator core GDS, drawn with the klayout module
 LAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
@@ -48,11 +44,36 @@ sim: deps rtl layout
 	signoff sim signoff/channel.toml steps --corner $(CORNER)
 	$(PYTHON) benches/plot_steps.py build/signoff/channel.sim.steps/spec/steps/$(CORNER)/channel.txt doc/steps.png
 
+# model bench at one corner: block runs, fitted parameters, model against transistors
+model: deps rtl layout
+	signoff sim signoff/channel.toml model --corner $(CORNER) --samples 0 --out build/model/$(CORNER)
+
+# long records on the model, outside CI, with each corner's fitted parameters
+RECORD_CORNERS := tt slow fast
+
+records: deps rtl layout
+	@mkdir -p build/records
+	@for corner in $(RECORD_CORNERS); do \
+		signoff sim signoff/channel.toml model --corner $$corner --samples 0 --out build/model/$$corner || exit 1; \
+		$(PYTHON) model/records.py build/model/$$corner/spec/model/$$corner/model.params build/records/$$corner \
+			> build/records/$$corner.txt; status=$$?; cat build/records/$$corner.txt; \
+		[ $$status -eq 0 ] || exit 1; \
+	done
+
+# sequencer through the stock OpenROAD flow, and its routed layout
+flow: build/.klayout
+	flow/run.sh
+	$(LAYOUT_PYTHON) flow/plot.py build/flow/results/sky130hd/sequencer/base/6_final.gds doc/sequencer_layout.png
+
+# datasheet plots from the last signoff run of the channel
+plots: deps
+	$(PYTHON) doc/plots.py build/signoff/channel doc
+
 test: deps
 	$(PYTHON) -m pytest -q tests
 
-logic: build/sequencer_tb.vvp
-	vvp -n $<
+logic:
+	$(PYTHON) tb/logic.py
 
 signoff: rtl layout
 	@for config in $(CONFIGS); do \

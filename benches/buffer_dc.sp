@@ -11,7 +11,7 @@ cadc out 0 2p
 
 .control
 set num_threads=1
-dc vin 0.35 1.25 2m
+dc vin 0.3 1.45 2m
 
 * offset and the pair currents, sensed inside the buffer
 let offset = (v(out)-v(inp))*1000
@@ -36,6 +36,16 @@ meas dc offset_dark find offset at=0.4
 meas dc offset_full find offset at=1.2
 let gain_error_pct = 100*(offset_full-offset_dark)/1000/0.8
 meas dc idd_dark find idd at=0.4
+* transfer table for the model
+* read off the 2 mV sweep grid, since meas would print every point as a figure
+let index = 0
+while index < 576
+  let level = v(inp)[index]
+  let point = offset[index]
+  echo "buffer_point $&level $&point"
+  let index = index + 10
+end
+
 echo "handover_v = $&handover"
 echo "offset_step_mv = $&offset_step_mv"
 echo "step_signed_mv = $&step_signed_mv"

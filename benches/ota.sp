@@ -27,23 +27,27 @@ vac inn servo dc 0 ac 1
 
 .control
 set num_threads=1
-let levels = vector(17)*0.05 + 0.4
-let gains = vector(17)
+let levels = vector(27)*0.05 + 0.2
+let gains = vector(27)
 let ends = vector(2)
 let index = 0
-while index < 17
+while index < 27
   let level = levels[index]
   alter vtarget dc = $&level
   ac lin 1 1 1
   let gains[index] = db(mag(v(out)))
+  let gain = gains[index]
+  echo "ota_point $&level $&gain"
   destroy
   let index = index + 1
 end
 
-let gain_min_db = vecmin(gains)
-let gain_0p4_db = gains[0]
-let gain_0p8_db = gains[8]
-let gain_1p2_db = gains[16]
+* the rows judge 0.4 to 1.2 V, and the model takes the whole table
+let inside = gains[4,20]
+let gain_min_db = vecmin(inside)
+let gain_0p4_db = gains[4]
+let gain_0p8_db = gains[12]
+let gain_1p2_db = gains[20]
 echo gain_min_db = $&gain_min_db
 echo gain_0p4_db = $&gain_0p4_db
 echo gain_0p8_db = $&gain_0p8_db

@@ -25,7 +25,7 @@ def plot(table_path, image_path, vdd):
     axis.set_ylabel("held output (V)")
     axis.set_ylim(0.2, 1.4)
     axis.grid(alpha=0.3)
-    axis.set_title("steps bench at typical, schematic: dark frame, then 100 to 400 nA", fontsize=9)
+    axis.set_title("steps bench at typical, core extracted, other blocks schematic: dark frame, then 100 to 400 nA", fontsize=9)
     figure.tight_layout()
     figure.savefig(image_path)
     for reading in readings:

@@ -188,3 +188,36 @@ Layout
 ------
 
 The integrator core (OTA, capacitor array, reset switch and lane switches) is drawn by ``layout/core.py`` with the klayout module. Each leaf is a cell of its own with its ports labelled on metal, and the core places them with straight wires. The array is 5 by 5 units of 13.08 um with Ctest in the centre, the ten Cint units point-symmetric about it and dummies with both plates on out elsewhere. Top plates join the summing node on metal 4, kept off the bottom plates, and bottom plates leave on metal 3. The OTA input pair is placed as a common centroid along one row between dummies. The channel is simulated with the four leaves extracted (capacitance only), and the wiring between them is carried by the integrator's wire loads, set at 0.1 fF/um from the route lengths that the script prints (264 um on sum, 75 um on out).
+
+Real-number model
+-----------------
+
+``model/channel_model.sv`` is a real-number SystemVerilog model of the channel. It runs under the sequencer RTL in Icarus with the lane currents and VTEST as real inputs and the held output as a real output, and it advances in 5 ns steps. Its equations are those of the circuit:
+
+* While ret is high, the integrator output sits at the reset level. When ret falls it moves to the start level, which carries the reset switch's pedestal.
+* Charge Q taken from the summing node raises the output by Q / (Cint (1 + (1 + Csum/Cint) / A(v))), where A(v) is the OTA's open-loop gain at the present output level and Csum is the photodiode, Ctest and wiring on the summing node. The selected lane's photocurrent is integrated this way, and in test mode the charge Ctest·VTEST arrives when tstep falls.
+* When sel falls, the lane's current keeps flowing for a short extra window (the switch drivers' delays, which may be negative) and the select pedestal is added. The output is limited at the clamp level.
+* A hold follows the integrator output while its sh line is high. When sh falls it keeps that level plus a pedestal that is linear in the level, and then drifts at the droop rate.
+* The read bus takes the level of the hold whose rd line is high. The buffer adds its offset, its gain error about 0.4 V and a hand-over step that follows a logistic curve around the hand-over voltage, and reaches that value with a first-order time constant.
+
+The parameters are written to a file of name and value pairs by ``model/fit.py`` from block runs made at the same corner, through the netlist that signoff supplies, so the drawn leaves are simulated extracted.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Block run
+   * - A(v), 0.2 to 1.5 V in 50 mV steps
+     - ``benches/ota.sp``, the OTA in its DC servo
+   * - Cint, Ctest
+     - ``benches/model_capacitors.sp``, the capacitor array at 100 kHz
+   * - Csum
+     - 1 pF photodiode plus Ctest plus the 26 fF summing-node wire load
+   * - reset and start levels, extra window, select pedestal, clamp level, hold pedestal and slope, droop, buffer time constant
+     - ``benches/model_slot.sp``, one slot of lane 0 at 0, 200 nA, 400 nA and 2 uA on fixed control waveforms, read at inner nodes
+   * - buffer offset, gain, hand-over voltage, width and step
+     - ``benches/buffer_dc.sp``, the buffer's DC transfer
+   * - held-output noise, for the dynamic range
+     - ``benches/noise.sp``
+
+The extra window is fitted so that the one-slot run at 400 nA is matched, so it also takes up any difference between the capacitor's value at 100 kHz and its charge over the full swing. The model bench (``model/bench.py``) then runs the transistor channel on the stimulus of ``benches/steps.sp`` (a dark frame, then 100, 200, 300 and 400 nA on lanes 0 to 3) and the model on the same stimulus, and reports the worst difference between their held readings. It also sweeps one lane after another on the model from dark to 800 nA in 8 nA steps and reports the linear swing over the held-output noise as the dynamic range.

@@ -121,3 +121,45 @@ The channel's block testbenches were run at the crossings that the three corners
      - serious
      - Open. In scratch copies, 300 fF more on OUT_INT raised the margin to 53.8 degrees but left the reset too little time at slow (read_history 0.75 mV), and 800 fF from the summing node to VSS, which lowers the feedback factor, gave 67.9 degrees with read_history 0.69 mV and INL 0.085% at slow. The fold and mirror poles of the OTA, set by its 2.5 uA cascodes, are the likely place for a fix. The case is on the pending list.
      - ``ctia_loop`` at the crossings (``make crossings``).
+
+Model, logic and planted faults
+-------------------------------
+
+The real-number model, the sequencer's self-checking testbench and the planted faults were checked against concrete cases, each run in a scratch copy of the project and listed with the run that covers it now.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 30 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covering run
+   * - In a sequencer whose tstep rose at the fall of ret and fell at cycle 3 (a step taken from the present cycle rather than the next), the model still gave the full test step, because it injected charge only when tstep fell. The transistor testmode testbench at tt gave a step of -0.005 mV, an error of -100%.
+     - serious
+     - The model also takes Ctest·VTEST off the summing node when tstep rises outside reset. The testbench's slot-table check caught the same sequencer (375 failures) before the fix.
+     - ``logic`` (rows ``logic_failures``, ``logic_checks``).
+   * - A misspelled park net on lane 0 (``tests/faults/park_unconnected.patch``) leaves its photodiode floating while other lanes integrate. In the model bench at tt its 100 nA reached the summing node through the off select switch, and lanes 2 and 3 read 204 and 205 mV high against the model.
+     - planted fault
+     - None needed. The model has no path for it, so the agreement row fails.
+     - ``model`` under the fault ``park_unconnected`` (row ``model_agreement``, 205.4 mV against 3 mV at tt).
+   * - One Cint unit left off both the schematic and the layout (``tests/faults/cint_unit_missing.patch``) keeps DRC and LVS clean and raises the gain by 11%.
+     - planted fault
+     - None needed.
+     - ``steps`` under the fault ``cint_unit_missing`` (row ``main_typical``).
+   * - The top plate of one Cint unit left off the summing node in the layout (``tests/faults/cint_top_plate_open.patch``).
+     - planted fault
+     - None needed.
+     - LVS in ``signoff run signoff/core.toml`` under the fault ``cint_top_plate_open``.
+   * - STEP_END of 0 rather than 1 (``tests/faults/test_step_in_reset.patch``) makes tstep fall on the same clock edge as ret, at the end of the reset cycle, so the test step has no margin from the reset opening. In the transistor testmode testbench at tt the step still counted (error -0.064%), so the held value cannot show it.
+     - planted fault
+     - None needed. The testbench checks tstep against its own slot table every cycle (188 failures in a scratch copy).
+     - ``logic`` under the fault ``test_step_in_reset`` (row ``logic_failures``).
+   * - With the cycle checks turned off, the held-value check alone was tried on a missing test step, a swapped lane order, a read of the previous lane, swapped lane-tag bits and a select one cycle short. Each failed the testbench (1734 to 3416 failures).
+     - checked
+     - None needed.
+     - ``logic``, with the check tolerance of 10 uV on the nominal model.
+   * - Reset test mutants: lane left out of reset gave 25 unknown outputs, and test_mode loaded into its synchroniser during reset gave 234.
+     - checked
+     - None needed.
+     - ``logic`` (row ``logic_reset``).

@@ -1,0 +1,364 @@
+nevctia datasheet
+=================
+
+nevctia is a four-lane received-power monitor front end for a quad optical transceiver on the SKY130 process. Each lane's monitor photodiode current, 0 to 400 nA full scale, is integrated for 7 us on a 3.5 pF MIM capacitor by one shared capacitive-feedback transimpedance amplifier (CTIA), sampled onto the lane's own 2 pF hold, and read through a rail-to-rail unity-gain buffer onto the 2 pF input of the chip's housekeeping ADC. The held output runs from 0.4 V (dark) to 1.2 V (full scale). A test mode steps VTEST onto a 350 fF capacitor drawn from the same unit as the integrating capacitor, which gives a dark gain check of 0.1 V for VTEST = 1.0 V. A sequencer clocked at 2 MHz runs the four lanes on a rolling 32 us frame and announces each settled reading with its lane number.
+
+Block diagram
+-------------
+
+::
+
+   IN0..IN3 --> lane switches (select, or park to VPARK) --+
+                                                           v
+   VTEST --> test injector --> Ctest --------------------> SUM --> OTA, Cint, reset switch --> OUT_INT
+                                                                                                 |
+                                 sample-and-hold x4 (2 pF, tracks OUT_INT in its own slot) <-----+
+                                           |
+                                 read bus (joined at cycle 13) --> buffer --> OUT --> ADC (2 pF)
+
+   bias (constant-gm with start-up) --> OTA, buffer
+   sequencer (CLK, RST_N, TEST_MODE) --> ret, sel, sh, rd, tstep --> switches
+                                     --> VALID, LANE[1:0], TEST --> ADC controller
+
+The integrator core (OTA, capacitor array, reset switch and lane switches) is drawn and is simulated from its extracted layout. The bias, buffer, sample-and-holds and test injector are simulated from their schematics. The blocks are described in the architecture document.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Type
+     - Description
+   * - VDD, VSS
+     - supply
+     - 1.62 to 1.98 V
+   * - IN0 to IN3
+     - analog in
+     - photodiode cathodes, anodes on VSS; the photocurrent leaves the pin
+   * - VREF
+     - analog in
+     - 0.4 V reference of the summing node, OTA gate only
+   * - VPARK
+     - analog in
+     - 0.4 V park level for lanes that are not integrated
+   * - VTEST
+     - analog in
+     - test-mode voltage, 1.0 V nominal
+   * - OUT
+     - analog out
+     - held output of the lane being read, 0.4 to 1.2 V, drives 2 pF
+   * - CLK
+     - digital in
+     - 2 MHz clock
+   * - RST_N
+     - digital in
+     - asynchronous reset, active low, released through two flops
+   * - TEST_MODE
+     - digital in
+     - asynchronous; taken at the end of a slot for the next slot
+   * - VALID
+     - digital out
+     - OUT carries a settled reading
+   * - LANE[1:0]
+     - digital out
+     - lane of the reading on OUT
+   * - TEST
+     - digital out
+     - the reading was integrated in test mode
+
+Timing
+------
+
+A slot is 16 cycles of 500 ns and belongs to one lane. Lane k is reset and selected at cycle 0, integrates from the fall of ret at the end of cycle 0 to the fall of sel[k] at the end of cycle 14 (7 us), and is sampled when sh[k] opens at the end of cycle 15. Its read starts at cycle 13 of its own slot, while the hold still tracks the integrator, and VALID is high for lane k during cycles 3 to 12 of the next slot, with LANE = k. A reading is therefore valid 2 us after the sample is taken, and the ADC should sample OUT late in the VALID window. Four slots make a 32 us frame, and each lane's reading is renewed once a frame.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cycle of slot k
+     - 0
+     - 1
+     - 2
+     - 3 to 12
+     - 13, 14
+     - 15
+   * - ret
+     - 1
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - sel[k]
+     - 1
+     - 1
+     - 1
+     - 1
+     - 1
+     - 0
+   * - sh[k]
+     - 1
+     - 1
+     - 1
+     - 1
+     - 1
+     - 1
+   * - rd[k-1] / rd[k]
+     - 1 / 0
+     - 1 / 0
+     - 1 / 0
+     - 1 / 0
+     - 0 / 1
+     - 0 / 1
+   * - tstep in test mode
+     - 1
+     - 1
+     - 0
+     - 0
+     - 0
+     - 0
+   * - VALID for lane k-1
+     - 0
+     - 0
+     - 0
+     - 1
+     - 0
+     - 0
+
+RST_N drives ret and every sh line high and every other sequencer output low, so every hold follows the reset level. VALID stays low for a lane until it has been sampled since reset. TEST_MODE is passed through two flops and applies from the next slot, so a reading is never half in test mode.
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - Min
+     - Typ
+     - Max
+     - Unit
+   * - Supply VDD
+     - 1.62
+     - 1.8
+     - 1.98
+     - V
+   * - Temperature
+     - -40
+     - 27
+     - 95
+     - C
+   * - Clock frequency
+     -
+     - 2
+     -
+     - MHz
+   * - VREF, VPARK (through 1 kOhm)
+     -
+     - 0.4
+     -
+     - V
+   * - VTEST (through 1 kOhm)
+     -
+     - 1.0
+     -
+     - V
+   * - Photodiode current, full scale
+     - 0
+     -
+     - 400
+     - nA
+   * - Photodiode capacitance
+     -
+     - 1
+     -
+     - pF
+   * - ADC load on OUT
+     -
+     - 2
+     -
+     - pF
+
+Electrical characteristics
+--------------------------
+
+Min and max are taken over the corners tt (1.8 V, 27 C), slow (ss, 1.62 V, -40 C, high R and C) and fast (ff, 1.98 V, 95 C, low R and C), and typical is tt. Offsets are untrimmed. The source column says where each figure comes from: "extracted" is a transistor simulation with the four core leaves from their extracted layout and the other blocks from their schematics, "schematic" has no drawn block in the circuit, and "model" is the real-number model with parameters from the block runs at that corner. Every transistor and model figure comes from the ``signoff run signoff/channel.toml`` of the run record's "Figures by corner", unless the table names another run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Characteristic
+     - Min
+     - Typ
+     - Max
+     - Unit
+     - Source
+   * - Transfer, held output rise per nA (linearity bench, fit over 0.4 to 1.2 V)
+     - 1.763
+     - 1.994
+     - 2.272
+     - mV/nA
+     - extracted
+   * - Gain error of four rising steps against I·7us/3.5pF (steps bench)
+     - -11.9
+     - -0.36
+     - 13.6
+     - %
+     - extracted
+   * - Dark level (steps bench)
+     - 0.4006
+     - 0.4007
+     - 0.4010
+     - V
+     - extracted
+   * - Integration nonlinearity, 0.4 to 1.2 V
+     -
+     - 0.008
+     - 0.059
+     - % FS
+     - extracted
+   * - Linear held-output swing at slow
+     - 0.881
+     -
+     -
+     - V
+     - extracted
+   * - OTA DC gain over 0.4 to 1.2 V
+     - 63.9
+     - 66.0
+     -
+     - dB
+     - extracted
+   * - Residue after a full-scale lane
+     -
+     - 0.007
+     - 0.27
+     - mV
+     - extracted
+   * - Full-scale reading after a full-scale lane, against after a dark one
+     -
+     - 0.032
+     - 0.19
+     - mV
+     - extracted
+   * - Dark lanes beside a lane at 10 times full scale
+     -
+     - 0.042
+     - 1.035
+     - mV
+     - extracted
+   * - Settling of OUT on 2 pF to 0.5 mV
+     -
+     - 1.35
+     - 1.55
+     - us
+     - extracted
+   * - Held-output noise, estimate from .noise plus kT/C
+     -
+     - 145
+     -
+     - uV rms
+     - extracted
+   * - Test-mode gain error against Ctest·VTEST/Cint
+     - -0.19
+     - -0.06
+     - 0.04
+     - %
+     - extracted
+   * - Test-mode gain error, 16 mismatch samples at tt
+     - -0.15
+     -
+     - 0.08
+     - %
+     - extracted
+   * - Supply current, mean over a frame
+     - 98
+     - 150
+     - 227
+     - uA
+     - extracted
+   * - Hold droop over 32 us at 95 C
+     - 0.060
+     - 0.064
+     - 0.066
+     - mV
+     - schematic
+   * - Buffer hand-over voltage
+     - 0.753
+     - 0.753
+     - 0.769
+     - V
+     - schematic
+   * - Buffer hand-over step, mismatch sigma at tt
+     -
+     - 0.72
+     -
+     - mV
+     - schematic
+   * - CTIA loop phase margin over reset, integrate and sample
+     - 62.0
+     - 73.4
+     -
+     - deg
+     - extracted
+   * - Buffer loop phase margin on 2 pF
+     - 76.2
+     - 77.3
+     -
+     - deg
+     - schematic
+   * - Bias start-up after the supply reaches 90%
+     -
+     - 0
+     - 0.13
+     - us
+     - schematic
+   * - Model against transistors, five currents 0 to 400 nA
+     -
+     - 0.072
+     - 0.38
+     - mV
+     - model and extracted
+   * - Dynamic range, linear swing over held-output noise
+     - 77.5
+     - 77.7
+     - 78.1
+     - dB
+     - model
+
+The supply current scales with the constant-gm bias, which is why it spans 98 uA at slow to 227 uA at fast. The spread of the gain over the corners is that of the MIM capacitance, which moves by up to 13% with the kit's capacitor corners. The largest INL at slow comes from one point, the 280 nA reading of lane 0 read right after lane 3, which lies 0.47 mV below the line while every other point at slow lies within 0.15 mV of it.
+
+At 1.62 V and 95 C, which the three corners never visit, the slow and fast processes give an OTA gain of 65.1 and 64.9 dB, settling in 1.49 and 1.55 us, residue of 0.008 and 0.006 mV, droop of 0.066 and 0.097 mV and overload residue of 0.086 and 0.378 mV.
+
+Main curves
+-----------
+
+.. figure:: transfer.png
+
+   Held output and INL against lane current at the three corners (linearity bench, 12 currents over three frames, core extracted).
+
+.. figure:: steps.png
+
+   Held output of the four-lane steps at typical (steps bench, core extracted): a dark frame, then 100, 200, 300 and 400 nA on lanes 0 to 3.
+
+.. figure:: testmode.png
+
+   Test mode at typical (testmode bench, core extracted): a dark frame, then a test-mode frame with a step of 0.1 V expected.
+
+.. figure:: noise.png
+
+   Held-output noise terms at typical, an estimate from .noise plus kT/C (noise bench, core extracted).
+
+.. figure:: core_layout.png
+
+   Integrator core layout: OTA, capacitor array, reset switch and lane switches.
+
+Known limits
+------------
+
+A dark lane read after a lane driven to ten times full scale can come out 1.035 mV low at slow, against 1 mV. After the clamped lane the buffer slews down at the start of the next read, and its input pulls the summing node below VREF through the bus and hold when the lane is deselected. The same mechanism gives 1.49 mV at ss, 1.98 V, -40 C and 1.34 mV at fs, 1.62 V, 95 C.
+
+The CTIA loop keeps 62 degrees of phase margin at slow but 44.4 degrees in the sample state at ss, 1.62 V, -40 C with low R and C, a crossing that the three corners do not visit.
+
+A second integrating-capacitor range for high-power lanes is not provided.

@@ -1,0 +1,224 @@
+import importlib.util
+import json
+import os
+
+import numpy as np
+import pytest
+
+import linearity
+import testmode
+from readings import MeasurementError, deck_params, read_table
+from synthetic import channel_run, write_table
+
+spec = importlib.util.spec_from_file_location(
+    "plots", os.path.join(os.path.dirname(__file__), "..", "doc", "plots.py"))
+plots = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(plots)
+
+CURRENTS = [0, 60e-9, 120e-9, 200e-9, 280e-9, 340e-9, 380e-9, 410e-9, 440e-9, 460e-9, 480e-9, 500e-9]
+CORNERS = {"tt": ("tt", 1.8, 27), "slow": ("ss", 1.62, -40), "fast": ("ff", 1.98, 95)}
+NOISE_LOG = """Note: Compatibility modes selected: hs a
+No. of Data Rows : 121
+reset_frozen_uv = 30
+sample_out_uv = 40
+ktc_reset_uv = 0
+ktc_diode_uv = 0
+held_uv = 50
+Note: Simulation executed from .control section
+"""
+CELLS = """* The cells of bench noise
+* ota, extracted by Magic
+.subckt ota vdd vss inp inn out ibias
+.ends
+* cap_array, extracted by Magic
+.subckt cap_array sum out tbot
+.ends
+* reset_switch, extracted by Magic
+.subckt reset_switch vdd vss sum out ret
+.ends
+* lane_switch, extracted by Magic
+.subckt lane_switch vdd vss in sum vpark sel
+.ends
+* buffer
+.subckt buffer_amp vdd vss inp inn out ibias
+.ends
+.subckt buffer vdd vss inp out ibias
+.ends
+"""
+
+
+def write(path, text):
+    with open(path, "w") as handle:
+        handle.write(text)
+    return str(path)
+
+
+# log figures
+
+def test_figures_are_read_among_other_lines(tmp_path):
+    path = write(tmp_path / "run.log", NOISE_LOG)
+    assert plots.log_figures(path, ["sample_out_uv", "reset_frozen_uv"]) == [40.0, 30.0]
+
+
+def test_missing_figure_fails(tmp_path):
+    path = write(tmp_path / "run.log", NOISE_LOG.replace("held_uv = 50\n", ""))
+    with pytest.raises(MeasurementError, match="held_uv"):
+        plots.log_figures(path, ["held_uv"])
+
+
+@pytest.mark.parametrize("line", ["held_uv = 5o", "held_uv =", "held_uv = nan", "held_uv = 50 uV"])
+def test_garbled_figure_fails(tmp_path, line):
+    path = write(tmp_path / "run.log", NOISE_LOG.replace("held_uv = 50", line))
+    with pytest.raises(MeasurementError):
+        plots.log_figures(path, ["held_uv"])
+
+
+def test_figure_given_twice_with_two_values_fails(tmp_path):
+    path = write(tmp_path / "run.log", NOISE_LOG + "held_uv = 60\n")
+    with pytest.raises(MeasurementError):
+        plots.log_figures(path, ["held_uv"])
+
+
+def test_missing_log_fails(tmp_path):
+    with pytest.raises(MeasurementError):
+        plots.log_figures(str(tmp_path / "run.log"), ["held_uv"])
+
+
+# noise terms
+
+def test_noise_total_is_a_root_sum_of_squares(tmp_path):
+    terms = plots.noise_terms(write(tmp_path / "run.log", NOISE_LOG))
+    assert terms["held_uv"] == 50.0
+    assert list(terms) == list(plots.NOISE_TERMS) + ["held_uv"]
+
+
+@pytest.mark.parametrize("total", ["70", "25", "100"])
+def test_noise_total_that_does_not_add_up_fails(tmp_path, total):
+    path = write(tmp_path / "run.log", NOISE_LOG.replace("held_uv = 50", f"held_uv = {total}"))
+    with pytest.raises(MeasurementError):
+        plots.noise_terms(path)
+
+
+# nonlinearity
+
+def test_residuals_have_the_sign_and_size_of_a_bump():
+    held = [0.4 + 2e6 * current for current in CURRENTS]
+    held[4] += 4e-3
+    slope, inside, residual = plots.fit_residuals(CURRENTS, held)
+    assert slope == pytest.approx(2e6, rel=2e-3)
+    assert np.all(inside <= 400e-9)
+    bump = list(inside).index(280e-9)
+    assert residual[bump] > 0.4
+    assert np.argmax(np.abs(residual)) == bump
+    assert np.max(np.abs(residual)) == pytest.approx(linearity.inl_pct(CURRENTS, held))
+
+
+def test_residuals_do_not_depend_on_the_order_of_points():
+    held = [0.4 + 2e6 * current + 1e-3 * np.sin(1e7 * current) for current in CURRENTS]
+    forward = plots.fit_residuals(CURRENTS, held)
+    backward = plots.fit_residuals(CURRENTS[::-1], held[::-1])
+    for first, second in zip(forward, backward):
+        assert np.allclose(first, second)
+    assert np.all(np.diff(forward[1]) > 0)
+
+
+# run labels
+
+def test_corner_from_the_deck_title(tmp_path):
+    slow = write(tmp_path / "slow.sp", "* run at ss, 1.62 V, -40 C, res high, cap high\n.end\n")
+    typical = write(tmp_path / "tt.sp", "* run at tt, 1.8 V, 27 C\n.end\n")
+    assert plots.condition(slow, "slow") == "slow (ss, 1.62 V, -40 C)"
+    assert plots.condition(typical, "tt") == "tt (1.8 V, 27 C)"
+
+
+def test_deck_without_a_corner_title_fails(tmp_path):
+    with pytest.raises(MeasurementError):
+        plots.condition(write(tmp_path / "run.sp", "nevctia linearity\n.end\n"), "tt")
+
+
+def test_netlist_source_from_the_cells_file(tmp_path):
+    core = write(tmp_path / "core.spice", CELLS)
+    assert plots.netlist_source(core) == "core extracted, other blocks schematic"
+    schematic = write(tmp_path / "schematic.spice", CELLS.replace(", extracted by Magic", ""))
+    assert plots.netlist_source(schematic) == "schematic"
+    partial = write(tmp_path / "partial.spice", CELLS.replace("* ota, extracted by Magic", "* ota"))
+    assert plots.netlist_source(partial) == "cap_array, reset_switch, lane_switch extracted, other blocks schematic"
+
+
+def test_cells_file_without_blocks_fails(tmp_path):
+    with pytest.raises(MeasurementError):
+        plots.netlist_source(write(tmp_path / "cells.spice", "* The cells of bench noise\n"))
+
+
+# whole run
+
+def bench(run, name, corner, levels, params, tests=None, post=None):
+    process, vdd, temperature = CORNERS[corner]
+    folder = run / "spec" / name / corner
+    folder.mkdir(parents=True)
+    write_table(folder / "channel.txt", channel_run(levels, vdd=vdd, step=20e-9, tests=tests))
+    text = " ".join(f"{key}={value}" for key, value in params.items())
+    write(folder / "run.sp", f"* run at {process}, {vdd} V, {temperature} C\n.param vdd={vdd}\n.param {text}\n.end\n")
+    write(folder / "cells.spice", CELLS)
+    if post:
+        data = read_table(str(folder / "channel.txt"))
+        figures = post.measure(data, deck_params(str(folder / "run.sp")), vdd)
+        write(folder / "post.log", "".join(f"{key} = {value:.6g}\n" for key, value in figures.items()))
+    return folder
+
+
+@pytest.fixture
+def run(tmp_path):
+    folder = tmp_path / "channel"
+    folder.mkdir()
+    write(folder / "report.json", json.dumps({"name": "channel", "verdict": "OPEN"}))
+    gains = {"tt": 2.0e6, "slow": 1.75e6, "fast": 2.25e6}
+    for corner, gain in gains.items():
+        levels = [min(0.4 + gain * current, 1.3) for current in CURRENTS]
+        params = {f"ipoint{n}": current for n, current in enumerate(CURRENTS)}
+        bench(folder, "linearity", corner, levels, params, post=linearity)
+    bench(folder, "testmode", "tt", [0.4] * 4 + [0.5] * 4, {"cint": 3.5e-12, "vtest_v": 1.0},
+          tests=[False] * 4 + [True] * 4, post=testmode)
+    noise = bench(folder, "noise", "tt", [0.4] * 4, {"cpd": 1e-12})
+    write(noise / "run.log", NOISE_LOG)
+    return folder
+
+
+def test_whole_run_draws_three_small_images(run, tmp_path, capsys):
+    doc = tmp_path / "doc"
+    assert plots.main([str(run), str(doc)]) == 0
+    for name in ("transfer", "testmode", "noise"):
+        size = os.path.getsize(doc / f"{name}.png")
+        assert 5_000 < size < 100_000
+    printed = capsys.readouterr().out
+    assert "slope 2.0000 mV/nA" in printed
+    assert "slope 1.7500 mV/nA" in printed
+    assert "steps 100.00, 100.00, 100.00, 100.00 mV against 100.0 mV" in printed
+
+
+@pytest.mark.parametrize("damage, message", [
+    ("channel", "channel.txt: no such file"),
+    ("post", "inl_pct = 0.25"),
+    ("column", "missing columns valid"),
+    ("report", "report.json: no such file"),
+    ("noise", "no ktc_diode_uv"),
+])
+def test_damaged_run_draws_nothing(run, tmp_path, damage, message, capsys):
+    slow = run / "spec" / "linearity" / "slow"
+    if damage == "channel":
+        os.remove(slow / "channel.txt")
+    elif damage == "post":
+        write(slow / "post.log", "inl_pct = 0.25\n")
+    elif damage == "column":
+        with open(slow / "channel.txt") as handle:
+            lines = handle.readlines()
+        lines[0] = lines[0].replace("valid", "vld")
+        write(slow / "channel.txt", "".join(lines))
+    elif damage == "report":
+        os.remove(run / "report.json")
+    elif damage == "noise":
+        write(run / "spec" / "noise" / "tt" / "run.log", NOISE_LOG.replace("ktc_diode_uv = 0\n", ""))
+    doc = tmp_path / "doc"
+    assert plots.main([str(run), str(doc)]) == 1
+    assert message in capsys.readouterr().err
+    assert not doc.exists() or not os.listdir(doc)

@@ -39,12 +39,15 @@ The four leaves of the integrator core (OTA, capacitor array, reset switch and l
 | Buffer hand-over step, mismatch sigma (mV) | at most 1 | 0.72 | | | met |
 | Full-scale lane read after a full-scale lane rather than a dark one (mV) | at most 1 | 0.032 | 0.189 | 0.008 | met |
 | Dark lanes beside a lane at ten times full scale (mV) | at most 1 | 0.042 | 1.035 | 0.082 | open at slow |
-| Model agreement, logic bench, sequencer flow | | | | | not built yet |
-| Dynamic range on the model (dB), stretch | at least 74 | | | | not built yet |
+| Model against transistors, five currents (mV) | at most 3 | 0.072 | 0.378 | 0.059 | met |
+| Dynamic range on the model (dB), stretch | at least 74 | 78.5 | 78.8 | MODEL_FAST_DR | met |
+| Sequencer testbench around the model: failures / checks | 0 / at least 1000 | 0 / 51456 | | | met |
+| Sequencer outputs unknown after reset | 0 | 0 | | | met |
+| Sequencer routed: setup / hold slack (ns), violations | at least 0, 0 | FLOW_FIGURES | | | met |
 
 At 1.62 V and 95 C, which the three corners never visit, project rows hold the slow and fast processes to the same limits (ss / ff): OTA gain 65.1 / 64.9 dB, settling 1.49 / 1.55 us, residue 0.008 / 0.006 mV, read history 0.032 / 0.016 mV, droop 0.066 / 0.097 mV and overload residue 0.086 / 0.378 mV. `signoff run signoff/core.toml` passes on the four drawn leaves: zero DRC errors in KLayout and Magic, LVS match, and an OTA gain of 65.9, 65.1 and 65.4 dB on the extracted OTA at tt, slow and fast.
 
-The run record in [doc/runs.rst](doc/runs.rst) holds the crossing tables, the noise terms and CPU times. The design and its timing are described in [doc/architecture.rst](doc/architecture.rst), the review of the plan in [doc/design_review.rst](doc/design_review.rst), the layout in [layout/README.md](layout/README.md), and every design failure met so far in [doc/failures/](doc/failures/). After `make check` the figures of each run are in `build/signoff/channel/spec/table.md`.
+The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives the pins, the timing of a slot, the operating conditions, the electrical characteristics and the main curves. The run record in [doc/runs.rst](doc/runs.rst) holds the crossing tables, the noise terms and CPU times. The design and its timing are described in [doc/architecture.rst](doc/architecture.rst), the review of the plan in [doc/design_review.rst](doc/design_review.rst), the layout in [layout/README.md](layout/README.md), and every design failure met so far in [doc/failures/](doc/failures/). After `make check` the figures of each run are in `build/signoff/channel/spec/table.md`.
 
 ![steps testbench at typical](doc/steps.png)
 
