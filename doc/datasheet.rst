@@ -331,6 +331,41 @@ The supply current scales with the constant-gm bias, which is why it spans 98 uA
 
 At 1.62 V and 95 C, which the three corners never visit, the slow and fast processes give an OTA gain of 65.1 and 64.9 dB, settling in 1.49 and 1.55 us, residue of 0.008 and 0.006 mV, droop of 0.066 and 0.097 mV and overload residue of 0.086 and 0.378 mV.
 
+Sequencer
+---------
+
+The sequencer (``rtl/sequencer.sv``) is synthesisable SystemVerilog. Its self-checking testbench runs it around the real-number model in Icarus and checks every output at every cycle against its own slot table, and the held value (within 10 uV of the nominal model's transfer) and the lane and test tags of every reading. Lanes change current between frames from dark to 400 nA, test mode is entered and left at each of the 16 cycles of a slot, and reset is asserted 24 times in mid-frame. A second testbench holds RST_N low from time zero with the clock running and TEST_MODE unknown, and counts unknown outputs after each reset.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Characteristic
+     - Value
+     - Run
+   * - Testbench checks / failures
+     - 51456 / 0
+     - ``logic`` (``tb/logic.py``)
+   * - Unknown outputs after reset
+     - 0
+     - ``logic``
+   * - Standard cells on sky130hd (flip-flops)
+     - 131 (35)
+     - ``flow`` (``flow/run.sh``)
+   * - Die, cell area with taps
+     - 70.1 x 70.1 um, 1728 um2
+     - ``flow``
+   * - Worst setup slack, slow / fast, 5% derate
+     - 3.77 / 4.62 ns
+     - ``flow``
+   * - Worst hold slack, slow / fast, 5% derate
+     - 0.38 / 0.12 ns
+     - ``flow``
+   * - Routing DRC violations and unrouted nets
+     - 0
+     - ``flow``
+
+The slow and fast corners of the flow are the kit's ss_n40C_1v60 and ff_100C_1v95 cell views, the nearest to the channel's slow and fast corners.
+
 Main curves
 -----------
 
@@ -353,6 +388,10 @@ Main curves
 .. figure:: core_layout.png
 
    Integrator core layout: OTA, capacitor array, reset switch and lane switches.
+
+.. figure:: sequencer_layout.png
+
+   Routed sequencer on sky130hd from the stock OpenROAD flow (``make flow``).
 
 Known limits
 ------------

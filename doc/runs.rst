@@ -1,7 +1,7 @@
 Run record
 ==========
 
-The four leaves of the integrator core (ota, cap_array, reset_switch and lane_switch) are simulated from their extracted layout, capacitance only, and every other block (bias, buffer, sample-and-hold and test injector) from its schematic. Every figure below comes from ngspice with the kit's combined models through ``signoff``, and says so where a figure comes from the schematic alone. No real-number model exists yet.
+The four leaves of the integrator core (ota, cap_array, reset_switch and lane_switch) are simulated from their extracted layout, capacitance only, and every other block (bias, buffer, sample-and-hold and test injector) from its schematic. Every figure below comes from ngspice with the kit's combined models through ``signoff``, and says so where a figure comes from the schematic alone or from the real-number model.
 
 Figures by corner
 -----------------
@@ -385,6 +385,68 @@ The estimate at typical from the same run is 144.7 uV rms (at most 200): 49.2 uV
      - 16.3
 
 In the reset state the largest contributors at OUT_INT are the sample switch NMOS (53.9 uV), the lane switch NMOS (45.2 uV), the OTA's output NMOS cascode (42.7 uV) and the test injector (39.6 uV).
+
+Model, logic and flow
+---------------------
+
+The model bench (``python3 model/bench.py``, a command bench of ``signoff/channel.toml``) fits the real-number model at each corner from its block runs, then compares the model with the transistor channel (core extracted, other blocks schematic) on the stimulus of the steps testbench. The figures below come from the same ``signoff run``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+   * - Worst held-output difference, model against transistors (mV), at most 3
+     - MODEL_AGREEMENT
+   * - Dynamic range on the model (dB), stretch, at least 74
+     - MODEL_DR
+   * - Linear swing on the model, 0 to 800 nA in 8 nA steps (V)
+     - MODEL_SWING
+   * - Held-output noise, estimate from .noise plus kT/C (uV rms)
+     - MODEL_NOISE
+   * - Cint at 100 kHz (pF)
+     - MODEL_CINT
+   * - Extra integration window fitted at 400 nA (ns)
+     - MODEL_WINDOW
+
+Under the planted fault ``park_unconnected`` the same bench at tt gave 205.4 mV (lanes 2 and 3 read 204 and 205 mV high on the transistors, since lane 0's 100 nA reached the summing node while they were integrated), in a scratch copy with ``signoff sim``.
+
+The sequencer's testbench around the nominal model (``python3 tb/logic.py``) made 51456 checks with no failure, 3416 of them on held values over 349 readings (52 dark, 45 at full scale, 189 test-mode and 190 normal slots). The reset testbench found no unknown output in 17240 samples. Under the planted fault ``test_step_in_reset`` the testbench reported 188 failures, all from the tstep check in cycle 1.
+
+The stock OpenROAD flow (``flow/run.sh``) placed 131 standard cells (35 flip-flops) with 52 taps in a 70.1 um square die. The routed block, timed with its extracted parasitics and a 5% derate, has a worst setup slack of 3.77 ns at slow and 4.62 ns at fast and a worst hold slack of 0.38 ns at slow and 0.12 ns at fast, with no routing DRC violation and no unrouted net. The worst setup path is the 5 ns bound from test_mode to its first flip-flop, and the worst hold check is the removal check of the synchronised reset. The flow took about 100 seconds of wall time on two cores.
+
+Long records on the model
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make records`` runs the model bench at each corner for its parameters and then ``model/records.py``: a linearity sweep of 161 currents from dark to 800 nA in 5 nA steps on each lane in turn, and 300 frames of fixed-seed random currents from 0 to 400 nA on every lane, each reading checked for its lane tag and held against the straight line of the sweep. These are model figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+   * - INL over 0.4 to 1.2 V, every lane (% FS)
+     - 0.0012
+     - 0.0014
+     - 0.0048
+   * - Linear swing from the dark level (V)
+     - 1.213
+     - 1.076
+     - 1.321
+   * - Random record: readings, wrong tags
+     - 1204, 0
+     - 1204, 0
+     - 1204, 0
+   * - Random record: worst distance from the line (mV)
+     - 0.010
+     - 0.010
+     - 0.040
+
+The linearity sweep gave the same figures on all four lanes. No reading failed its tag check, and ``make records`` exited 0 at each corner. The model's linearity is that of its fitted OTA gain table, so these records show the sequencing and the model's range rather than a transistor INL, which the linearity testbench measures.
 
 CPU time
 --------

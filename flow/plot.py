@@ -1,6 +1,9 @@
+import os
 import sys
 
-import klayout.lay as lay
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "layout"))
+
+from plot import render  # noqa: E402
 
 # outline layers of the placed cells, not in the kit's layer map
 LOGIC_BOXES = (1000, 0)
@@ -35,24 +38,7 @@ def add_cell_boxes(layout):
 def main():
     source = sys.argv[1] if len(sys.argv) > 1 else "build/flow/results/sky130hd/sequencer/base/6_final.gds"
     target = sys.argv[2] if len(sys.argv) > 2 else "doc/sequencer_layout.png"
-    view = lay.LayoutView()
-    view.set_config("background-color", "#ffffff")
-    view.set_config("grid-visible", "false")
-    view.set_config("text-visible", "false")
-    index = view.load_layout(source, True)
-    add_cell_boxes(view.cellview(index).layout())
-    view.clear_layers()
-    for (layer, datatype), colour, pattern in STYLE:
-        properties = lay.LayerPropertiesNode()
-        properties.source = f"{layer}/{datatype}@1"
-        properties.fill_color = colour
-        properties.frame_color = colour
-        properties.dither_pattern = pattern
-        properties.transparent = False
-        view.insert_layer(view.end_layers(), properties)
-    view.max_hier()
-    view.zoom_fit()
-    view.save_image(target, 800, 800)
+    render(source, target, STYLE, 800, 800, prepare=add_cell_boxes)
 
 
 if __name__ == "__main__":

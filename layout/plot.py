@@ -16,16 +16,16 @@ STYLE = [
 ]
 
 
-def main():
-    source = sys.argv[1] if len(sys.argv) > 1 else "build/layout/core.gds"
-    target = sys.argv[2] if len(sys.argv) > 2 else "doc/core_layout.png"
+def render(source, target, style, width, height, prepare=None):
     view = lay.LayoutView()
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
     view.set_config("text-visible", "false")
-    view.load_layout(source, True)
+    index = view.load_layout(source, True)
+    if prepare:
+        prepare(view.cellview(index).layout())
     view.clear_layers()
-    for (layer, datatype), colour, pattern in STYLE:
+    for (layer, datatype), colour, pattern in style:
         properties = lay.LayerPropertiesNode()
         properties.source = f"{layer}/{datatype}@1"
         properties.fill_color = colour
@@ -35,7 +35,13 @@ def main():
         view.insert_layer(view.end_layers(), properties)
     view.max_hier()
     view.zoom_fit()
-    view.save_image(target, 1000, 500)
+    view.save_image(target, width, height)
+
+
+def main():
+    source = sys.argv[1] if len(sys.argv) > 1 else "build/layout/core.gds"
+    target = sys.argv[2] if len(sys.argv) > 2 else "doc/core_layout.png"
+    render(source, target, STYLE, 1000, 500)
 
 
 if __name__ == "__main__":

@@ -40,10 +40,10 @@ The four leaves of the integrator core (OTA, capacitor array, reset switch and l
 | Full-scale lane read after a full-scale lane rather than a dark one (mV) | at most 1 | 0.032 | 0.189 | 0.008 | met |
 | Dark lanes beside a lane at ten times full scale (mV) | at most 1 | 0.042 | 1.035 | 0.082 | open at slow |
 | Model against transistors, five currents (mV) | at most 3 | 0.072 | 0.378 | 0.059 | met |
-| Dynamic range on the model (dB), stretch | at least 74 | 78.5 | 78.8 | MODEL_FAST_DR | met |
+| Dynamic range on the model (dB), stretch | at least 74 | 78.5 | 78.8 | 77.9 | met |
 | Sequencer testbench around the model: failures / checks | 0 / at least 1000 | 0 / 51456 | | | met |
 | Sequencer outputs unknown after reset | 0 | 0 | | | met |
-| Sequencer routed: setup / hold slack (ns), violations | at least 0, 0 | FLOW_FIGURES | | | met |
+| Routed sequencer, setup / hold slack at the flow's slow and fast corners (ns) | at least 0 | | 3.77 / 0.38 | 4.62 / 0.12 | met, 0 violations |
 
 At 1.62 V and 95 C, which the three corners never visit, project rows hold the slow and fast processes to the same limits (ss / ff): OTA gain 65.1 / 64.9 dB, settling 1.49 / 1.55 us, residue 0.008 / 0.006 mV, read history 0.032 / 0.016 mV, droop 0.066 / 0.097 mV and overload residue 0.086 / 0.378 mV. `signoff run signoff/core.toml` passes on the four drawn leaves: zero DRC errors in KLayout and Magic, LVS match, and an OTA gain of 65.9, 65.1 and 65.4 dB on the extracted OTA at tt, slow and fast.
 
@@ -59,16 +59,25 @@ Two commands set up a fresh machine and run everything:
 
 ```
 make sim      # four-lane transient at typical: prints the held outputs and writes doc/steps.png
-make check    # unit tests, the sequencer testbench in Icarus, then signoff run on each configuration
+make check    # unit tests, the sequencer testbenches in Icarus, then signoff run on each configuration
 ```
 
-`make crossings` runs every block's testbench at the crossings that the three corners never visit (outside CI, recorded in the run record).
+Other targets, outside CI:
 
-Both install pytest, NumPy and matplotlib from PyPI on first use. `bash .ci/run` also installs the Debian packages that the project needs and then runs `make check`. `doc/steps.png` is written by `make sim` (`benches/plot_steps.py`).
+| Target | Runs |
+|---|---|
+| `make model CORNER=tt` | the model bench at one corner: block runs, fitted parameters, the model against the transistor channel at five currents |
+| `make records` | long records on the model at tt, slow and fast: a 161-point linearity sweep on every lane and 300 frames of random lane currents |
+| `make flow` | the sequencer through the stock OpenROAD flow on sky130hd, and `doc/sequencer_layout.png` |
+| `make plots` | the datasheet's curves from the last `signoff run signoff/channel.toml` |
+| `make crossings` | every block's testbench at the crossings that the three corners never visit |
+| `make logic` | the sequencer's testbench around the model and its reset test in Icarus |
+
+Both set-up commands install pytest, NumPy and matplotlib from PyPI on first use. `bash .ci/run` also installs the Debian packages that the project needs and then runs `make check`. `doc/steps.png` is written by `make sim` (`benches/plot_steps.py`).
 
 ## Tools
 
-The project needs ngspice 45 with XSPICE d_cosim, Icarus Verilog, Python 3 with NumPy and matplotlib, the klayout Python module (from `$PYTHON_EXE` where it is set, else installed from PyPI by `make layout`), Magic and netgen for the extraction that signoff runs, the SKY130 kit in `$PDK_ROOT`, and `signoff`, the sign-off command installed on the build machine. `signoff run` judges every row of the specification over the corners and the mismatch run and prints a verdict as its last line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure stands in `signoff/pending`, the list of what is not met or not built yet, which `make check` prints after each run.
+The project needs ngspice 45 with XSPICE d_cosim, Icarus Verilog, OpenROAD-flow-scripts with OpenROAD and Yosys (in `$FLOW_HOME`, else `/opt/orfs/flow`), Python 3 with NumPy and matplotlib, the klayout Python module (from `$PYTHON_EXE` where it is set, else installed from PyPI by `make layout`), Magic and netgen for the extraction that signoff runs, the SKY130 kit in `$PDK_ROOT`, and `signoff`, the sign-off command installed on the build machine. `signoff run` judges every row of the specification over the corners and the mismatch run and prints a verdict as its last line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure stands in `signoff/pending`, the list of what is not met or not built yet, which `make check` prints after each run.
 
 ## Files
 
@@ -77,8 +86,10 @@ The project needs ngspice 45 with XSPICE d_cosim, Icarus Verilog, Python 3 with 
 | `spice/` | one subcircuit a block, and the whole channel |
 | `layout/` | the script that draws the integrator core, and its plot |
 | `rtl/` | the sequencer |
+| `model/` | the real-number model, its testbench under the sequencer, the parameter fit, the model bench and the long records |
+| `flow/` | the sequencer's OpenROAD flow script, constraints and layout plot |
 | `benches/` | the ngspice testbenches and their measurement scripts |
-| `tb/` | the sequencer's self-checking testbench |
+| `tb/` | the sequencer's self-checking testbench around the model, and its reset test |
 | `signoff/` | the sign-off configurations (channel and drawn core), the locked limits and the pending list |
 | `tests/` | unit tests of the measurement scripts, with planted faults in `tests/faults/` |
-| `doc/` | architecture, design review, design failures and run records |
+| `doc/` | datasheet, architecture, design review, design failures, run records and the datasheet's plots with their generator |
