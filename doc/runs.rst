@@ -446,7 +446,7 @@ Long records on the model
      - 0.010
      - 0.040
 
-The linearity sweep gave the same figures on all four lanes. No reading failed its tag check, and ``make records`` exited 0 at each corner. The model's linearity is that of its fitted OTA gain table, so these records show the sequencing and the model's range rather than a transistor INL, which the linearity testbench measures.
+The linearity sweep gave the same figures on all four lanes. No reading failed its tag check, and ``model/records.py`` exited 0 at each corner. At tt and slow it was run again by hand on the parameters of the same ``make records`` run, after the sweep was extended from 600 to 800 nA. The model's linearity is that of its fitted OTA gain table, so these records show the sequencing and the model's range rather than a transistor INL, which the linearity testbench measures.
 
 CPU time
 --------
