@@ -57,7 +57,7 @@ Every block is one hand-written SPICE subcircuit on the kit's 1.8 V devices. Eve
    * - sample-and-hold
      - ``spice/sample_hold.spice``
      - vdd vss in bus sh rd
-     - sample TG and read TG on low-Vt devices, long PMOS devices against leakage, 2 pF MIM hold
+     - sample TG (1.25/0.35 NMOS, 5/0.5 PMOS) and read TG (1/0.35 NMOS, 4/1 PMOS) on low-Vt devices, 2 pF MIM hold
    * - buffer
      - ``spice/buffer.spice``
      - vdd vss inp out ibias
@@ -76,6 +76,8 @@ Every block is one hand-written SPICE subcircuit on the kit's 1.8 V devices. Eve
      - the whole IP, with wire loads of 40 fF on OUT_INT, 40 fF on the bus, 30 fF on OUT and 10 fF on Ctest's bottom plate
 
 The sample and read switches are low-Vt on both sides, because a standard PMOS leaves the middle of the range with almost no overdrive at 1.62 V and -40 C. A low-Vt PMOS has little margin when its source sits near VDD. At 1.62 V a full-scale hold sits only 0.31 V below the gate of every open PMOS switch, so the PMOS devices are longer than the minimum (L = 0.5 um in the sample switch, L = 1 um in the read switch), where their subthreshold current at 95 C falls to 19 and 0.7 pA/um.
+
+The sample switch is wide for the sake of the CTIA loop. In cycle 15 the lane is deselected, the feedback factor is close to one, and the hold is most of the integrator's load. Above the corner of its switch resistance and 2 pF the hold no longer loads the OTA, which then drives little more than wiring, and the loop crosses over among the OTA's fold and mirror poles. The switch is most resistive near 0.85 V, where its NMOS and PMOS conduct about equally. At 1.25/0.35 and 5/0.5 it stays near 12 kOhm there at ss, 1.62 V, -40 C, so the hold stays on the output up to the crossover. The lane's hold is already on the output while the reset slews it, since sh[k] is high from cycle 0, so a lower switch resistance adds nothing for the reset to drive, unlike a capacitor on OUT_INT. The loop testbench takes the sample state at 0.5, 0.8, 0.85 and 1.2 V.
 
 The sequencer (``rtl/sequencer.sv``) runs from the 2 MHz bench clock. The benches run it inside ngspice through d_cosim with Icarus, and its outputs reach the switch drivers through bridges with 1 ns edges and 2 kOhm series resistors.
 

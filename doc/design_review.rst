@@ -119,8 +119,12 @@ The channel's block testbenches were run at the crossings that the three corners
      - ``overload`` (rows ``overload_residue`` and ``overload_residue_hot_low_supply``).
    * - At ss, 1.62 V, -40 C with low R and C the CTIA loop in the sample state (cycle 15) has 44.4 degrees of phase margin. The hold's 2 pF sits behind about 30 kOhm of sample switch, so above a few MHz the OTA drives little more than wiring, and the loop crosses over near 19 MHz.
      - serious
-     - Open. In scratch copies, 300 fF more on OUT_INT raised the margin to 53.8 degrees but left the reset too little time at slow (read_history 0.75 mV), and 800 fF from the summing node to VSS, which lowers the feedback factor, gave 67.9 degrees with read_history 0.69 mV and INL 0.085% at slow. The fold and mirror poles of the OTA, set by its 2.5 uA cascodes, are the likely place for a fix. The case is on the pending list.
-     - ``ctia_loop`` at the crossings (``make crossings``).
+     - The sample switch is 1.25/0.35 NMOS and 5/0.5 PMOS, near 12 kOhm at 0.85 V, so the hold loads the OTA up to the crossover: 67.7 degrees at that crossing and 71.0 at slow. Three added loads were tried first and are recorded in the design-failure note on the sample-state margin.
+     - ``ctia_loop`` at every corner (row ``ctia_stability``) and at the crossings (``make crossings``).
+   * - The loop testbench took the sample state at 0.8 V alone, but the sample switch is most resistive near 0.85 V. There the old switch gave 56.2 degrees at slow, which the row reported as 62.0.
+     - serious
+     - The testbench takes the sample state at 0.5, 0.8, 0.85 and 1.2 V, and the row holds the lowest.
+     - ``ctia_loop`` at every corner (row ``ctia_stability``).
 
 Model, logic and planted faults
 -------------------------------

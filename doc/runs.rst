@@ -350,9 +350,123 @@ After the changes, with the four core leaves extracted and the CTIA loop testben
      - 0.126
      - 0.881
 
-Three cases still miss there, and stand on the pending list. The sample-state phase margin of the CTIA loop is 44.4 degrees at ss, 1.62 V, -40 C with low R and C (62.0 at slow). In cycle 15 the 2 pF hold sits behind about 30 kOhm of sample switch, so above a few MHz the OTA drives little more than wiring and the loop crosses over near 19 MHz, where the fold and mirror poles act. In scratch copies, 300 fF more on OUT_INT raised the margin to 53.8 degrees but took read_history at slow from 0.19 to 0.75 mV, and 800 fF from the summing node to VSS gave 67.9 degrees with read_history 0.69 mV and INL 0.085% at slow. The overload residue is 1.49 mV at ss, 1.98 V, -40 C and 1.34 mV at fs, 1.62 V, 95 C, by the same mechanism as the open overload row at slow.
+With the sample switch widened to 1.25/0.35 NMOS and 5/0.5 PMOS, and the CTIA loop testbench taking the sample state at 0.5, 0.8, 0.85 and 1.2 V (``make crossings`` with ``CORES=5``, same netlists otherwise):
 
-Runs made outside CI for the review of the changed plan, on the same netlists: ``linearity`` at ff, 1.62 V, 95 C with low R and C gave INL 0.014% FS and a linear swing of 0.93 V, with the top point at 1.344 V, so the output clamp stays above the range there. ``droop`` at fs, 1.62 V, 95 C gave 0.137 mV over 32 us.
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ss_cold_1v62
+     - ss_cold_1v98
+     - ff_hot_1v62
+     - ss_hot_1v62
+     - sf
+     - fs
+     - ss_low_rc
+     - ff_high_rc
+   * - OTA gain (dB)
+     - 63.9
+     - 64.9
+     - 64.9
+     - 65.1
+     - 64.9
+     - 66.9
+     - 65.3
+     - 65.4
+   * - CTIA phase margin (deg)
+     - 71.0
+     - 70.0
+     - 64.9
+     - 71.1
+     - 70.3
+     - 65.7
+     - 67.7
+     - 66.3
+   * - buffer phase margin (deg)
+     - 77.6
+     - 78.9
+     - 75.0
+     - 79.4
+     - 76.8
+     - 77.9
+     - 75.3
+     - 80.8
+   * - buffer hand-over (V)
+     - 0.769
+     - 0.775
+     - 0.747
+     - 0.744
+     - 0.716
+     - 0.791
+     - 0.796
+     - 0.709
+   * - start-up (us)
+     - 0.130
+     - 0.000
+     - 0.000
+     - 0.000
+     - 0.000
+     - 0.000
+     - 0.105
+     - 0.000
+   * - droop over 32 us at 95 C (mV)
+     - 0.063
+     - 0.049
+     - 0.091
+     - 0.063
+     - 0.067
+     - 0.065
+     - 0.082
+     - 0.044
+   * - residue (mV)
+     - 0.206
+     - 0.0045
+     - 0.0079
+     - 0.0036
+     - 0.011
+     - 0.026
+     - 0.032
+     - 0.0097
+   * - settle (us)
+     - 1.43
+     - 1.55
+     - 1.60
+     - 1.59
+     - 1.55
+     - 1.60
+     - 1.57
+     - 1.60
+   * - read history (mV)
+     - 0.054
+     - 0.079
+     - 0.016
+     - 0.022
+     - 0.056
+     - 0.00096
+     - 0.0023
+     - 0.022
+   * - test-mode gain error (%)
+     - -0.193
+     - -0.215
+     - 0.182
+     - 0.041
+     - 0.099
+     - 0.057
+     - -0.214
+     - 0.144
+   * - overload residue (mV)
+     - 0.989
+     - 1.39
+     - 0.298
+     - 0.024
+     - 0.056
+     - 0.028
+     - 0.123
+     - 0.975
+
+Two cases still miss there, and stand on the pending list. The overload residue is 1.39 mV at ss, 1.98 V, -40 C and 1.17 mV at fs, 1.62 V, 95 C, by the mechanism described for the overload row, which is met at slow with 0.989 mV. Before the wider sample switch the sample-state margin of the CTIA loop was 44.4 degrees at ss, 1.62 V, -40 C with low R and C, because the 2 pF hold sat behind about 30 kOhm of switch and the loop crossed over near 19 MHz among the OTA's fold and mirror poles. In scratch copies, 300 fF more on OUT_INT raised it to 53.8 degrees but took read_history at slow from 0.19 to 0.75 mV, 800 fF from the summing node to VSS gave 67.9 degrees with read_history 0.69 mV and INL 0.085% at slow, and a 15 kOhm, 0.5 pF snubber on OUT_INT gave 65.6 degrees with read_history 2.09 mV at slow. The wider switch gives 67.7 degrees there, limited by the sample state at 0.85 V, and lowers the reset-state margin by about 5 degrees at every crossing.
+
+Runs made outside CI for the review of the changed plan, on the same netlists: ``linearity`` at ff, 1.62 V, 95 C with low R and C gave INL 0.014% FS and a linear swing of 0.93 V, with the top point at 1.344 V, so the output clamp stays above the range there. ``droop`` at fs, 1.62 V, 95 C gave 0.137 mV over 32 us, and 0.108 mV with the wider sample switch (``signoff sim`` of droop at fs with 1.62 V and 95 C in a scratch copy).
 
 Noise
 -----

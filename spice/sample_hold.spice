@@ -13,10 +13,12 @@ xsd3n sh_p sh_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.
 * sample switch
 * The pfet is l=0.5 because the l=0.35 bin leaks 0.2 nA/um at ff, 95 C and 1.62 V with
 * 1.31 V on its source, ten times more. The nfet at l=0.35 conducts three to five times
-* better than at l=0.15 from 0.85 to 0.9 V at slow, so the pair stays below 30 kOhm
-* there while w=0.5 keeps the dark-level pedestal near 0.3 mV.
-xsn in sh_n hold vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xsp in sh_p hold vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* better than at l=0.15 from 0.85 to 0.9 V at slow.
+* In cycle 15 the hold is most of the integrator's load, and the CTIA loop keeps 60 degrees
+* at ss, 1.62 V, -40 C with low R and C only while the pair stays near 12 kOhm at 0.85 V.
+* The widths are set for that, which puts the dark-level pedestal near -0.5 mV.
+xsn in sh_n hold vss sky130_fd_pr__nfet_01v8_lvt w=1.25 l=0.35 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
+xsp in sh_p hold vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * hold capacitor
 * the bottom plate sits on vss, so its substrate parasitic is shorted and only the small
