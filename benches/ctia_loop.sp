@@ -85,10 +85,12 @@ xread_state vdd 0 high high high 0 out_read ctia_open shift=0.4
 xsample_state vdd 0 0 high high 0 out_sample ctia_open shift=0.4
 
 * The hold decouples from the output above its switch's RC corner, and the sample switch
-* is most resistive near 0.85 V at slow, so the sample state is also taken at 0.5, 0.85
-* and 1.2 V.
+* is most resistive between 0.85 and 0.95 V, by corner, so the sample state is also taken
+* at 0.5, 0.85, 0.9, 0.95 and 1.2 V.
 xsample_low vdd 0 0 high high 0 out_sample_low ctia_open shift=0.1
 xsample_mid vdd 0 0 high high 0 out_sample_mid ctia_open shift=0.45
+xsample_upper vdd 0 0 high high 0 out_sample_upper ctia_open shift=0.5
+xsample_top vdd 0 0 high high 0 out_sample_top ctia_open shift=0.55
 xsample_high vdd 0 0 high high 0 out_sample_high ctia_open shift=0.8
 
 .control
@@ -105,6 +107,8 @@ let tv_read = -v(xread_state.ota_out)/v(out_read)
 let tv_sample = -v(xsample_state.ota_out)/v(out_sample)
 let tv_sample_low = -v(xsample_low.ota_out)/v(out_sample_low)
 let tv_sample_mid = -v(xsample_mid.ota_out)/v(out_sample_mid)
+let tv_sample_upper = -v(xsample_upper.ota_out)/v(out_sample_upper)
+let tv_sample_top = -v(xsample_top.ota_out)/v(out_sample_top)
 let tv_sample_high = -v(xsample_high.ota_out)/v(out_sample_high)
 
 * current injection
@@ -118,6 +122,8 @@ let ti_read = (1 + i(v.xread_state.vinj))/(-i(v.xread_state.vinj))
 let ti_sample = (1 + i(v.xsample_state.vinj))/(-i(v.xsample_state.vinj))
 let ti_sample_low = (1 + i(v.xsample_low.vinj))/(-i(v.xsample_low.vinj))
 let ti_sample_mid = (1 + i(v.xsample_mid.vinj))/(-i(v.xsample_mid.vinj))
+let ti_sample_upper = (1 + i(v.xsample_upper.vinj))/(-i(v.xsample_upper.vinj))
+let ti_sample_top = (1 + i(v.xsample_top.vinj))/(-i(v.xsample_top.vinj))
 let ti_sample_high = (1 + i(v.xsample_high.vinj))/(-i(v.xsample_high.vinj))
 
 * loop gain from both injections
@@ -127,6 +133,8 @@ let tv_read = ac1.tv_read
 let tv_sample = ac1.tv_sample
 let tv_sample_low = ac1.tv_sample_low
 let tv_sample_mid = ac1.tv_sample_mid
+let tv_sample_upper = ac1.tv_sample_upper
+let tv_sample_top = ac1.tv_sample_top
 let tv_sample_high = ac1.tv_sample_high
 let t_reset = (tv_reset*ti_reset - 1)/(tv_reset + ti_reset + 2)
 let t_integrate = (tv_integrate*ti_integrate - 1)/(tv_integrate + ti_integrate + 2)
@@ -134,6 +142,8 @@ let t_read = (tv_read*ti_read - 1)/(tv_read + ti_read + 2)
 let t_sample = (tv_sample*ti_sample - 1)/(tv_sample + ti_sample + 2)
 let t_sample_low = (tv_sample_low*ti_sample_low - 1)/(tv_sample_low + ti_sample_low + 2)
 let t_sample_mid = (tv_sample_mid*ti_sample_mid - 1)/(tv_sample_mid + ti_sample_mid + 2)
+let t_sample_upper = (tv_sample_upper*ti_sample_upper - 1)/(tv_sample_upper + ti_sample_upper + 2)
+let t_sample_top = (tv_sample_top*ti_sample_top - 1)/(tv_sample_top + ti_sample_top + 2)
 let t_sample_high = (tv_sample_high*ti_sample_high - 1)/(tv_sample_high + ti_sample_high + 2)
 let db_reset = db(t_reset)
 let db_integrate = db(t_integrate)
@@ -141,6 +151,8 @@ let db_read = db(t_read)
 let db_sample = db(t_sample)
 let db_sample_low = db(t_sample_low)
 let db_sample_mid = db(t_sample_mid)
+let db_sample_upper = db(t_sample_upper)
+let db_sample_top = db(t_sample_top)
 let db_sample_high = db(t_sample_high)
 let ph_reset = 180/pi*cph(t_reset)
 let ph_integrate = 180/pi*cph(t_integrate)
@@ -148,6 +160,8 @@ let ph_read = 180/pi*cph(t_read)
 let ph_sample = 180/pi*cph(t_sample)
 let ph_sample_low = 180/pi*cph(t_sample_low)
 let ph_sample_mid = 180/pi*cph(t_sample_mid)
+let ph_sample_upper = 180/pi*cph(t_sample_upper)
+let ph_sample_top = 180/pi*cph(t_sample_top)
 let ph_sample_high = 180/pi*cph(t_sample_high)
 
 meas ac f_reset when db_reset=0 fall=1
@@ -156,6 +170,8 @@ meas ac f_read when db_read=0 fall=1
 meas ac f_sample when db_sample=0 fall=1
 meas ac f_sample_low when db_sample_low=0 fall=1
 meas ac f_sample_mid when db_sample_mid=0 fall=1
+meas ac f_sample_upper when db_sample_upper=0 fall=1
+meas ac f_sample_top when db_sample_top=0 fall=1
 meas ac f_sample_high when db_sample_high=0 fall=1
 meas ac phase_reset find ph_reset at=f_reset
 meas ac phase_integrate find ph_integrate at=f_integrate
@@ -163,6 +179,8 @@ meas ac phase_read find ph_read at=f_read
 meas ac phase_sample find ph_sample at=f_sample
 meas ac phase_sample_low find ph_sample_low at=f_sample_low
 meas ac phase_sample_mid find ph_sample_mid at=f_sample_mid
+meas ac phase_sample_upper find ph_sample_upper at=f_sample_upper
+meas ac phase_sample_top find ph_sample_top at=f_sample_top
 meas ac phase_sample_high find ph_sample_high at=f_sample_high
 
 let pm_reset_deg = 180 + phase_reset
@@ -172,7 +190,9 @@ let pm_sample_0p8_deg = 180 + phase_sample
 let pm_sample_0p5_deg = 180 + phase_sample_low
 let pm_sample_0p85_deg = 180 + phase_sample_mid
 let pm_sample_1p2_deg = 180 + phase_sample_high
-let pm_sample_deg = min(min(pm_sample_0p8_deg, pm_sample_0p5_deg), min(pm_sample_0p85_deg, pm_sample_1p2_deg))
+let pm_sample_0p9_deg = 180 + phase_sample_upper
+let pm_sample_0p95_deg = 180 + phase_sample_top
+let pm_sample_deg = min(min(min(pm_sample_0p8_deg, pm_sample_0p5_deg), min(pm_sample_0p85_deg, pm_sample_1p2_deg)), min(pm_sample_0p9_deg, pm_sample_0p95_deg))
 let pm_deg = min(min(pm_reset_deg, pm_integrate_deg), min(pm_read_deg, pm_sample_deg))
 let ugf_reset_mhz = f_reset/1e6
 let ugf_integrate_mhz = f_integrate/1e6
@@ -187,6 +207,8 @@ echo pm_sample_deg = $&pm_sample_deg
 echo pm_sample_0p5_deg = $&pm_sample_0p5_deg
 echo pm_sample_0p8_deg = $&pm_sample_0p8_deg
 echo pm_sample_0p85_deg = $&pm_sample_0p85_deg
+echo pm_sample_0p9_deg = $&pm_sample_0p9_deg
+echo pm_sample_0p95_deg = $&pm_sample_0p95_deg
 echo pm_sample_1p2_deg = $&pm_sample_1p2_deg
 echo ugf_reset_mhz = $&ugf_reset_mhz
 echo ugf_integrate_mhz = $&ugf_integrate_mhz

@@ -167,3 +167,31 @@ The real-number model, the sequencer's self-checking testbench and the planted f
      - checked
      - None needed.
      - ``logic`` (row ``logic_reset``).
+
+Review of the wider sample switch
+---------------------------------
+
+The wider sample switch and the loop testbench's added levels were reviewed by a reviewer given only the specification and the changed plan, working by hand and with small simulations of the switch devices alone.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 30 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covering run
+   * - The plan said that the hold stays on the output up to the crossover. At ss, 1.62 V, -40 C and 0.86 V the new switch is 13.1 kOhm, so the hold branch turns resistive above 5.8 MHz, below the crossover. The margin comes from the switch resistance loading the output at the crossover, and from the lead it gives.
+     - moderate
+     - The plan now gives that mechanism. The loop testbench was also run in a scratch copy with the sample state at 0.82 to 0.88 V in 10 mV steps at ss, 1.62 V, -40 C with low R and C. The lowest margin was 67.6 degrees at 0.86 V, against 67.7 degrees at the testbench's 0.85 V, and at sf the sample state gave at least 91 degrees from 0.8 to 0.95 V. A case with the switch held open, proposed as a lower bound, was not added, since that state never occurs.
+     - ``ctia_loop`` at every corner (row ``ctia_stability``) and at the crossings, now with the sample state at 0.5, 0.8, 0.85, 0.9, 0.95 and 1.2 V.
+   * - The plan gave the full-scale hold as 0.31 V below VDD at 1.62 V and the PMOS leakage per um, which for a 5 um device reads as 95 pA, three times what the droop stretch row allows.
+     - minor
+     - The plan now says that 1.31 V is the full-scale hold at the low capacitor corner. The droop testbench holds 1.2 V and gives 0.091 mV at ff, 1.62 V, 95 C and 0.108 mV at fs, 1.62 V, 95 C.
+     - ``droop`` (stretch rows ``droop`` and ``droop_hot_low_supply``).
+   * - The sample switch's gate load rises from about 10 fF to 25 fF, and its driver must still open it well before the reset switch turns on.
+     - not shown
+     - The driver's last stages are 1/0.15 inverters, and the channel testbenches simulate the sample instant at every corner with the driver as drawn in the schematic.
+     - ``readout``, ``linearity`` and ``testmode`` at every corner.
+
+Cases worked in the same review without a failure: the charge injection and feedthrough of the wider switch from 0.4 to 1.4 V over nine combinations of process, supply and temperature (worst at fs, 1.98 V, 95 C, from -0.89 mV at dark to +3.23 mV at full scale, a gain error of 0.51% and at most 0.82 mV of nonlinearity against 4 mV), the reset-state margin, residue and read history, settling within 2 us, the kT/C of the hold (about 75 uV rms), and the 17 fF that the three open switches add to the integrator output.
