@@ -57,7 +57,7 @@ Every block is one hand-written SPICE subcircuit on the kit's 1.8 V devices. Eve
    * - sample-and-hold
      - ``spice/sample_hold.spice``
      - vdd vss in bus sh rd
-     - sample TG (1.25/0.35 NMOS, 5/0.5 PMOS) and read TG (1/0.35 NMOS, 4/1 PMOS) on low-Vt devices, 2 pF MIM hold
+     - sample TG (1.25/0.35 NMOS, 11/0.75 PMOS) and read TG (1/0.35 NMOS, 4/1 PMOS) on low-Vt devices, 2 pF MIM hold
    * - buffer
      - ``spice/buffer.spice``
      - vdd vss inp out ibias
@@ -75,9 +75,9 @@ Every block is one hand-written SPICE subcircuit on the kit's 1.8 V devices. Eve
      - vdd vss in0..in3 vref vpark vtest out ret sel0..sel3 sh0..sh3 rd0..rd3 tstep
      - the whole IP, with wire loads of 40 fF on OUT_INT, 40 fF on the bus, 30 fF on OUT and 10 fF on Ctest's bottom plate
 
-The sample and read switches are low-Vt on both sides, because a standard PMOS leaves the middle of the range with almost no overdrive at 1.62 V and -40 C. A low-Vt PMOS has little margin when its source sits near VDD. At 1.62 V a full-scale hold, which reaches 1.31 V at the low capacitor corner, sits only 0.31 V below the gate of every open PMOS switch, so the PMOS devices are longer than the minimum (L = 0.5 um in the sample switch, L = 1 um in the read switch), where their subthreshold current at 95 C falls to 19 and 0.7 pA/um.
+The sample and read switches are low-Vt on both sides, because a standard PMOS leaves the middle of the range with almost no overdrive at 1.62 V and -40 C. A low-Vt PMOS has little margin when its source sits near VDD. At 1.62 V a full-scale hold, which reaches 1.31 V at the low capacitor corner, sits only 0.31 V below the gate of every open PMOS switch, so the PMOS devices are longer than the minimum (L = 0.75 um in the sample switch, L = 1 um in the read switch). The sample PMOS matters most while a lane is clamped, because the lane read in that slot has its hold on the bus and its open sample PMOS between the bus and OUT_INT, which the clamp holds at 1.36 to 1.40 V with a 1.62 V supply. With its source there, the drain at 0.4 V and the gate and well at 1.62 V, the 11/0.75 sample PMOS leaks 52 to 178 pA at fs, 95 C, against 307 to 1010 pA for a 5/0.5 device. With the source at 1.31 V, a full-scale hold, it leaks 12 pA at fs, 95 C and 5.3 pA at ff, 95 C, against 68 and 20 pA.
 
-The sample switch is wide for the sake of the CTIA loop. In cycle 15 the lane is deselected, the feedback factor is close to one, and the hold is most of the integrator's load. Above the corner of the switch resistance and the 2 pF hold, near 6 MHz, the hold branch looks like the switch resistance alone. With the hold cut off, the OTA drives little more than wiring and the loop crosses over near 20 MHz among the OTA's fold and mirror poles (19.5 degrees of margin at ss, 1.62 V, -40 C with low R and C). The switch resistance then loads the output at the crossover, which lowers the crossover and adds phase lead, and a lower resistance does more of both. The switch is most resistive near 0.85 V, where its NMOS and PMOS conduct about equally. At 1.25/0.35 and 5/0.5 it stays near 12 kOhm there at ss, 1.62 V, -40 C, against 30 kOhm at 0.5/0.35 and 2/0.5. The lane's hold is already on the output while the reset slews it, since sh[k] is high from cycle 0, so a lower switch resistance adds nothing for the reset to drive, unlike a capacitor on OUT_INT. The loop testbench takes the sample state at 0.5, 0.8, 0.85, 0.9, 0.95 and 1.2 V.
+The sample switch is wide for the sake of the CTIA loop. In cycle 15 the lane is deselected, the feedback factor is close to one, and the hold is most of the integrator's load. Above the corner of the switch resistance and the 2 pF hold, near 6 MHz, the hold branch looks like the switch resistance alone. With the hold cut off, the OTA drives little more than wiring and the loop crosses over near 20 MHz among the OTA's fold and mirror poles (19.5 degrees of margin at ss, 1.62 V, -40 C with low R and C). The switch resistance then loads the output at the crossover, which lowers the crossover and adds phase lead, and a lower resistance does more of both. The switch is most resistive near 0.85 V, where its NMOS and PMOS conduct about equally. At 1.25/0.35 and 11/0.75 it stays near 12 kOhm there at ss, 1.62 V, -40 C, against 30 kOhm at 0.5/0.35 and 2/0.5; the 11/0.75 PMOS conducts 45 uS there, 13% more than a 5/0.5 one, which pays for most of its larger junctions. The lane's hold is already on the output while the reset slews it, since sh[k] is high from cycle 0, so a lower switch resistance adds nothing for the reset to drive, unlike a capacitor on OUT_INT. The loop testbench takes the sample state at 0.5, 0.8, 0.85, 0.9, 0.95 and 1.2 V.
 
 The sequencer (``rtl/sequencer.sv``) runs from the 2 MHz bench clock. The benches run it inside ngspice through d_cosim with Icarus, and its outputs reach the switch drivers through bridges with 1 ns edges and 2 kOhm series resistors.
 

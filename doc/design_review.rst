@@ -111,8 +111,8 @@ The channel's block testbenches were run at the crossings that the three corners
      - ``linearity`` at fast with 1.62 V and 95 C, run outside CI and recorded in the run record.
    * - At fs, 1.62 V, 95 C the low-Vt PMOS leaks 116 pA/um at L = 0.5 um against 19 pA/um at ff, so a sample PMOS of that length could use up the 31 pA that the droop stretch row allows with a hold at 1.32 V.
      - moderate (stretch row)
-     - None yet. The droop testbench holds 1.2 V, and at fs, 1.62 V, 95 C it shows 0.137 mV over 32 us. A hold at 1.32 V with fs transistors needs low capacitance as well, a crossing that the droop testbench does not reach.
-     - ``droop`` at fs with 1.62 V and 95 C, outside CI.
+     - The sample PMOS is now 11/0.75, which leaks 12 pA with its source at 1.31 V at fs, 95 C (5/0.5 leaked 68 pA), as recorded in the design-failure note on sample PMOS leakage beside a clamped lane. The droop testbench holds 1.2 V, and at fs, 1.62 V, 95 C it shows 0.077 mV over 32 us.
+     - ``droop`` and ``overload`` at fs with 1.62 V and 95 C (``make crossings``, outside CI).
    * - The clamp's loop stability while it conducts, and the start-up of the buffer's filtered bias line, are not given in the plan.
      - not shown
      - The overload testbench runs the clamp into conduction at every corner and at both hot low-supply crossings and recovers within the next slot. The start-up testbench covers the bias alone, not the buffer's filter.
@@ -193,5 +193,41 @@ The wider sample switch and the loop testbench's added levels were reviewed by a
      - not shown
      - The driver's last stages are 1/0.15 inverters, and the channel testbenches simulate the sample instant at every corner with the driver as drawn in the schematic.
      - ``readout``, ``linearity`` and ``testmode`` at every corner.
+   * - At fs, 1.62 V, 95 C the overload testbench gave 1.17 mV against 1 mV. The dark reading of lane 3 is taken while lane 0 is already clamped, and the open 5/0.5 sample PMOS of lane 3's hold leaks from OUT_INT into the hold on the bus.
+     - moderate
+     - The sample PMOS is now 11/0.75, and the case gives 0.409 mV, as recorded in the design-failure note on sample PMOS leakage beside a clamped lane.
+     - ``overload`` at fs with 1.62 V and 95 C (``make crossings``, outside CI).
 
 Cases worked in the same review without a failure: the charge injection and feedthrough of the wider switch from 0.4 to 1.4 V over nine combinations of process, supply and temperature (worst at fs, 1.98 V, 95 C, from -0.89 mV at dark to +3.23 mV at full scale, a gain error of 0.51% and at most 0.82 mV of nonlinearity against 4 mV), the reset-state margin, residue and read history, settling within 2 us, the kT/C of the hold (about 75 uV rms), and the 17 fF that the three open switches add to the integrator output.
+
+Review of the longer sample PMOS
+--------------------------------
+
+The change of the sample PMOS from 5/0.5 to 11/0.75 was reviewed by a reviewer given only the specification, the changed plan and the changed block, working with 29 small simulations of the switch devices, their driver and an ideal 2 pF hold over the five process corners, 1.62 and 1.98 V and -40 to 95 C.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 30 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covering run
+   * - The larger PMOS turns off after the NMOS, so more of its channel charge stays on the hold, and the step rises steeply above about 0.7 V. At ff, 1.62 V, -40 C the switch alone gives 2.80 mV of endpoint nonlinearity over 0.4 to 1.2 V (0.84 mV for 5/0.5), 3.1 mV with a 5 kOhm, 0.4 pF source, against the 4 mV that 0.5% FS allows.
+     - moderate
+     - None needed. The whole channel at that crossing gives INL 0.096% FS, and 0.055% at fs, 1.62 V, 95 C, as the linearity testbench measures it.
+     - ``linearity`` at ff, 1.62 V, -40 C and at fs, 1.62 V, 95 C (``signoff sim``, outside CI), and at every corner in CI (row ``inl``).
+   * - A straight line fitted to the hold step at 0.4, 0.8 and 1.2 V misses the step at 0.6 and 1.0 V by up to 1.87 mV (0.55 mV before), 62% of the 3 mV that the model's agreement allows.
+     - moderate
+     - None yet. The model bench at ff, 1.62 V, -40 C gives an agreement of 1.64 mV.
+     - ``model`` at every corner (row ``model_agreement``) and at ff, 1.62 V, -40 C (``signoff sim``, outside CI).
+   * - The leakage figures in the changed plan were taken with the source at 1.31 V, the full-scale hold, while a clamped OUT_INT sits at 1.36 to 1.40 V with 1.62 V. There the 11/0.75 device leaks 52 to 178 pA at fs, 95 C (5/0.5 307 to 1010 pA), and 209 pA at 1.98 V with OUT_INT 0.22 V below VDD.
+     - minor
+     - The plan now gives the leakage at the clamp level as well. The overload testbench gives 0.409 mV at fs, 1.62 V, 95 C and 0.079 mV at fs, 1.98 V, 95 C.
+     - ``overload`` at fs with 1.62 V and with 1.98 V at 95 C (``make crossings`` and ``signoff sim``, outside CI).
+   * - The switch is 13.2 kOhm at ss, 1.62 V, -40 C and 0.85 V, 10% above the plan's 12 kOhm, and each idle lane's switch puts 4.4 to 7.0 fF on OUT_INT (2.5 to 3.6 fF before). The reviewer could not check the loop margin without the OTA.
+     - not shown
+     - The loop testbench carries all four sample-and-holds, the bus and the buffer. It gives 65.7 degrees at ss, 1.62 V, -40 C with low R and C, and no lower margin from 0.8 to 0.9 V in 10 mV steps.
+     - ``ctia_loop`` at every corner (row ``ctia_stability``) and at the crossings.
+
+Cases worked in the same review without a failure: tracking at the sample instant (13.2 kOhm at most over 0.4 to 1.31 V, a 27 ns time constant against 0.5 us), the droop of a full-scale hold toward OUT_INT at 0.4 V (15.9 pA at fs, 1.62 V, 95 C with the hold at 1.32 V, or 0.25 mV over 32 us, where the 5/0.5 device gave 1.55 mV), the driver's added gate load (the PMOS is off 1.8 to 2.9 ns after sh falls, 0.2 to 0.4 ns later than before), the test-mode step error (at most 0.35% for a 0.1 V step), and the junction leakage of a dark hold (+1.4 pA through the PMOS against -1.6 pA through the NMOS).

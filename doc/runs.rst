@@ -350,7 +350,7 @@ After the changes, with the four core leaves extracted and the CTIA loop testben
      - 0.126
      - 0.881
 
-With the sample switch widened to 1.25/0.35 NMOS and 5/0.5 PMOS, and the CTIA loop testbench taking the sample state at 0.5, 0.8, 0.85 and 1.2 V (``make crossings`` with ``CORES=5``, same netlists otherwise):
+With the sample switch at 1.25/0.35 NMOS and 11/0.75 PMOS, and the CTIA loop testbench taking the sample state at 0.5, 0.8, 0.85, 0.9, 0.95 and 1.2 V (``make crossings`` with ``CORES=5``, 21 minutes of wall time and 84 minutes of CPU time, same netlists otherwise):
 
 .. list-table::
    :header-rows: 1
@@ -374,14 +374,14 @@ With the sample switch widened to 1.25/0.35 NMOS and 5/0.5 PMOS, and the CTIA lo
      - 65.3
      - 65.4
    * - CTIA phase margin (deg)
-     - 71.0
-     - 70.0
-     - 64.9
      - 71.1
-     - 70.3
+     - 70.0
+     - 65.0
+     - 71.1
+     - 70.4
      - 65.7
-     - 67.7
-     - 66.3
+     - 65.7
+     - 66.4
    * - buffer phase margin (deg)
      - 77.6
      - 78.9
@@ -401,70 +401,70 @@ With the sample switch widened to 1.25/0.35 NMOS and 5/0.5 PMOS, and the CTIA lo
      - 0.796
      - 0.709
    * - start-up (us)
-     - 0.130
-     - 0.000
-     - 0.000
-     - 0.000
-     - 0.000
-     - 0.000
-     - 0.105
-     - 0.000
+     - 0.13
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0.10
+     - 0
    * - droop over 32 us at 95 C (mV)
-     - 0.063
-     - 0.049
-     - 0.091
-     - 0.063
-     - 0.067
-     - 0.065
-     - 0.082
-     - 0.044
+     - 0.037
+     - 0.035
+     - 0.079
+     - 0.037
+     - 0.057
+     - 0.053
+     - 0.075
+     - 0.026
    * - residue (mV)
-     - 0.206
-     - 0.0045
-     - 0.0079
-     - 0.0036
+     - 0.21
+     - 0.0054
+     - 0.0085
+     - 0.0038
      - 0.011
      - 0.026
-     - 0.032
-     - 0.0097
+     - 0.031
+     - 0.0098
    * - settle (us)
-     - 1.43
+     - 1.62
      - 1.55
-     - 1.60
-     - 1.59
-     - 1.55
-     - 1.60
-     - 1.57
-     - 1.60
+     - 1.68
+     - 1.70
+     - 1.63
+     - 1.69
+     - 1.64
+     - 1.72
    * - read history (mV)
-     - 0.054
-     - 0.079
-     - 0.016
-     - 0.022
-     - 0.056
-     - 0.00096
+     - 0.083
+     - 0.080
+     - 0.017
+     - 0.020
+     - 0.051
+     - 0.00028
      - 0.0023
      - 0.022
    * - test-mode gain error (%)
-     - -0.193
-     - -0.215
-     - 0.182
-     - 0.041
-     - 0.099
-     - 0.057
-     - -0.214
-     - 0.144
+     - -0.191
+     - -0.212
+     - 0.250
+     - 0.0494
+     - 0.0934
+     - 0.0724
+     - -0.210
+     - 0.170
    * - overload residue (mV)
-     - 0.989
-     - 1.39
-     - 0.298
-     - 0.024
-     - 0.056
-     - 0.028
+     - 0.986
+     - 1.38
+     - 0.116
+     - 0.0652
+     - 0.0584
+     - 0.0280
      - 0.123
-     - 0.975
+     - 0.979
 
-Two cases still miss there, and stand on the pending list. The overload residue is 1.39 mV at ss, 1.98 V, -40 C and 1.17 mV at fs, 1.62 V, 95 C, by the mechanism described for the overload row, which is met at slow with 0.989 mV. Before the wider sample switch the sample-state margin of the CTIA loop was 44.4 degrees at ss, 1.62 V, -40 C with low R and C, because the 2 pF hold sat behind about 30 kOhm of switch and the loop crossed over near 19 MHz among the OTA's fold and mirror poles. In scratch copies, 300 fF more on OUT_INT raised it to 53.8 degrees but took read_history at slow from 0.19 to 0.75 mV, 800 fF from the summing node to VSS gave 67.9 degrees with read_history 0.69 mV and INL 0.085% at slow, and a 15 kOhm, 0.5 pF snubber on OUT_INT gave 65.6 degrees with read_history 2.09 mV at slow. The wider switch gives 67.7 degrees there, limited by the sample state at 0.85 V, and lowers the reset-state margin by about 5 degrees at every crossing.
+One case still misses there and stands on the pending list. The overload residue is 1.38 mV at ss, 1.98 V, -40 C, by the mechanism described for the overload row, which is met at slow with 0.986 mV. The same run took the overload testbench at fs, 1.62 V and 95 C through the hot low-supply rows, where it gave 0.409 mV. With a 5/0.5 sample PMOS that case gave 1.17 mV, because the lane read while the next lane is clamped gained charge through its sample switch, as recorded in the design-failure note on sample PMOS leakage beside a clamped lane. Before the wider sample switch the sample-state margin of the CTIA loop was 44.4 degrees at ss, 1.62 V, -40 C with low R and C, because the 2 pF hold sat behind about 30 kOhm of switch and the loop crossed over near 19 MHz among the OTA's fold and mirror poles. In scratch copies, 300 fF more on OUT_INT raised it to 53.8 degrees but took read_history at slow from 0.19 to 0.75 mV, 800 fF from the summing node to VSS gave 67.9 degrees with read_history 0.69 mV and INL 0.085% at slow, and a 15 kOhm, 0.5 pF snubber on OUT_INT gave 65.6 degrees with read_history 2.09 mV at slow. The wider switch gave 67.7 degrees there with a 5/0.5 PMOS and gives 65.7 degrees with the 11/0.75 PMOS, limited by the sample state at 0.85 V. A scan of the sample state at 0.75 V and from 0.8 to 0.9 V in 10 mV steps at that crossing, in a scratch copy of the loop testbench, found no lower margin than at 0.85 V.
 
 Runs made outside CI for the review of the changed plan, on the same netlists: ``linearity`` at ff, 1.62 V, 95 C with low R and C gave INL 0.014% FS and a linear swing of 0.93 V, with the top point at 1.344 V, so the output clamp stays above the range there. ``droop`` at fs, 1.62 V, 95 C gave 0.137 mV over 32 us, and 0.108 mV with the wider sample switch (``signoff sim`` of droop at fs with 1.62 V and 95 C in a scratch copy).
 
