@@ -195,31 +195,31 @@ Min and max are taken over the corners tt (1.8 V, 27 C), slow (ss, 1.62 V, -40 C
      - Unit
      - Source
    * - Transfer, held output rise per nA (linearity bench, fit over 0.4 to 1.2 V)
-     - 1.763
-     - 1.994
-     - 2.272
+     - 1.766
+     - 2.002
+     - 2.287
      - mV/nA
      - extracted
    * - Gain error of four rising steps against I·7us/3.5pF (steps bench)
      - -11.9
-     - -0.36
-     - 13.6
+     - -0.28
+     - 14.4
      - %
      - extracted
    * - Dark level (steps bench)
+     - 0.4003
+     - 0.4004
      - 0.4006
-     - 0.4007
-     - 0.4010
      - V
      - extracted
    * - Integration nonlinearity, 0.4 to 1.2 V
      -
-     - 0.008
-     - 0.059
+     - 0.085
+     - 0.085
      - % FS
      - extracted
    * - Linear held-output swing at slow
-     - 0.881
+     - 0.884
      -
      -
      - V
@@ -232,44 +232,44 @@ Min and max are taken over the corners tt (1.8 V, 27 C), slow (ss, 1.62 V, -40 C
      - extracted
    * - Residue after a full-scale lane
      -
-     - 0.007
-     - 0.27
+     - 0.005
+     - 0.21
      - mV
      - extracted
    * - Full-scale reading after a full-scale lane, against after a dark one
      -
-     - 0.032
-     - 0.19
+     - 0.016
+     - 0.083
      - mV
      - extracted
    * - Dark lanes beside a lane at 10 times full scale
      -
-     - 0.042
-     - 1.035
+     - 0.022
+     - 0.986
      - mV
      - extracted
    * - Settling of OUT on 2 pF to 0.5 mV
      -
-     - 1.35
-     - 1.55
+     - 1.67
+     - 1.67
      - us
      - extracted
    * - Held-output noise, estimate from .noise plus kT/C
      -
-     - 145
+     - 143
      -
      - uV rms
      - extracted
    * - Test-mode gain error against Ctest·VTEST/Cint
      - -0.19
-     - -0.06
-     - 0.04
+     - 0.06
+     - 0.22
      - %
      - extracted
    * - Test-mode gain error, 16 mismatch samples at tt
-     - -0.15
+     - -0.11
      -
-     - 0.08
+     - 0.18
      - %
      - extracted
    * - Supply current, mean over a frame
@@ -279,9 +279,9 @@ Min and max are taken over the corners tt (1.8 V, 27 C), slow (ss, 1.62 V, -40 C
      - uA
      - extracted
    * - Hold droop over 32 us at 95 C
-     - 0.060
-     - 0.064
-     - 0.066
+     - 0.037
+     - 0.054
+     - 0.055
      - mV
      - schematic
    * - Buffer hand-over voltage
@@ -297,8 +297,8 @@ Min and max are taken over the corners tt (1.8 V, 27 C), slow (ss, 1.62 V, -40 C
      - mV
      - schematic
    * - CTIA loop phase margin over reset, integrate and sample
-     - 62.0
-     - 73.4
+     - 63.4
+     - 68.1
      -
      - deg
      - extracted
@@ -316,20 +316,20 @@ Min and max are taken over the corners tt (1.8 V, 27 C), slow (ss, 1.62 V, -40 C
      - schematic
    * - Model against transistors, five currents 0 to 400 nA
      -
-     - 0.072
-     - 0.38
+     - 0.91
+     - 0.91
      - mV
      - model and extracted
    * - Dynamic range, linear swing over held-output noise
-     - 77.5
-     - 77.7
-     - 78.1
+     - 78.0
+     - 78.5
+     - 79.0
      - dB
      - model
 
-The supply current scales with the constant-gm bias, which is why it spans 98 uA at slow to 227 uA at fast. The spread of the gain over the corners is that of the MIM capacitance, which moves by up to 13% with the kit's capacitor corners. The largest INL at slow comes from one point, the 280 nA reading of lane 0 read right after lane 3, which lies 0.47 mV below the line while every other point at slow lies within 0.15 mV of it.
+The supply current scales with the constant-gm bias, which is why it spans 98 uA at slow to 227 uA at fast. The spread of the gain over the corners is that of the MIM capacitance, which moves by up to 13% with the kit's capacitor corners. The INL is a smooth bow of about 0.7 mV each way. It rose from 0.008% to 0.085% FS at tt when the sample PMOS went from 5/0.5 to 11/0.75, because the larger device leaves more of its channel charge on the hold above about 0.7 V.
 
-At 1.62 V and 95 C, which the three corners never visit, the slow and fast processes give an OTA gain of 65.1 and 64.9 dB, settling in 1.49 and 1.55 us, residue of 0.008 and 0.006 mV, droop of 0.066 and 0.097 mV and overload residue of 0.086 and 0.378 mV.
+At 1.62 V and 95 C, which the three corners never visit, the slow and fast processes give an OTA gain of 65.1 and 64.9 dB, settling in 1.70 and 1.68 us, residue of 0.004 and 0.009 mV, droop of 0.037 and 0.079 mV and overload residue of 0.065 and 0.116 mV.
 
 Sequencer
 ---------
@@ -396,8 +396,6 @@ Main curves
 Known limits
 ------------
 
-A dark lane read after a lane driven to ten times full scale can come out 1.035 mV low at slow, against 1 mV. After the clamped lane the buffer slews down at the start of the next read, and its input pulls the summing node below VREF through the bus and hold when the lane is deselected. The same mechanism gives 1.49 mV at ss, 1.98 V, -40 C and 1.34 mV at fs, 1.62 V, 95 C.
-
-The CTIA loop keeps 62 degrees of phase margin at slow but 44.4 degrees in the sample state at ss, 1.62 V, -40 C with low R and C, a crossing that the three corners do not visit.
+A dark lane read after a lane driven to ten times full scale comes out 0.986 mV low at slow, within the 1 mV limit by 1%, and 1.38 mV low at ss, 1.98 V, -40 C, a crossing that the three corners do not visit (``make crossings``), where it misses the limit. After the clamped lane the buffer slews down at the start of the next read, and its input pulls the summing node below VREF through the bus and hold when the lane is deselected.
 
 A second integrating-capacitor range for high-power lanes is not provided.

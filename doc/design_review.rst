@@ -119,7 +119,7 @@ The channel's block testbenches were run at the crossings that the three corners
      - ``overload`` (rows ``overload_residue`` and ``overload_residue_hot_low_supply``).
    * - At ss, 1.62 V, -40 C with low R and C the CTIA loop in the sample state (cycle 15) has 44.4 degrees of phase margin. The hold's 2 pF sits behind about 30 kOhm of sample switch, so above a few MHz the OTA drives little more than wiring, and the loop crosses over near 19 MHz.
      - serious
-     - The sample switch is 1.25/0.35 NMOS and 5/0.5 PMOS, near 12 kOhm at 0.85 V, so the hold loads the OTA up to the crossover: 67.7 degrees at that crossing and 71.0 at slow. Three added loads were tried first and are recorded in the design-failure note on the sample-state margin.
+     - The sample switch is 1.25/0.35 NMOS and 5/0.5 PMOS, near 12 kOhm at 0.85 V, so the hold loads the OTA up to the crossover: 67.7 degrees at that crossing and 71.0 at slow. With the later 11/0.75 PMOS the figures are 65.7 and 71.1 degrees. Three added loads were tried first and are recorded in the design-failure note on the sample-state margin.
      - ``ctia_loop`` at every corner (row ``ctia_stability``) and at the crossings (``make crossings``).
    * - The loop testbench took the sample state at 0.8 V alone, but the sample switch is most resistive near 0.85 V. There the old switch gave 56.2 degrees at slow, which the row reported as 62.0.
      - serious
@@ -146,7 +146,7 @@ The real-number model, the sequencer's self-checking testbench and the planted f
    * - A misspelled park net on lane 0 (``tests/faults/park_unconnected.patch``) leaves its photodiode floating while other lanes integrate. In the model bench at tt its 100 nA reached the summing node through the off select switch, and lanes 2 and 3 read 204 and 205 mV high against the model.
      - planted fault
      - None needed. The model has no path for it, so the agreement row fails.
-     - ``model`` under the fault ``park_unconnected`` (row ``model_agreement``, 205.4 mV against 3 mV at tt).
+     - ``model`` under the fault ``park_unconnected`` (row ``model_agreement``, 207.97 mV against 3 mV at tt in the fault check of the CI run).
    * - One Cint unit left off both the schematic and the layout (``tests/faults/cint_unit_missing.patch``) keeps DRC and LVS clean and raises the gain by 11%.
      - planted fault
      - None needed.
@@ -157,7 +157,7 @@ The real-number model, the sequencer's self-checking testbench and the planted f
      - LVS in ``signoff run signoff/core.toml`` under the fault ``cint_top_plate_open``.
    * - STEP_END of 0 rather than 1 (``tests/faults/test_step_in_reset.patch``) makes tstep fall on the same clock edge as ret, at the end of the reset cycle, so the test step has no margin from the reset opening. In the transistor testmode testbench at tt the step still counted (error -0.064%), so the held value cannot show it.
      - planted fault
-     - None needed. The testbench checks tstep against its own slot table every cycle (188 failures in a scratch copy).
+     - None needed. The testbench checks tstep against its own slot table every cycle (188 failures in a scratch copy and in the fault check of the CI run).
      - ``logic`` under the fault ``test_step_in_reset`` (row ``logic_failures``).
    * - With the cycle checks turned off, the held-value check alone was tried on a missing test step, a swapped lane order, a read of the previous lane, swapped lane-tag bits and a select one cycle short. Each failed the testbench (1734 to 3416 failures).
      - checked

@@ -6,7 +6,7 @@ The four leaves of the integrator core (ota, cap_array, reset_switch and lane_sw
 Figures by corner
 -----------------
 
-The figures below come from one whole ``signoff run signoff/channel.toml`` on this machine with the sources as committed, which ended SIGNOFF OPEN. signoff labels them "on the schematic" because some blocks of each testbench are not drawn. Stretch rows gate nothing.
+The figures below come from the whole CI run on a clean clone (``bash .ci/run``, which calls ``make check``) with the sources as committed, whose ``signoff run signoff/channel.toml`` ended SIGNOFF PASS. signoff labels them "on the schematic" because some blocks of each testbench are not drawn. Stretch rows gate nothing.
 
 .. list-table::
    :header-rows: 1
@@ -16,49 +16,49 @@ The figures below come from one whole ``signoff run signoff/channel.toml`` on th
      - slow
      - fast
    * - Integration nonlinearity, 0.4 to 1.2 V (% FS), at most 0.5
-     - 0.0079
-     - 0.059
-     - 0.0031
+     - 0.085
+     - 0.058
+     - 0.074
    * - Linear held-output swing (V), at least 0.8 at slow
      - -
-     - 0.881
+     - 0.884
      - -
    * - OTA DC gain over 0.4 to 1.2 V (dB), at least 60
      - 66.0
      - 63.9
      - 64.8
    * - Residue after a full-scale lane (mV), at most 1
-     - 0.0070
-     - 0.266
-     - 0.013
+     - 0.0053
+     - 0.209
+     - 0.012
    * - Settling on 2 pF to 0.5 mV (us), at most 2
-     - 1.35
-     - 1.45
-     - 1.55
+     - 1.67
+     - 1.62
+     - 1.67
    * - Held-output noise, estimate from .noise and kT/C (uV rms), at most 200 at tt
-     - 145
+     - 143
      - -
      - -
    * - Test-mode gain error (%), within 1
-     - -0.063
-     - -0.194
-     - 0.045
+     - 0.063
+     - -0.191
+     - 0.215
    * - Supply current (uA), at most 200 at tt
      - 150
      - -
      - -
    * - Hold droop over 32 us at 95 C (mV), stretch, at most 0.5
-     - 0.064
-     - 0.066
-     - 0.060
+     - 0.054
+     - 0.037
+     - 0.055
    * - Gain error of four rising steps (%), within 3 at tt, 20 at every corner
-     - -0.356
+     - -0.283
      - -11.9
-     - 13.6
+     - 14.4
    * - CTIA loop phase margin (deg), at least 60
-     - 73.4
-     - 62.0
-     - 68.4
+     - 68.1
+     - 71.1
+     - 63.4
    * - Buffer loop phase margin (deg), at least 60
      - 77.3
      - 77.6
@@ -72,15 +72,23 @@ The figures below come from one whole ``signoff run signoff/channel.toml`` on th
      - 0.769
      - 0.753
    * - Full-scale lane read after a full-scale lane rather than a dark one (mV), at most 1
-     - 0.032
-     - 0.189
-     - 0.0077
+     - 0.016
+     - 0.083
+     - 0.0069
    * - Dark lanes beside a lane at ten times full scale (mV), at most 1
-     - 0.042
-     - 1.04
-     - 0.082
+     - 0.022
+     - 0.986
+     - 0.033
+   * - Model against transistors, five currents (mV), at most 3
+     - 0.91
+     - 0.50
+     - 0.91
+   * - Dynamic range on the model (dB), stretch, at least 74
+     - 78.5
+     - 79.0
+     - 78.0
 
-The gain error of four rising steps at typical is -0.36%, of which about 0.33% is the 11.4 fF that the extracted array adds between the sum and out wiring. The test-mode gain error over 16 fixed-seed mismatch samples at typical lies between -0.15% and 0.08%, and the mismatch sigma of the buffer's hand-over step is 0.72 mV (at most 1). The row on overload at slow is on the pending list.
+The gain error of four rising steps at typical is -0.28%, against -0.36% with the 5/0.5 sample PMOS. The test-mode gain error over 16 fixed-seed mismatch samples at typical lies between -0.106% and 0.176%, and the mismatch sigma of the buffer's hand-over step is 0.72 mV (at most 1). The overload row at slow is met by 1%.
 
 Hot at low supply
 -----------------
@@ -97,20 +105,20 @@ The project rows at 1.62 V and 95 C run the slow and fast processes with their o
      - 65.1
      - 64.9
    * - Settling (us), at most 2
-     - 1.49
-     - 1.55
+     - 1.70
+     - 1.68
    * - Residue (mV), at most 1
-     - 0.0077
-     - 0.0055
+     - 0.0038
+     - 0.0085
    * - Read history (mV), at most 1
-     - 0.032
-     - 0.016
+     - 0.020
+     - 0.017
    * - Hold droop (mV), stretch, at most 0.5
-     - 0.066
-     - 0.097
+     - 0.037
+     - 0.079
    * - Overload residue (mV), at most 1
-     - 0.086
-     - 0.378
+     - 0.065
+     - 0.116
 
 Integrator core
 ---------------
@@ -471,7 +479,7 @@ Runs made outside CI for the review of the changed plan, on the same netlists: `
 Noise
 -----
 
-The estimate at typical from the same run is 144.7 uV rms (at most 200): 49.2 uV of OTA noise frozen when reset opens, 128.5 uV at OUT in the sample state (OTA, switches, references, the hold's own kT/C and the buffer), 40.8 uV of kT/C of the reset and 18.4 uV of photodiode charge taken at deselect. It was 178.3 uV before the buffer's bias line was filtered and the OTA reworked. The largest device contributors at OUT in the sample state, from a .noise run with a summary per device at typical on the schematic, are:
+The estimate at typical from the same run is 143.2 uV rms (at most 200): 44.7 uV of OTA noise frozen when reset opens, 128.4 uV at OUT in the sample state (OTA, switches, references, the hold's own kT/C and the buffer), 40.8 uV of kT/C of the reset and 18.4 uV of photodiode charge taken at deselect. It was 178.3 uV before the buffer's bias line was filtered and the OTA reworked. The largest device contributors at OUT in the sample state, from an earlier .noise run with a summary per device at typical on the schematic, with the 5/0.5 sample PMOS and before and after the buffer and OTA changes, are:
 
 .. list-table::
    :header-rows: 1
@@ -498,7 +506,7 @@ The estimate at typical from the same run is 144.7 uV rms (at most 200): 49.2 uV
      - 18.0
      - 16.3
 
-In the reset state the largest contributors at OUT_INT are the sample switch NMOS (53.9 uV), the lane switch NMOS (45.2 uV), the OTA's output NMOS cascode (42.7 uV) and the test injector (39.6 uV).
+In the reset state of that run the largest contributors at OUT_INT are the sample switch NMOS (53.9 uV), the lane switch NMOS (45.2 uV), the OTA's output NMOS cascode (42.7 uV) and the test injector (39.6 uV).
 
 Model, logic and flow
 ---------------------
@@ -513,23 +521,35 @@ The model bench (``python3 model/bench.py``, a command bench of ``signoff/channe
      - slow
      - fast
    * - Worst held-output difference, model against transistors (mV), at most 3
-     - MODEL_AGREEMENT
+     - 0.91
+     - 0.50
+     - 0.91
    * - Dynamic range on the model (dB), stretch, at least 74
-     - MODEL_DR
+     - 78.5
+     - 79.0
+     - 78.0
    * - Linear swing on the model, 0 to 800 nA in 8 nA steps (V)
-     - MODEL_SWING
+     - 1.200
+     - 1.085
+     - 1.331
    * - Held-output noise, estimate from .noise plus kT/C (uV rms)
-     - MODEL_NOISE
+     - 143.2
+     - 122.2
+     - 167.3
    * - Cint at 100 kHz (pF)
-     - MODEL_CINT
+     - 3.512
+     - 3.971
+     - 3.082
    * - Extra integration window fitted at 400 nA (ns)
-     - MODEL_WINDOW
+     - -1.5
+     - 2.6
+     - -2.4
 
-Under the planted fault ``park_unconnected`` the same bench at tt gave 205.4 mV (lanes 2 and 3 read 204 and 205 mV high on the transistors, since lane 0's 100 nA reached the summing node while they were integrated), in a scratch copy with ``signoff sim``.
+Under the planted fault ``park_unconnected`` the same run's fault check gave an agreement of 207.97 mV at tt and 161.08 mV at its lowest corner, against 3 mV. In an earlier scratch run at tt (``signoff sim``, 205.4 mV) lanes 2 and 3 read 204 and 205 mV high on the transistors, since lane 0's 100 nA reached the summing node while they were integrated.
 
-The sequencer's testbench around the nominal model (``python3 tb/logic.py``) made 51456 checks with no failure, 3416 of them on held values over 349 readings (52 dark, 45 at full scale, 189 test-mode and 190 normal slots). The reset testbench found no unknown output in 17240 samples. Under the planted fault ``test_step_in_reset`` the testbench reported 188 failures, all from the tstep check in cycle 1.
+The sequencer's testbench around the nominal model (``python3 tb/logic.py``) made 51456 checks with no failure, 3416 of them on held values over 349 readings (52 dark, 45 at full scale, 189 test-mode and 190 normal slots). The reset testbench found no unknown output in 17240 samples. Under the planted fault ``test_step_in_reset`` the testbench reported 188 failures in the same run's fault check, all from the tstep check in cycle 1 (an earlier scratch run).
 
-The stock OpenROAD flow (``flow/run.sh``) placed 131 standard cells (35 flip-flops) with 52 taps in a 70.1 um square die. The routed block, timed with its extracted parasitics and a 5% derate, has a worst setup slack of 3.77 ns at slow and 4.62 ns at fast and a worst hold slack of 0.38 ns at slow and 0.12 ns at fast, with no routing DRC violation and no unrouted net. The worst setup path is the 5 ns bound from test_mode to its first flip-flop, and the worst hold check is the removal check of the synchronised reset. The flow took about 100 seconds of wall time on two cores.
+The stock OpenROAD flow (``flow/run.sh``) placed 131 standard cells (35 flip-flops) with 52 taps in a 70.1 um square die. The routed block, timed with its extracted parasitics and a 5% derate, has a worst setup slack of 3.77 ns at slow and 4.62 ns at fast and a worst hold slack of 0.38 ns at slow and 0.12 ns at fast, with no routing DRC violation and no unrouted net. The worst setup path is the 5 ns bound from test_mode to its first flip-flop, and the worst hold check is the removal check of the synchronised reset. An earlier run of the flow alone took about 100 seconds of wall time on two cores.
 
 Long records on the model
 ~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -565,4 +585,4 @@ The linearity sweep gave the same figures on all four lanes. No reading failed i
 CPU time
 --------
 
-The whole ``signoff run signoff/channel.toml`` above (three corners, the two hot low-supply crossings, 16 mismatch samples of testmode and of buffer_dc, and one planted fault) took 3 minutes 38 seconds of wall time and 23 minutes of CPU time on the 8-core build machine, one ngspice thread a run. ``signoff run signoff/core.toml`` took 9 seconds. ``make crossings`` took 6 minutes 16 seconds of wall time and 28 minutes of CPU time with eight cores.
+The whole CI run on a clean clone (``bash .ci/run`` with an empty HOME: package checks, unit tests, the sequencer testbenches, the core layout, then ``signoff run`` on both configurations) took 21 minutes 16 seconds of wall time and 117 minutes of CPU time (6899 s user, 104 s system) on the 8-core build machine, one ngspice thread a run. Within it, the spec part of ``signoff run signoff/channel.toml`` (three corners, the two hot low-supply crossings, 16 mismatch samples of testmode and of buffer_dc, the model bench at each corner, the logic testbenches and the sequencer flow) took 816 s and its three planted faults 378 s. ``signoff run signoff/core.toml`` took about 20 seconds. ``make crossings`` with ``CORES=5`` took 20 minutes 57 seconds of wall time and 84 minutes of CPU time.

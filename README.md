@@ -21,31 +21,31 @@ The four leaves of the integrator core (OTA, capacitor array, reset switch and l
 
 | Row | Limit | tt | slow | fast | Status |
 |---|---|---|---|---|---|
-| Integration nonlinearity, 0.4 to 1.2 V (% FS) | at most 0.5 | 0.008 | 0.059 | 0.003 | met |
-| Linear held-output swing (V) | at least 0.8 at slow | | 0.881 | | met |
+| Integration nonlinearity, 0.4 to 1.2 V (% FS) | at most 0.5 | 0.085 | 0.058 | 0.074 | met |
+| Linear held-output swing (V) | at least 0.8 at slow | | 0.884 | | met |
 | OTA DC gain over 0.4 to 1.2 V (dB) | at least 60 | 66.0 | 63.9 | 64.8 | met |
-| Residue after a full-scale lane (mV) | at most 1 | 0.007 | 0.266 | 0.013 | met |
-| Settling on 2 pF to 0.5 mV (us) | at most 2 | 1.35 | 1.45 | 1.55 | met |
-| Held-output noise, estimate from .noise and kT/C (uV rms) | at most 200 at tt | 145 | | | met |
-| Test-mode gain error (%) | within 1 | -0.06 | -0.19 | 0.04 | met |
-| Test-mode gain error, 16 mismatch samples (%) | within 1 | -0.15 to 0.08 | | | met |
+| Residue after a full-scale lane (mV) | at most 1 | 0.005 | 0.209 | 0.012 | met |
+| Settling on 2 pF to 0.5 mV (us) | at most 2 | 1.67 | 1.62 | 1.67 | met |
+| Held-output noise, estimate from .noise and kT/C (uV rms) | at most 200 at tt | 143 | | | met |
+| Test-mode gain error (%) | within 1 | 0.06 | -0.19 | 0.22 | met |
+| Test-mode gain error, 16 mismatch samples (%) | within 1 | -0.11 to 0.18 | | | met |
 | Supply current (uA) | at most 200 at tt | 150 | | | met |
-| Hold droop over 32 us at 95 C (mV), stretch | at most 0.5 | 0.064 | 0.066 | 0.060 | met |
-| Gain error of four rising steps (%) | within 3 at tt, 20 at every corner | -0.36 | -11.9 | 13.6 | met |
-| CTIA loop phase margin (deg) | at least 60 | 73.4 | 62.0 | 68.4 | met |
+| Hold droop over 32 us at 95 C (mV), stretch | at most 0.5 | 0.054 | 0.037 | 0.055 | met |
+| Gain error of four rising steps (%) | within 3 at tt, 20 at every corner | -0.28 | -11.9 | 14.4 | met |
+| CTIA loop phase margin (deg) | at least 60 | 68.1 | 71.1 | 63.4 | met |
 | Buffer loop phase margin (deg) | at least 60 | 77.3 | 77.6 | 76.2 | met |
 | Bias start-up (us) | at most 10 | 0 | 0.13 | 0 | met |
 | Buffer hand-over (V) | 0.6 to 0.8 | 0.753 | 0.769 | 0.753 | met |
 | Buffer hand-over step, mismatch sigma (mV) | at most 1 | 0.72 | | | met |
-| Full-scale lane read after a full-scale lane rather than a dark one (mV) | at most 1 | 0.032 | 0.189 | 0.008 | met |
-| Dark lanes beside a lane at ten times full scale (mV) | at most 1 | 0.042 | 1.035 | 0.082 | open at slow |
-| Model against transistors, five currents (mV) | at most 3 | 0.072 | 0.378 | 0.059 | met |
-| Dynamic range on the model (dB), stretch | at least 74 | 78.5 | 78.8 | 77.9 | met |
+| Full-scale lane read after a full-scale lane rather than a dark one (mV) | at most 1 | 0.016 | 0.083 | 0.007 | met |
+| Dark lanes beside a lane at ten times full scale (mV) | at most 1 | 0.022 | 0.986 | 0.033 | met |
+| Model against transistors, five currents (mV) | at most 3 | 0.91 | 0.50 | 0.91 | met |
+| Dynamic range on the model (dB), stretch | at least 74 | 78.5 | 79.0 | 78.0 | met |
 | Sequencer testbench around the model: failures / checks | 0 / at least 1000 | 0 / 51456 | | | met |
 | Sequencer outputs unknown after reset | 0 | 0 | | | met |
 | Routed sequencer, setup / hold slack at the flow's slow and fast corners (ns) | at least 0 | | 3.77 / 0.38 | 4.62 / 0.12 | met, 0 violations |
 
-At 1.62 V and 95 C, which the three corners never visit, project rows hold the slow and fast processes to the same limits (ss / ff): OTA gain 65.1 / 64.9 dB, settling 1.49 / 1.55 us, residue 0.008 / 0.006 mV, read history 0.032 / 0.016 mV, droop 0.066 / 0.097 mV and overload residue 0.086 / 0.378 mV. `signoff run signoff/core.toml` passes on the four drawn leaves: zero DRC errors in KLayout and Magic, LVS match, and an OTA gain of 65.9, 65.1 and 65.4 dB on the extracted OTA at tt, slow and fast.
+At 1.62 V and 95 C, which the three corners never visit, project rows hold the slow and fast processes to the same limits (ss / ff): OTA gain 65.1 / 64.9 dB, settling 1.70 / 1.68 us, residue 0.004 / 0.009 mV, read history 0.020 / 0.017 mV, droop 0.037 / 0.079 mV and overload residue 0.065 / 0.116 mV. The planted faults (a missing unit of the integrating capacitor, an unconnected park switch and a test step during reset) each fail their row in the same run. One crossing still misses outside CI: at ss, 1.98 V, -40 C a dark lane read after a clamped lane comes out 1.38 mV low (`make crossings`), which stands in `signoff/pending`. `signoff run signoff/core.toml` passes on the four drawn leaves: zero DRC errors in KLayout and Magic, LVS match, and an OTA gain of 65.9, 65.1 and 65.4 dB on the extracted OTA at tt, slow and fast.
 
 The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives the pins, the timing of a slot, the operating conditions, the electrical characteristics and the main curves. The run record in [doc/runs.rst](doc/runs.rst) holds the crossing tables, the noise terms and CPU times. The design and its timing are described in [doc/architecture.rst](doc/architecture.rst), the review of the plan in [doc/design_review.rst](doc/design_review.rst), the layout in [layout/README.md](layout/README.md), and every design failure met so far in [doc/failures/](doc/failures/). After `make check` the figures of each run are in `build/signoff/channel/spec/table.md`.
 
