@@ -564,23 +564,23 @@ Long records on the model
      - slow
      - fast
    * - INL over 0.4 to 1.2 V, every lane (% FS)
-     - 0.0012
+     - 0.0013
      - 0.0014
-     - 0.0048
+     - 0.0047
    * - Linear swing from the dark level (V)
-     - 1.213
-     - 1.076
-     - 1.321
+     - 1.200
+     - 1.085
+     - 1.330
    * - Random record: readings, wrong tags
      - 1204, 0
      - 1204, 0
      - 1204, 0
    * - Random record: worst distance from the line (mV)
+     - 0.011
      - 0.010
-     - 0.010
-     - 0.040
+     - 0.042
 
-The linearity sweep gave the same figures on all four lanes. No reading failed its tag check, and ``model/records.py`` exited 0 at each corner. At tt and slow it was run again by hand on the parameters of the same ``make records`` run, after the sweep was extended from 600 to 800 nA. The model's linearity is that of its fitted OTA gain table, so these records show the sequencing and the model's range rather than a transistor INL, which the linearity testbench measures.
+The linearity sweep gave the same figures on all four lanes. No reading failed its tag check, and ``model/records.py`` exited 0 at each corner. The figures come from ``make records`` with the 11/0.75 sample PMOS, which took 26 minutes of wall time on one core. The model's linearity is that of its fitted OTA gain table and its straight-line hold pedestal, so these records show the sequencing and the model's range rather than a transistor INL, which the linearity testbench measures (0.085% FS at tt, against 0.0013% here).
 
 CPU time
 --------
