@@ -83,6 +83,20 @@ def lane_steps(params):
     return [(t0 + frame - 4e-6 + lane * SLOT + 5e-9, lane, current) for lane, current in enumerate(currents)]
 
 
+def schedule(t0, currents_by_frame):
+    """Stimulus events that give lane k of frame f its current, after a dark frame 0."""
+    events = []
+    for frame, currents in enumerate(currents_by_frame, start=1):
+        for lane, current in enumerate(currents):
+            events.append((t0 + frame * FRAME - 4e-6 + lane * SLOT, lane, current))
+    return events
+
+
+def compile_model(vvp):
+    subprocess.run(["iverilog", "-g2012", "-o", vvp] + [os.path.join(ROOT, source) for source in MODEL_SOURCES],
+                   check=True)
+
+
 def write_stimulus(path, events):
     with open(path, "w") as handle:
         for when, lane, current in sorted(events):
@@ -117,11 +131,7 @@ def sweep_events(t0):
     """Lane currents from dark to beyond full scale, one reading each, lane 0 first."""
     count = int(round(SWEEP_TOP / SWEEP_STEP)) + 1
     currents = [index * SWEEP_STEP for index in range(count)]
-    events = []
-    for index, current in enumerate(currents):
-        frame, lane = divmod(index, 4)
-        events.append((t0 + (frame + 1) * FRAME - 4e-6 + lane * SLOT, lane, current))
-    return currents, events
+    return currents, schedule(t0, [currents[start:start + 4] for start in range(0, count, 4)])
 
 
 def dynamic_range_db(swing, noise):
@@ -162,8 +172,7 @@ def main():
         deck = deck_params(os.path.join(ROOT, CHANNEL_DECK))
         release, t0 = need(deck, "t_release", "t0")
         vvp = os.path.join(workdir, "model.vvp")
-        sources = [os.path.join(ROOT, source) for source in MODEL_SOURCES]
-        subprocess.run(["iverilog", "-g2012", "-o", vvp] + sources, check=True)
+        compile_model(vvp)
         stimulus = os.path.join(workdir, "channel.stimulus")
         write_stimulus(stimulus, lane_steps(deck))
         table, _ = run_model(workdir, vvp, params_path, stimulus, "model", 84e-6, release)
@@ -182,6 +191,7 @@ def main():
         if len(held) != len(currents):
             raise MeasurementError(f"sweep gave {len(held)} readings for {len(currents)} currents")
         swing = linearity.swing(currents, held)
+        dynamic_range = dynamic_range_db(swing, noise)
     except (BenchError, fit.FitError, MeasurementError, subprocess.CalledProcessError, OSError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
@@ -190,7 +200,7 @@ def main():
         for model, transistor in zip(group_model, group_channel):
             print(f"# lane {model.lane}: model {model.value:.5f} V, transistors {transistor.value:.5f} V")
     print(f"agreement_mv = {1e3 * worst:.4f}")
-    print(f"dynamic_range_db = {dynamic_range_db(swing, noise):.3f}")
+    print(f"dynamic_range_db = {dynamic_range:.3f}")
     print(f"swing_v = {swing:.4f}")
     print(f"noise_uv = {1e6 * noise:.2f}")
     print(f"cint_pf = {1e12 * values['cint']:.4f}")

@@ -6,18 +6,14 @@ import random
 import subprocess
 import sys
 
-import numpy as np
-
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 sys.path.insert(0, os.path.join(ROOT, "model"))
 
 import bench  # noqa: E402
 import linearity  # noqa: E402
-from readings import MeasurementError  # noqa: E402
+from readings import MeasurementError, deck_params, need  # noqa: E402
 
-T0 = 11.5e-6
-RELEASE = 10.25e-6
 SEED = 20261223
 
 
@@ -39,20 +35,12 @@ def read_readings(path):
     return rows
 
 
-def schedule(currents_by_frame):
-    """Stimulus events that give lane k of frame f its current, the dark frame 0 first."""
-    events = []
-    for frame, currents in enumerate(currents_by_frame, start=1):
-        for lane, current in enumerate(currents):
-            events.append((T0 + frame * bench.FRAME - 4e-6 + lane * bench.SLOT, lane, current))
-    return events
-
-
 def simulate(workdir, vvp, params, currents_by_frame, name):
+    release, t0 = need(deck_params(os.path.join(ROOT, bench.CHANNEL_DECK)), "t_release", "t0")
     stimulus = os.path.join(workdir, f"{name}.stimulus")
-    bench.write_stimulus(stimulus, schedule(currents_by_frame))
-    stop = T0 + (len(currents_by_frame) + 2) * bench.FRAME
-    _, readings_path = bench.run_model(workdir, vvp, params, stimulus, name, stop, RELEASE)
+    bench.write_stimulus(stimulus, bench.schedule(t0, currents_by_frame))
+    stop = t0 + (len(currents_by_frame) + 2) * bench.FRAME
+    _, readings_path = bench.run_model(workdir, vvp, params, stimulus, name, stop, release)
     rows = read_readings(readings_path)
     expected = [(lane, current) for currents in [[0.0] * 4] + list(currents_by_frame)
                 for lane, current in enumerate(currents)]
@@ -104,9 +92,8 @@ def main():
         print(f"error: {arguments.params}: no such file", file=sys.stderr)
         return 1
     vvp = os.path.join(arguments.workdir, "model.vvp")
-    sources = [os.path.join(ROOT, source) for source in bench.MODEL_SOURCES]
     try:
-        subprocess.run(["iverilog", "-g2012", "-o", vvp] + sources, check=True)
+        bench.compile_model(vvp)
         results, currents, held_by_lane = linearity_record(arguments.workdir, vvp, arguments.params)
         slope, offset, _, _ = linearity.fit_line(currents, held_by_lane[0])
         readings, wrong_tags, worst = random_record(arguments.workdir, vvp, arguments.params,

@@ -88,33 +88,22 @@ def test_unclean_check_setup_fails(tmp_path):
     fails(reports(tmp_path, slow="timing_slow_unconstrained.rpt"))
 
 
-@pytest.mark.parametrize("old, new", [
-    ("worst slack max 4.4122", "worst slack max 4.4l22"),
-    ("worst slack min 0.3819", "worst slack min INF"),
-    ("worst slack min 0.3819", ""),
-    ("worst slack min 0.3819", "worst slack min 0.3819\nworst slack min 0.2"),
-    (" time 1ns", " time 1s"),
-    ("corner slow", ""),
-    ("check_setup begin", ""),
-    ("unrouted nets 0", "unrouted nets -1"),
+@pytest.mark.parametrize("report, old, new", [
+    ("timing_slow.rpt", "worst slack max 4.4122", "worst slack max 4.4l22"),
+    ("timing_slow.rpt", "worst slack min 0.3819", "worst slack min INF"),
+    ("timing_slow.rpt", "worst slack min 0.3819", ""),
+    ("timing_slow.rpt", "worst slack min 0.3819", "worst slack min 0.3819\nworst slack min 0.2"),
+    ("timing_slow.rpt", " time 1ns", " time 1s"),
+    ("timing_slow.rpt", "corner slow", ""),
+    ("timing_slow.rpt", "check_setup begin", ""),
+    ("timing_slow.rpt", "unrouted nets 0", "unrouted nets -1"),
+    ("5_route_drc.rpt", "violation type: Short", "violation Short"),
+    ("5_route_drc.rpt", "bbox = (37.4200, 47.3600)", "bbox = (37.42OO, 47.3600)"),
+    ("5_route_drc.rpt", "\tbbox = (36.5000, 30.7000) - (36.6400, 30.8850) on Layer met2\n", ""),
 ])
-def test_garbled_timing_report_fails(tmp_path, old, new):
+def test_garbled_report_fails(tmp_path, report, old, new):
     folder = reports(tmp_path)
-    path = folder / "timing_slow.rpt"
-    text = path.read_text()
-    assert old in text
-    path.write_text(text.replace(old, new, 1))
-    fails(folder)
-
-
-@pytest.mark.parametrize("old, new", [
-    ("violation type: Short", "violation Short"),
-    ("bbox = (37.4200, 47.3600)", "bbox = (37.42OO, 47.3600)"),
-    ("\tbbox = (36.5000, 30.7000) - (36.6400, 30.8850) on Layer met2\n", ""),
-])
-def test_garbled_route_report_fails(tmp_path, old, new):
-    folder = reports(tmp_path)
-    path = folder / "5_route_drc.rpt"
+    path = folder / report
     text = path.read_text()
     assert old in text
     path.write_text(text.replace(old, new, 1))
