@@ -11,13 +11,13 @@ xsd3p sh_p sh_n vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.
 xsd3n sh_p sh_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * sample switch
-* The pfet is longer than the minimum because its source can sit at 1.31 V, 0.31 V below
-* its gate. There, at fs, 1.62 V, 95 C, this device leaks 12 pA and a 5/0.5 one 68 pA, so
-* a hold read while the next lane is clamped gains far less charge. The nfet
-* at l=0.35 conducts three to five times better than at l=0.15 from 0.85 to 0.9 V at slow.
+* The pfet is longer than the minimum because a clamped lane holds the integrator output at
+* 1.36 to 1.40 V, close to its gate, while the lane read in that slot has its hold on the bus.
+* There, at fs, 1.62 V, 95 C, this device leaks 52 to 178 pA and a 5/0.5 one 0.3 to 1 nA.
+* The nfet at l=0.35 conducts three to five times better than at l=0.15 from 0.85 to 0.9 V at slow.
 * In cycle 15 the hold is most of the integrator's load, and the CTIA loop keeps 60 degrees
 * at ss, 1.62 V, -40 C with low R and C only while the pair stays near 12 kOhm at 0.85 V.
-* The widths are set for that: at 0.85 V the w=11 l=0.75 pfet conducts 45 uS there, 13% more
+* The widths are set for that: at 0.85 V the w=11 l=0.75 pfet conducts 45 uS, 13% more
 * than w=5 at l=0.5, which pays for most of its larger junctions (65.7 degrees against 67.7),
 * and w=9 gave 62.2 degrees. The dark-level pedestal sits near -0.5 mV.
 xsn in sh_n hold vss sky130_fd_pr__nfet_01v8_lvt w=1.25 l=0.35 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
