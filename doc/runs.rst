@@ -585,6 +585,6 @@ The linearity sweep gave the same figures on all four lanes. No reading failed i
 CPU time
 --------
 
-The whole CI run on a clean clone (``bash .ci/run`` with an empty HOME: package checks, unit tests, the sequencer testbenches, the core layout, then ``signoff run`` on both configurations) took 21 minutes 16 seconds of wall time and 117 minutes of CPU time (6899 s user, 104 s system) on the 8-core build machine, one ngspice thread a run. Within it, the spec part of ``signoff run signoff/channel.toml`` (three corners, the two hot low-supply crossings, 16 mismatch samples of testmode and of buffer_dc, the model bench at each corner, the logic testbenches and the sequencer flow) took 816 s and its three planted faults 378 s. ``signoff run signoff/core.toml`` took about 20 seconds. ``make crossings`` with ``CORES=5`` took 20 minutes 57 seconds of wall time and 84 minutes of CPU time.
+The whole CI run on a clean clone (``bash .ci/run`` with an empty HOME: package checks, unit tests, the sequencer testbenches, the core layout, then ``signoff run`` on both configurations) took 21 minutes 16 seconds of wall time and 117 minutes of CPU time (6899 s user, 104 s system) on the 8-core build machine, one ngspice thread a run. Within it, the spec part of ``signoff run signoff/channel.toml`` (three corners, the two hot low-supply crossings, 16 mismatch samples of testmode and of buffer_dc, the model bench at each corner, the logic testbenches and the sequencer flow) took 816 s and its three planted faults 378 s. ``signoff run signoff/core.toml`` took about 20 seconds. A second CI run on a clean clone, after the model bench and the records were made to share their stimulus schedule, gave the same values.csv in 18 minutes 40 seconds of wall time and 105 minutes of CPU time. ``make crossings`` with ``CORES=5`` took 20 minutes 57 seconds of wall time and 84 minutes of CPU time.
 
 ``signoff run signoff/channel.toml --release`` in the working tree beside the locked limits, on the same sources, ended SIGNOFF PASS with the lock compared (2 of 2 items), 30 of 30 spec items and 3 of 3 planted faults, in 21 minutes 16 seconds of wall time.
