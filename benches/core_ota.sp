@@ -1,14 +1,30 @@
-OTA open-loop DC gain over the output range, bench bias current
+OTA open-loop DC gain over the output range, in the drawn core, bench bias current
 
 vsupply vdd 0 {vdd}
 
 * 10 uA drawn out of the reference diode, as the bias block does
 iref ib_ota 0 10u
 
+.include spice/integrator.spice
+
 vref_source vref_src 0 0.4
 rref vref_src vref 1k
+vpark_source vpark_src 0 0.4
+rpark vpark_src vpark 1k
+cpd0 in0 0 1p
+cpd1 in1 0 1p
+cpd2 in2 0 1p
+cpd3 in3 0 1p
 
-xota vdd 0 vref inn out ib_ota ota
+* integrating lane 0, reset open, so only the clamp of the reset switch acts on out
+vhigh high 0 {vdd}
+rret 0 ret 2k
+rsel0 high sel0 2k
+rsel1 0 sel1 2k
+rsel2 0 sel2 2k
+rsel3 0 sel3 2k
+xintegrator vdd 0 in0 in1 in2 in3 vref vpark tbot out sel0 sel1 sel2 sel3 ret ib_ota integrator
+rtbot tbot 0 1k
 
 * hold capacitor load
 xhold out 0 sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
@@ -21,7 +37,7 @@ eerror error 0 out target 1
 rerror error error_lp 1e9
 cerror error_lp 0 1e-3
 eservo servo vref error_lp 0 1
-vac inn servo dc 0 ac 1
+vac xintegrator.sum servo dc 0 ac 1
 
 .control
 set num_threads=1

@@ -1,29 +1,55 @@
-OTA open-loop DC gain over the output range
+OTA open-loop DC gain over the output range, in the channel in the integrate state
 
+.include spice/integrator.spice
+.include spice/channel.spice
+
+* The whole channel sits in cycles 3 to 12 of lane 0's slot: reset open, lane 0
+* selected, its hold tracking the integrator output, lane 3's hold on the bus. The
+* servo drives the summing node inside the integrator, so the OTA sees the reset
+* switch with its clamp, the array, the lane switches, the holds, the bus and the
+* wire loads as it does in the channel.
 vsupply vdd 0 {vdd}
-vsense vdd vdd_ota 0
-
-* bias block, its buffer line loaded by a pmos diode
-xbias vdd 0 ib_ota ib_buf bias
-xbufload ib_buf ib_buf vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-
 vref_source vref_src 0 0.4
 rref vref_src vref 1k
+vpark_source vpark_src 0 0.4
+rpark vpark_src vpark 1k
+vtest_source vtest_src 0 1.0
+rtest vtest_src vtest 1k
+cpd0 in0 0 1p
+cpd1 in1 0 1p
+cpd2 in2 0 1p
+cpd3 in3 0 1p
 
-xota vdd_ota 0 vref inn out ib_ota ota
+* static sequencer lines through 2 kOhm
+vhigh high 0 {vdd}
+rret 0 ret 2k
+rsel0 high sel0 2k
+rsel1 0 sel1 2k
+rsel2 0 sel2 2k
+rsel3 0 sel3 2k
+rsh0 high sh0 2k
+rsh1 0 sh1 2k
+rsh2 0 sh2 2k
+rsh3 0 sh3 2k
+rrd0 0 rd0 2k
+rrd1 0 rd1 2k
+rrd2 0 rd2 2k
+rrd3 high rd3 2k
+rtstep 0 tstep 2k
 
-* hold capacitor load
-xhold out 0 sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
+xchannel vdd 0 in0 in1 in2 in3 vref vpark vtest out
++ ret sel0 sel1 sel2 sel3 sh0 sh1 sh2 sh3 rd0 rd1 rd2 rd3 tstep channel
+cadc out 0 2p
 
 * output servo
 * The error integrator has a time constant of 1e6 s, so the loop is closed at DC
 * and open at the 1 Hz measurement point.
 vtarget target 0 0.8
-eerror error 0 out target 1
+eerror error 0 xchannel.out_int target 1
 rerror error error_lp 1e9
 cerror error_lp 0 1e-3
 eservo servo vref error_lp 0 1
-vac inn servo dc 0 ac 1
+vac xchannel.xintegrator.sum servo dc 0 ac 1
 
 .control
 set num_threads=1
@@ -35,7 +61,7 @@ while index < 27
   let level = levels[index]
   alter vtarget dc = $&level
   ac lin 1 1 1
-  let gains[index] = db(mag(v(out)))
+  let gains[index] = db(mag(v(xchannel.out_int)))
   let gain = gains[index]
   echo "ota_point $&level $&gain"
   destroy
@@ -56,21 +82,16 @@ echo gain_1p2_db = $&gain_1p2_db
 * ends of the linear range asked for at slow
 alter vtarget dc = 0.35
 ac lin 1 1 1
-let ends[0] = db(mag(v(out)))
+let ends[0] = db(mag(v(xchannel.out_int)))
 destroy
 alter vtarget dc = 1.32
 ac lin 1 1 1
-let ends[1] = db(mag(v(out)))
+let ends[1] = db(mag(v(xchannel.out_int)))
 destroy
 let gain_0p35_db = ends[0]
 let gain_1p32_db = ends[1]
 echo gain_0p35_db = $&gain_0p35_db
 echo gain_1p32_db = $&gain_1p32_db
-
-alter vtarget dc = 0.8
-op
-let ota_idd_ua = i(vsense)*1e6
-echo ota_idd_ua = $&ota_idd_ua
 .endc
 
 .end

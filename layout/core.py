@@ -406,23 +406,32 @@ LANE_SWITCH_TRACKS = ["vdd", "sel", "selb", "sn", "pn", "sp", "pp", "in", "vpark
 # reset switch
 
 RESET_SWITCH = [
-    # series stacks, each drawn as one block from vss on the left
+    # series stacks, each drawn as one block from its supply end
     ("xmcr3", "nfet_01v8", 0.5, 8, ("cr2", "vdd", "vss", "vss")),
     ("xmcr2", "nfet_01v8", 0.5, 8, ("cr1", "vdd", "cr2", "vss")),
     ("xmcr1", "nfet_01v8", 0.5, 8, ("vb", "vdd", "cr1", "vss")),
-] + [
-    # sink stack, xmck12 on vss up to xmck1 on cx
-    (f"xmck{k}", "nfet_01v8", 0.5, 8, ("cx" if k == 1 else f"ck{k - 1}", "vdd", "vss" if k == 12 else f"ck{k}", "vss"))
-    for k in range(12, 0, -1)
-] + [
     ("xmi1n", "nfet_01v8", 0.42, 0.15, ("retb", "ret", "vss", "vss")),
     ("xmg1n", "nfet_01v8", 0.84, 0.15, ("gn", "retb", "vss", "vss")),
     ("xcgn", "nfet_01v8", 2, 2, ("vss", "gn", "vss", "vss")),
     ("xmg2n", "nfet_01v8", 0.42, 0.15, ("gp", "gn", "vss", "vss")),
-    ("xmcp", "nfet_01v8_lvt", 2, 0.5, ("out", "cx", "sum", "vss")),
+    ("xmtd", "nfet_01v8", 0.5, 4, ("nt", "nt", "vss", "vss")),
+    ("xmts", "nfet_01v8", 0.5, 4, ("cx", "nt", "vss", "vss")),
+    ("xmcd", "nfet_01v8", 0.5, 2, ("cx", "cx", "vss", "vss")),
+    ("xmcm", "nfet_01v8", 1.25, 0.5, ("px", "cx", "vss", "vss")),
     ("xmsn", "nfet_01v8", 1, 0.15, ("sum", "gn", "out", "vss")),
-    ("xmcs", LVT, 1, 1, ("cx", "vb", "out", "vdd")),
+    ("xmco", LVT, 10, 0.5, ("sum", "px", "out", "vdd")),
+    ("xmcp", LVT, 0.5, 1, ("px", "px", "out", "vdd")),
+    ("xmcs", LVT, 0.42, 5, ("cx", "vb", "out", "vdd")),
     ("xmcr", LVT, 0.42, 1, ("vb", "vb", "vdd", "vdd")),
+] + [
+    # threshold stack, xmct8 on vdd down to xmct1 on nt
+    (f"xmct{k}", LVT, 0.42, 15, ("nt" if k == 1 else f"ct{k - 1}", "vb", "vdd" if k == 8 else f"ct{k}", "vdd"))
+    for k in range(8, 0, -1)
+] + [
+    # dead-band stack, xmcu4 on vdd down to xmcu1 on px
+    (f"xmcu{k}", LVT, 0.42, 15, ("px" if k == 1 else f"cu{k - 1}", "vb", "vdd" if k == 4 else f"cu{k}", "vdd"))
+    for k in range(4, 0, -1)
+] + [
     ("xmsp", "pfet_01v8", 1, 0.15, ("sum", "gp", "out", "vdd")),
     ("xmg2p", "pfet_01v8", 0.84, 0.15, ("gp", "gn", "vdd", "vdd")),
     ("xmg1p", "pfet_01v8", 0.42, 4, ("gn", "retb", "vdd", "vdd")),
@@ -430,7 +439,7 @@ RESET_SWITCH = [
 ]
 RESET_SWITCH_PORTS = ["vdd", "vss", "sum", "out", "ret"]
 # vss lies between out and sum, so the long tracks add little to Cint
-RESET_SWITCH_TRACKS = ["vdd", "ret", "retb", "gn", "gp", "vb", "cx", "out", "vss", "sum"]
+RESET_SWITCH_TRACKS = ["vdd", "ret", "retb", "gn", "gp", "vb", "nt", "cx", "px", "out", "vss", "sum"]
 
 
 # ota
