@@ -1,4 +1,4 @@
-nevctia noise: held-output noise estimate from .noise at the reset and sample operating points plus kT/C terms
+nevctia noise: held-output noise estimate from .noise in the reset, sample and read states plus kT/C terms
 
 .include spice/integrator.spice
 
@@ -16,7 +16,7 @@ cpd1 in1 0 {cpd}
 cpd2 in2 0 {cpd}
 cpd3 in3 0 {cpd}
 
-* static sequencer lines: lane 0 selected, its hold tracking and on the bus
+* static sequencer lines, altered per state
 vret ret_src 0 {vdd}
 rret ret_src ret 2k
 vsel0 sel0 0 {vdd}
@@ -33,6 +33,7 @@ vrd2 rd2 0 0
 vrd3 rd3 0 0
 vtstep tstep 0 0
 
+* channel
 xbias vdd 0 ib_ota ib_buf bias
 xintegrator vdd 0 in0 in1 in2 in3 vref vpark tbot out_int sel0 sel1 sel2 sel3 ret ib_ota integrator
 xinjector vdd 0 vtest tbot tstep test_injector
@@ -41,43 +42,135 @@ xhold1 vdd 0 out_int bus sh1 rd1 sample_hold
 xhold2 vdd 0 out_int bus sh2 rd2 sample_hold
 xhold3 vdd 0 out_int bus sh3 rd3 sample_hold
 xbuffer vdd 0 bus out ib_buf buffer
-cwire_bus bus 0 40f
 cadc out 0 2p
 
-* noiseless DC path across Cint through the selected lane, so that the integrate state has an
-* operating point; its corner lies near 5 Hz, far below the band that is integrated
-rdc in0 out_int 10g noisy=0
+* wire loads as in the channel
+cwire_out_int out_int 0 40f
+cwire_bus bus 0 40f
+cwire_out out 0 30f
+cwire_tbot tbot 0 10f
+
+* held level
+* A noiseless 10 GOhm path across Cint gives the integrator an operating point with no
+* lane selected, and iservo sets its output to the held level. The corner with Cint lies
+* near 5 Hz. Both reach the summing node by its flattened name, xintegrator.sum. rquiet
+* gives the bus, and a hold that is read but not driven, the same level.
+rdc xintegrator.sum out_int 10g noisy=0
+iservo xintegrator.sum 0 0
+rquiet bus quiet 10g noisy=0
+vquiet quiet 0 0.4
+
+* array as simulated, for Cint
+vprobe_sum probe_sum 0 0.4
+vprobe_out probe_out 0 0.8 ac 1
+vprobe_tbot probe_tbot 0 0
+xarray_probe probe_sum probe_out probe_tbot cap_array
 
 .control
 set num_threads=1
 option sparse
-let kt = 1.380649e-23*300.15
+setplot const
+let band_low_hz = 1
+let band_high_hz = 10e9
+let temp_c = $temp
+let kt = 1.380649e-23*(temp_c + 273.15)
+let cpd = @cpd0[capacitance]
+let servo_r = 10e9
+let supply = 0
+let reset_noise = 0
+let cint = 0
+let cin = 0
+let hold_uv = vector(3)
+let buffer_uv = vector(3)
+let index = 0
+let target = 0
+let servo = 0
+let quiet = 0
 
-* Cint, and the summing node's photodiode, Ctest and wires
-let cint = 3.5e-12
-let cin = 1.42e-12
+* reset: integrator output noise, frozen on the summing node when reset opens
+op
+let const.supply = v(vdd)
+noise v(out_int) vref_source dec 20 $&band_low_hz $&band_high_hz
+let const.reset_noise = onoise_total
 
-* reset: noise on the integrator output is frozen on the summing node when reset opens
-noise v(out_int) vref_source dec 20 1k 1g
-
-* sample state: OTA, switches, references, the hold's own kT/C and the buffer, at OUT
+* Cint, and Cin from the integrator's noise gain 1 + Cin/Cint with lane 0 selected
 alter vret dc=0
-noise v(out) vref_source dec 20 1k 1g
+ac lin 1 1k 1k
+let const.cint = mag(i(vprobe_sum))/(2*pi*1e3)
+let const.cin = const.cint*(real(v(out_int)/v(vref)) - 1)
 
-let reset_uv = 1e6*noise2.onoise_total*cin/cint
-let sample_out_uv = 1e6*noise4.onoise_total
+* kT/C of the reset and of the photodiode at deselect
+setplot const
+let reset_uv = 1e6*reset_noise*cin/cint
+let ktc_reset_uv = 1e6*sqrt(kt*(cint + cin))/cint
+let ktc_diode_uv = 1e6*sqrt(kt*cpd)/cint
 
-* kT/C terms
-* the hold's kT/2pF is not added, because the sample switch's noise on the hold is part of
-* the sample-state run
-let ktc_reset_uv = 1e6*sqrt(kt*(cint+cin))/cint
-let ktc_diode_uv = 1e6*sqrt(kt*1e-12)/cint
+* cycle 15, then the read of the same hold
+* In cycle 15 the lane is deselected and its hold tracks the integrator output with the
+* bus joined, so the hold node carries the OTA, switches, references and the hold's own
+* kT/C when the sample switch opens. The read then adds the buffer's own noise and that
+* of the read switch, with the hold floating.
+alter vret dc=0
+alter vsel0 dc=0
+foreach level 0.4 0.8 1.2
+  setplot const
+  let target = $level
+  let servo = 0
+  let quiet = $level
+  alter vquiet dc=$level
+  alter vsh0 dc=$&supply
+  repeat 3
+    alter iservo dc=$&servo
+    op
+    let const.servo = const.servo + (const.target - v(out_int))/const.servo_r
+  end
+  alter iservo dc=$&servo
+  noise v(xhold0.hold) vref_source dec 20 $&band_low_hz $&band_high_hz
+  let const.hold_uv[const.index] = 1e6*onoise_total
 
-let held_uv = sqrt(reset_uv^2 + sample_out_uv^2 + ktc_reset_uv^2 + ktc_diode_uv^2)
+  alter vsh0 dc=0
+  repeat 3
+    op
+    let const.quiet = const.quiet + const.target - v(bus)
+    alter vquiet dc=$&quiet
+  end
+  noise v(out) vref_source dec 20 $&band_low_hz $&band_high_hz
+  let const.buffer_uv[const.index] = 1e6*onoise_total
+  let const.index = const.index + 1
+end
+
+* totals
+setplot const
+let total_uv = sqrt(hold_uv^2 + buffer_uv^2 + reset_uv^2 + ktc_reset_uv^2 + ktc_diode_uv^2)
+let held_uv = vecmax(total_uv)
+let cint_pf = 1e12*cint
+let cin_pf = 1e12*cin
+let hold_0v4_uv = hold_uv[0]
+let hold_0v8_uv = hold_uv[1]
+let hold_1v2_uv = hold_uv[2]
+let buffer_0v4_uv = buffer_uv[0]
+let buffer_0v8_uv = buffer_uv[1]
+let buffer_1v2_uv = buffer_uv[2]
+let total_0v4_uv = total_uv[0]
+let total_0v8_uv = total_uv[1]
+let total_1v2_uv = total_uv[2]
+echo "temp_c = $&temp_c"
+echo "band_low_hz = $&band_low_hz"
+echo "band_high_hz = $&band_high_hz"
+echo "cint_pf = $&cint_pf"
+echo "cin_pf = $&cin_pf"
 echo "reset_frozen_uv = $&reset_uv"
-echo "sample_out_uv = $&sample_out_uv"
 echo "ktc_reset_uv = $&ktc_reset_uv"
 echo "ktc_diode_uv = $&ktc_diode_uv"
+echo "hold_0v4_uv = $&hold_0v4_uv"
+echo "hold_0v8_uv = $&hold_0v8_uv"
+echo "hold_1v2_uv = $&hold_1v2_uv"
+echo "buffer_0v4_uv = $&buffer_0v4_uv"
+echo "buffer_0v8_uv = $&buffer_0v8_uv"
+echo "buffer_1v2_uv = $&buffer_1v2_uv"
+echo "total_0v4_uv = $&total_0v4_uv"
+echo "total_0v8_uv = $&total_0v8_uv"
+echo "total_1v2_uv = $&total_1v2_uv"
 echo "held_uv = $&held_uv"
 .endc
 .end

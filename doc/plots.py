@@ -25,11 +25,13 @@ COLORS = {"tt": "tab:blue", "slow": "tab:orange", "fast": "tab:green"}
 
 INL_LIMIT_PCT = 0.5
 NOISE_LIMIT_UV = 200.0
-NOISE_TERMS = ("reset_frozen_uv", "sample_out_uv", "ktc_reset_uv", "ktc_diode_uv")
+NOISE_LEVELS = ("0v4", "0v8", "1v2")
+NOISE_TERMS = ("reset_frozen_uv", "hold_uv", "buffer_uv", "ktc_reset_uv", "ktc_diode_uv")
 NOISE_TOTAL = "held_uv"
 NOISE_NAMES = {
     "reset_frozen_uv": "reset state,\nfrozen at release",
-    "sample_out_uv": "sample state\nat OUT",
+    "hold_uv": "sample state,\nfrozen on the hold",
+    "buffer_uv": "buffer in the\nread state",
     "ktc_reset_uv": "kT/C of the\nreset switch",
     "ktc_diode_uv": "kT/C of the\nphotodiode",
     "held_uv": "total\n(root sum square)",
@@ -143,10 +145,10 @@ def same_source(folders):
     return sources.pop()
 
 
-def fit_residuals(currents, held):
+def fit_residuals(currents, held, cint, tint):
     """Slope of the fitted line and, for each point inside the fitted range in order of current, its
     distance from the line in % of full scale."""
-    slope, offset, x, y = linearity.fit_line(currents, held)
+    slope, offset, x, y = linearity.fit_line(currents, held, cint, tint)
     order = np.argsort(x)
     return slope, x[order], 100.0 * (y[order] - (slope * x[order] + offset)) / linearity.FULL_SCALE
 
@@ -156,16 +158,14 @@ def load_transfer(run):
     for corner in CORNERS:
         folder = bench_folder(run, "linearity", corner)
         deck = os.path.join(folder, "run.sp")
-        params = deck_params(deck)
-        currents = need(params, *[f"ipoint{n}" for n in range(12)])
-        (vdd,) = need(params, "vdd")
-        data = read_table(os.path.join(folder, "channel.txt"))
-        held = [reading.value for group in frames(held_readings(data, vdd), 3) for reading in group]
-        inl = linearity.inl_pct(currents, held)
+        (vdd,) = need(deck_params(deck), "vdd")
+        points = linearity.load(folder, vdd)
+        currents, held = points.currents, points.held
+        inl = linearity.inl_pct(currents, held, points.cint, points.tint)
         post = os.path.join(folder, "post.log")
         (logged,) = log_figures(post, ["inl_pct"])
         agree(post, "inl_pct", logged, inl)
-        slope, inside, residual = fit_residuals(currents, held)
+        slope, inside, residual = fit_residuals(currents, held, points.cint, points.tint)
         order = np.argsort(currents)
         corners[corner] = {
             "condition": condition(deck, corner),
@@ -209,22 +209,38 @@ def load_testmode(run):
 
 
 def noise_terms(path):
-    """The terms and total of the noise estimate, checked to add up as a root sum of squares."""
-    values = log_figures(path, list(NOISE_TERMS) + [NOISE_TOTAL])
-    terms, total = values[:-1], values[-1]
-    if any(value < 0 for value in values):
+    """Terms and total of the noise estimate at its worst level, checked to add up as a root sum of squares."""
+    shared = ("reset_frozen_uv", "ktc_reset_uv", "ktc_diode_uv")
+    by_level = [f"{kind}_{level}_uv" for level in NOISE_LEVELS for kind in ("hold", "buffer", "total")]
+    values = dict(zip(list(shared) + by_level + [NOISE_TOTAL],
+                      log_figures(path, list(shared) + by_level + [NOISE_TOTAL])))
+    if any(value < 0 for value in values.values()):
         raise MeasurementError(f"{path}: a negative noise figure")
-    agree(path, NOISE_TOTAL, total, math.sqrt(sum(value ** 2 for value in terms)))
-    return dict(zip(NOISE_TERMS + (NOISE_TOTAL,), values))
+    worst = max(NOISE_LEVELS, key=lambda level: values[f"total_{level}_uv"])
+    terms = {
+        "reset_frozen_uv": values["reset_frozen_uv"],
+        "hold_uv": values[f"hold_{worst}_uv"],
+        "buffer_uv": values[f"buffer_{worst}_uv"],
+        "ktc_reset_uv": values["ktc_reset_uv"],
+        "ktc_diode_uv": values["ktc_diode_uv"],
+    }
+    for level in NOISE_LEVELS:
+        level_terms = [values[f"hold_{level}_uv"], values[f"buffer_{level}_uv"]] + [values[name] for name in shared]
+        agree(path, f"total_{level}_uv", values[f"total_{level}_uv"],
+              math.sqrt(sum(value ** 2 for value in level_terms)))
+    agree(path, NOISE_TOTAL, values[NOISE_TOTAL], values[f"total_{worst}_uv"])
+    terms[NOISE_TOTAL] = values[NOISE_TOTAL]
+    return terms, worst
 
 
 def load_noise(run):
     folder = bench_folder(run, "noise", "tt")
-    return {
+    values = {
         "condition": condition(os.path.join(folder, "run.sp"), "tt"),
         "source": same_source([folder]),
-        "terms": noise_terms(os.path.join(folder, "run.log")),
     }
+    values["terms"], values["level"] = noise_terms(os.path.join(folder, "run.log"))
+    return values
 
 
 def draw_transfer(corners, source, name, path):
@@ -317,7 +333,8 @@ def draw_noise(values, name, path):
     axis.set_ylabel("held-output noise (uV rms)")
     axis.tick_params(axis="x", labelsize=8)
     axis.grid(axis="y", alpha=0.3)
-    axis.set_title(f"signoff run {name}, noise bench at {values['condition']}, {values['source']}\n"
+    axis.set_title(f"signoff run {name}, noise bench at {values['condition']}, worst level "
+                   f"{values['level'].replace('v', '.')} V, {values['source']}\n"
                    "estimate from .noise plus kT/C, not a transient noise run", fontsize=9)
     figure.tight_layout()
     figure.savefig(path)

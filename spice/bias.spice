@@ -31,7 +31,9 @@ xmo2b ib_buf vgn vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58
 * 130 fF, far above the node's own capacitance) and xms pulls vgp down and vgn up.
 * Once vgn rises, xmd holds start at vss and the branch draws no current.
 xcs start vdd sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+* 1/0.5, strong enough to pull vgp down within the 1 us ramp at slow
 xms vgp start vgn vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* 1/1 holds start within a few mV of vss once vgn is up, so xms stays off
 xmd start vgn vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 .ends bias

@@ -7,8 +7,8 @@ import pytest
 
 import linearity
 import testmode
-from readings import MeasurementError, deck_params, read_table
-from synthetic import channel_run, write_table
+from readings import COLUMNS, MeasurementError, deck_params, read_table
+from synthetic import channel_run, linearity_run, write_table
 
 spec = importlib.util.spec_from_file_location(
     "plots", os.path.join(os.path.dirname(__file__), "..", "doc", "plots.py"))
@@ -16,14 +16,26 @@ plots = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(plots)
 
 CURRENTS = [0, 60e-9, 120e-9, 200e-9, 280e-9, 340e-9, 380e-9, 410e-9, 440e-9, 460e-9, 480e-9, 500e-9]
+SWEEP = [0, 10e-9, 25e-9, 40e-9, 100e-9, 175e-9, 250e-9, 325e-9, 350e-9, 375e-9, 400e-9,
+         415e-9, 430e-9, 445e-9, 460e-9, 475e-9, 490e-9, 505e-9, 520e-9, 535e-9]
+CINT = 3.5e-12
+TINT = 7e-6
 CORNERS = {"tt": ("tt", 1.8, 27), "slow": ("ss", 1.62, -40), "fast": ("ff", 1.98, 95)}
 NOISE_LOG = """Note: Compatibility modes selected: hs a
 No. of Data Rows : 121
-reset_frozen_uv = 30
-sample_out_uv = 40
+reset_frozen_uv = 20
 ktc_reset_uv = 0
 ktc_diode_uv = 0
-held_uv = 50
+hold_0v4_uv = 0
+hold_0v8_uv = 40
+hold_1v2_uv = 0
+buffer_0v4_uv = 15
+buffer_0v8_uv = 5
+buffer_1v2_uv = 21
+total_0v4_uv = 25
+total_0v8_uv = 45
+total_1v2_uv = 29
+held_uv = 45
 Note: Simulation executed from .control section
 """
 CELLS = """* The cells of bench noise
@@ -57,18 +69,18 @@ def write(path, text):
 
 def test_figures_are_read_among_other_lines(tmp_path):
     path = write(tmp_path / "run.log", NOISE_LOG)
-    assert plots.log_figures(path, ["sample_out_uv", "reset_frozen_uv"]) == [40.0, 30.0]
+    assert plots.log_figures(path, ["hold_0v8_uv", "reset_frozen_uv"]) == [40.0, 20.0]
 
 
 def test_missing_figure_fails(tmp_path):
-    path = write(tmp_path / "run.log", NOISE_LOG.replace("held_uv = 50\n", ""))
+    path = write(tmp_path / "run.log", NOISE_LOG.replace("held_uv = 45\n", ""))
     with pytest.raises(MeasurementError, match="held_uv"):
         plots.log_figures(path, ["held_uv"])
 
 
 @pytest.mark.parametrize("line", ["held_uv = 5o", "held_uv =", "held_uv = nan", "held_uv = 50 uV"])
 def test_garbled_figure_fails(tmp_path, line):
-    path = write(tmp_path / "run.log", NOISE_LOG.replace("held_uv = 50", line))
+    path = write(tmp_path / "run.log", NOISE_LOG.replace("held_uv = 45", line))
     with pytest.raises(MeasurementError):
         plots.log_figures(path, ["held_uv"])
 
@@ -86,15 +98,30 @@ def test_missing_log_fails(tmp_path):
 
 # noise terms
 
-def test_noise_total_is_a_root_sum_of_squares(tmp_path):
-    terms = plots.noise_terms(write(tmp_path / "run.log", NOISE_LOG))
-    assert terms["held_uv"] == 50.0
+def test_noise_terms_are_those_of_the_worst_level(tmp_path):
+    terms, level = plots.noise_terms(write(tmp_path / "run.log", NOISE_LOG))
+    assert level == "0v8"
+    assert (terms["hold_uv"], terms["buffer_uv"], terms["held_uv"]) == (40.0, 5.0, 45.0)
     assert list(terms) == list(plots.NOISE_TERMS) + ["held_uv"]
 
 
-@pytest.mark.parametrize("total", ["70", "25", "100"])
-def test_noise_total_that_does_not_add_up_fails(tmp_path, total):
-    path = write(tmp_path / "run.log", NOISE_LOG.replace("held_uv = 50", f"held_uv = {total}"))
+def test_worst_level_is_found_in_either_place(tmp_path):
+    swapped = (NOISE_LOG.replace("hold_0v8_uv = 40", "hold_0v8_uv = 0").replace("buffer_0v8_uv = 5", "buffer_0v8_uv = 21")
+               .replace("total_0v8_uv = 45", "total_0v8_uv = 29").replace("hold_1v2_uv = 0", "hold_1v2_uv = 40")
+               .replace("buffer_1v2_uv = 21", "buffer_1v2_uv = 5").replace("total_1v2_uv = 29", "total_1v2_uv = 45"))
+    terms, level = plots.noise_terms(write(tmp_path / "run.log", swapped))
+    assert level == "1v2"
+    assert (terms["hold_uv"], terms["buffer_uv"]) == (40.0, 5.0)
+
+
+@pytest.mark.parametrize("old, new", [
+    ("held_uv = 45", "held_uv = 70"),
+    ("held_uv = 45", "held_uv = 29"),
+    ("total_0v4_uv = 25", "total_0v4_uv = 50"),
+    ("hold_1v2_uv = 0", "hold_1v2_uv = -1"),
+])
+def test_noise_total_that_does_not_add_up_fails(tmp_path, old, new):
+    path = write(tmp_path / "run.log", NOISE_LOG.replace(old, new))
     with pytest.raises(MeasurementError):
         plots.noise_terms(path)
 
@@ -104,19 +131,19 @@ def test_noise_total_that_does_not_add_up_fails(tmp_path, total):
 def test_residuals_have_the_sign_and_size_of_a_bump():
     held = [0.4 + 2e6 * current for current in CURRENTS]
     held[4] += 4e-3
-    slope, inside, residual = plots.fit_residuals(CURRENTS, held)
+    slope, inside, residual = plots.fit_residuals(CURRENTS, held, CINT, TINT)
     assert slope == pytest.approx(2e6, rel=2e-3)
     assert np.all(inside <= 400e-9)
     bump = list(inside).index(280e-9)
     assert residual[bump] > 0.4
     assert np.argmax(np.abs(residual)) == bump
-    assert np.max(np.abs(residual)) == pytest.approx(linearity.inl_pct(CURRENTS, held))
+    assert np.max(np.abs(residual)) == pytest.approx(linearity.inl_pct(CURRENTS, held, CINT, TINT))
 
 
 def test_residuals_do_not_depend_on_the_order_of_points():
     held = [0.4 + 2e6 * current + 1e-3 * np.sin(1e7 * current) for current in CURRENTS]
-    forward = plots.fit_residuals(CURRENTS, held)
-    backward = plots.fit_residuals(CURRENTS[::-1], held[::-1])
+    forward = plots.fit_residuals(CURRENTS, held, CINT, TINT)
+    backward = plots.fit_residuals(CURRENTS[::-1], held[::-1], CINT, TINT)
     for first, second in zip(forward, backward):
         assert np.allclose(first, second)
     assert np.all(np.diff(forward[1]) > 0)
@@ -152,16 +179,20 @@ def test_cells_file_without_blocks_fails(tmp_path):
 
 # whole run
 
-def bench(run, name, corner, levels, params, tests=None, post=None):
+def bench(run, name, corner, levels, params, tests=None, post=None, currents=None, cint=CINT):
     process, vdd, temperature = CORNERS[corner]
     folder = run / "spec" / name / corner
     folder.mkdir(parents=True)
-    write_table(folder / "channel.txt", channel_run(levels, vdd=vdd, step=20e-9, tests=tests))
+    if currents:
+        columns = linearity_run(levels, currents, cint, vdd=vdd, step=20e-9)
+    else:
+        columns = channel_run(levels, vdd=vdd, step=20e-9, tests=tests)
+    write_table(folder / "channel.txt", columns)
     text = " ".join(f"{key}={value}" for key, value in params.items())
     write(folder / "run.sp", f"* run at {process}, {vdd} V, {temperature} C\n.param vdd={vdd}\n.param {text}\n.end\n")
     write(folder / "cells.spice", CELLS)
     if post:
-        data = read_table(str(folder / "channel.txt"))
+        data = read_table(str(folder / "channel.txt"), post.TABLE_COLUMNS if currents else COLUMNS)
         figures = post.measure(data, deck_params(str(folder / "run.sp")), vdd)
         write(folder / "post.log", "".join(f"{key} = {value:.6g}\n" for key, value in figures.items()))
     return folder
@@ -174,9 +205,10 @@ def run(tmp_path):
     write(folder / "report.json", json.dumps({"name": "channel", "verdict": "OPEN"}))
     gains = {"tt": 2.0e6, "slow": 1.75e6, "fast": 2.25e6}
     for corner, gain in gains.items():
-        levels = [min(0.4 + gain * current, 1.3) for current in CURRENTS]
-        params = {f"ipoint{n}": current for n, current in enumerate(CURRENTS)}
-        bench(folder, "linearity", corner, levels, params, post=linearity)
+        currents = [current * 2.0e6 / gain for current in SWEEP]
+        levels = [min(0.4 + gain * current, 1.3) for current in currents]
+        bench(folder, "linearity", corner, levels, {"tint": TINT}, post=linearity, currents=currents,
+              cint=TINT / gain)
     bench(folder, "testmode", "tt", [0.4] * 4 + [0.5] * 4, {"cint": 3.5e-12, "vtest_v": 1.0},
           tests=[False] * 4 + [True] * 4, post=testmode)
     noise = bench(folder, "noise", "tt", [0.4] * 4, {"cpd": 1e-12})
