@@ -190,8 +190,8 @@ def main():
         held = [reading.value for group in swept[1:] for reading in group][:len(currents)]
         if len(held) != len(currents):
             raise MeasurementError(f"sweep gave {len(held)} readings for {len(currents)} currents")
-        swing = linearity.swing(currents, held)
-        dynamic_range = dynamic_range_db(swing, noise)
+        swing = linearity.swing(currents, held, values["cint"], fit.TINT)
+        dynamic_range = dynamic_range_db(swing.volts, noise)
     except (BenchError, fit.FitError, MeasurementError, subprocess.CalledProcessError, OSError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
@@ -201,7 +201,9 @@ def main():
             print(f"# lane {model.lane}: model {model.value:.5f} V, transistors {transistor.value:.5f} V")
     print(f"agreement_mv = {1e3 * worst:.4f}")
     print(f"dynamic_range_db = {dynamic_range:.3f}")
-    print(f"swing_v = {swing:.4f}")
+    if swing.lower_bound:
+        print("# no sweep point leaves the line by 4 mV, so swing_v is a lower bound at the top point")
+    print(f"swing_v = {swing.volts:.4f}")
     print(f"noise_uv = {1e6 * noise:.2f}")
     print(f"cint_pf = {1e12 * values['cint']:.4f}")
     print(f"ctest_ff = {1e15 * values['ctest']:.2f}")

@@ -12,6 +12,7 @@ sys.path.insert(0, os.path.join(ROOT, "model"))
 
 import bench  # noqa: E402
 import linearity  # noqa: E402
+from fit import TINT  # noqa: E402
 from readings import MeasurementError, deck_params, need  # noqa: E402
 
 SEED = 20261223
@@ -49,6 +50,15 @@ def simulate(workdir, vvp, params, currents_by_frame, name):
     return rows[:len(expected)], expected
 
 
+def model_cint(params):
+    with open(params) as handle:
+        for line in handle:
+            fields = line.split()
+            if len(fields) == 2 and fields[0] == "cint":
+                return float(fields[1])
+    raise MeasurementError(f"{params}: no cint")
+
+
 def linearity_record(workdir, vvp, params):
     currents = [index * 5e-9 for index in range(161)]
     held_by_lane = []
@@ -58,9 +68,11 @@ def linearity_record(workdir, vvp, params):
             frames[frame][lane] = current
         rows, _ = simulate(workdir, vvp, params, frames, f"linearity{lane}")
         held_by_lane.append([rows[4 * (frame + 1) + lane][3] for frame in range(len(currents))])
+    cint = model_cint(params)
     results = []
     for lane, held in enumerate(held_by_lane):
-        results.append((lane, linearity.inl_pct(currents, held), linearity.swing(currents, held)))
+        results.append((lane, linearity.inl_pct(currents, held, cint, TINT),
+                        linearity.swing(currents, held, cint, TINT).volts))
     return results, currents, held_by_lane
 
 
@@ -95,7 +107,7 @@ def main():
     try:
         bench.compile_model(vvp)
         results, currents, held_by_lane = linearity_record(arguments.workdir, vvp, arguments.params)
-        slope, offset, _, _ = linearity.fit_line(currents, held_by_lane[0])
+        slope, offset, _, _ = linearity.fit_line(currents, held_by_lane[0], model_cint(arguments.params), TINT)
         readings, wrong_tags, worst = random_record(arguments.workdir, vvp, arguments.params,
                                                     arguments.frames, (slope, offset))
     except (bench.BenchError, MeasurementError, subprocess.CalledProcessError) as error:

@@ -46,8 +46,28 @@ def channel_run(levels, vdd=1.8, read_cycle=15, start=11e-6, step=10e-9, tests=N
     return columns
 
 
+def linearity_run(levels, currents, cint, probe_slope=1e4, **options):
+    """A channel run with the lane and probe currents of the linearity deck.
+
+    Reading n holds levels[n] and its lane carries currents[n] from the middle of the slot
+    before its own until the middle of the slot before its next one.
+    """
+    columns = channel_run(levels, **options)
+    time = columns["time"]
+    start = options.get("start", 11e-6)
+    for lane in range(4):
+        columns[f"i(vpd{lane})"] = np.zeros_like(time)
+    for number, current in enumerate(currents):
+        slot_start = start + number * SLOT
+        carried = (time >= slot_start - SLOT / 2) & (time < slot_start + FRAME - SLOT / 2)
+        columns[f"i(vpd{number % 4})"][carried] = current
+    columns["i(vprobe_sum)"] = cint * probe_slope * np.ones_like(time)
+    columns["probe_out"] = 0.4 + probe_slope * time
+    return columns
+
+
 def write_table(path, columns):
-    names = list(COLUMNS)
+    names = list(COLUMNS) + [name for name in columns if name not in COLUMNS]
     with open(path, "w") as handle:
         handle.write(" ".join(f"{name:<16}" for name in names) + "\n")
         for row in zip(*(columns[name] for name in names)):
