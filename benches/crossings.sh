@@ -16,6 +16,10 @@ crossings=(
     "ss_hot_1v62 slow --at temp=95"
     "sf sf"
     "fs fs"
+    "sf_hot_1v62 sf --at vdd=1.62 --at temp=95"
+    "fs_hot_1v62 fs --at vdd=1.62 --at temp=95"
+    "sf_cold_1v62 sf --at vdd=1.62 --at temp=-40"
+    "fs_cold_1v62 fs --at vdd=1.62 --at temp=-40"
     "ss_low_rc ss_low_rc"
     "ff_high_rc ff_high_rc"
 )
