@@ -37,6 +37,15 @@ for crossing in "${crossings[@]}"; do
             echo "$name $bench: no figures"
         fi
     done
+    # the drivers' inner nets exist only on the schematic
+    # shellcheck disable=SC2086
+    signoff sim "$out/crossings.toml" switch_timing --corner "$corner" $settings --schematic --samples 0 \
+        --out "$out/$name.timing" > "$out/$name.timing.log" 2>&1
+    if figures=$(grep -E "^switch_timing [a-z_]+[^:]*: [a-z]" "$out/$name.timing.log"); then
+        echo "$name $figures (schematic)"
+    else
+        echo "$name switch_timing: no figures"
+    fi
 done | tee "$out/figures.txt"
 grep -h "^row .*missed" "$out"/*.log | sort | tee "$out/missed.txt"
 

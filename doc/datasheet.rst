@@ -183,7 +183,7 @@ Operating conditions
 Electrical characteristics
 --------------------------
 
-Min and max are taken over the corners tt (1.8 V, 27 C), slow (ss, 1.62 V, -40 C, high R and C) and fast (ff, 1.98 V, 95 C, low R and C), and typical is tt. Offsets are untrimmed. The source column says where each figure comes from: "extracted" is a transistor simulation with the four core leaves from their extracted layout and the other blocks from their schematics, "schematic" has no drawn block in the circuit, and "model" is the real-number model with parameters from the block runs at that corner. Every transistor and model figure comes from the ``signoff run signoff/channel.toml`` of the run record's "Figures by corner", unless the table names another run.
+Min and max are taken over the corners tt (1.8 V, 27 C), slow (ss, 1.62 V, -40 C, high R and C) and fast (ff, 1.98 V, 95 C, low R and C), and typical is tt. Offsets are untrimmed. The source column says what each figure simulates: "core extracted, rest schematic" has the four core leaves from their extracted layout and the bias, buffer, sample-and-holds and test injector from their schematics, "schematic" has no drawn block in the circuit, and "model" is the real-number model with parameters from the block runs at that corner. Every figure comes from the ``signoff run signoff/channel.toml`` of the CI run on commit da72e48 that the run record describes (its values.csv and the testbenches' logs).
 
 .. list-table::
    :header-rows: 1
@@ -194,117 +194,123 @@ Min and max are taken over the corners tt (1.8 V, 27 C), slow (ss, 1.62 V, -40 C
      - Max
      - Unit
      - Source
-   * - Transfer, held output rise per nA (linearity bench, fit over 0.4 to 1.2 V)
-     - 1.766
-     - 2.002
-     - 2.287
+   * - Transfer, held output rise per nA (7 us over the Cint that the linearity bench measures, times its fitted gain)
+     - 1.767
+     - 2.001
+     - 2.286
      - mV/nA
-     - extracted
+     - core extracted, rest schematic
    * - Gain error of four rising steps against I·7us/3.5pF (steps bench)
-     - -11.9
-     - -0.28
-     - 14.4
+     - -12.0
+     - -0.40
+     - 14.3
      - %
-     - extracted
+     - core extracted, rest schematic
    * - Dark level (steps bench)
-     - 0.4003
-     - 0.4004
-     - 0.4006
+     - 0.4005
+     - 0.4005
+     - 0.4007
      - V
-     - extracted
+     - core extracted, rest schematic
    * - Integration nonlinearity, 0.4 to 1.2 V
-     -
-     - 0.085
-     - 0.085
+     - 0.108
+     - 0.120
+     - 0.150
      - % FS
-     - extracted
+     - core extracted, rest schematic
    * - Linear held-output swing at slow
-     - 0.884
+     - 0.887
      -
      -
      - V
-     - extracted
-   * - OTA DC gain over 0.4 to 1.2 V
-     - 63.9
+     - core extracted, rest schematic
+   * - OTA DC gain over 0.4 to 1.2 V, in the channel with the reset switch's clamp
+     - 63.3
      - 66.0
      -
      - dB
-     - extracted
+     - core extracted, rest schematic
    * - Residue after a full-scale lane
      -
-     - 0.005
-     - 0.21
+     - 0.072
+     - 0.072
      - mV
-     - extracted
+     - core extracted, rest schematic
    * - Full-scale reading after a full-scale lane, against after a dark one
      -
-     - 0.016
-     - 0.083
+     - 0.053
+     - 0.851
      - mV
-     - extracted
+     - core extracted, rest schematic
    * - Dark lanes beside a lane at 10 times full scale
      -
-     - 0.022
-     - 0.986
+     - 0.102
+     - 0.661
      - mV
-     - extracted
+     - core extracted, rest schematic
    * - Settling of OUT on 2 pF to 0.5 mV
      -
-     - 1.67
-     - 1.67
+     - 1.66
+     - 1.66
      - us
-     - extracted
-   * - Held-output noise, estimate from .noise plus kT/C
+     - core extracted, rest schematic
+   * - Held-output noise, estimate from .noise plus kT/C, worst of 0.4, 0.8 and 1.2 V
      -
-     - 143
+     - 172.7
      -
      - uV rms
-     - extracted
+     - core extracted, rest schematic
    * - Test-mode gain error against Ctest·VTEST/Cint
-     - -0.19
-     - 0.06
-     - 0.22
-     - %
-     - extracted
-   * - Test-mode gain error, 16 mismatch samples at tt
+     - -0.35
      - -0.11
-     -
-     - 0.18
+     - 0.17
      - %
-     - extracted
-   * - Supply current, mean over a frame
-     - 98
-     - 150
-     - 227
+     - core extracted, rest schematic
+   * - Test-mode gain error, 16 mismatch samples at tt
+     - -0.21
+     -
+     - 0.16
+     - %
+     - core extracted, rest schematic
+   * - Supply current, mean over a frame (the limit of 200 uA applies at tt)
+     - 99.6
+     - 152.1
+     - 231.2
      - uA
-     - extracted
+     - core extracted, rest schematic
    * - Hold droop over 32 us at 95 C
-     - 0.037
-     - 0.054
-     - 0.055
+     - 0.036
+     - 0.043
+     - 0.048
      - mV
      - schematic
    * - Buffer hand-over voltage
-     - 0.753
-     - 0.753
-     - 0.769
+     - 0.751
+     - 0.751
+     - 0.764
      - V
      - schematic
    * - Buffer hand-over step, mismatch sigma at tt
      -
-     - 0.72
+     - 0.59
      -
      - mV
      - schematic
    * - CTIA loop phase margin over reset, integrate and sample
-     - 63.4
-     - 68.1
+     - 63.5
+     - 68.2
      -
      - deg
-     - extracted
-   * - Buffer loop phase margin on 2 pF
-     - 76.2
-     - 77.3
+     - core extracted, rest schematic
+   * - Output clamp's loop margin with a lane at 4 uA (not a row, see signoff/pending)
+     - 35
+     - 56
+     -
+     - deg
+     - core extracted, rest schematic
+   * - Buffer loop phase margin on 2 pF at 0.4, 0.75 and 1.2 V
+     - 68.6
+     - 72.8
      -
      - deg
      - schematic
@@ -316,20 +322,20 @@ Min and max are taken over the corners tt (1.8 V, 27 C), slow (ss, 1.62 V, -40 C
      - schematic
    * - Model against transistors, five currents 0 to 400 nA
      -
-     - 0.91
-     - 0.91
+     - 1.04
+     - 1.05
      - mV
-     - model and extracted
+     - model against core extracted, rest schematic
    * - Dynamic range, linear swing over held-output noise
-     - 78.0
-     - 78.5
-     - 79.0
+     - 76.1
+     - 76.1
+     - 77.0
      - dB
      - model
 
-The supply current scales with the constant-gm bias, which is why it spans 98 uA at slow to 227 uA at fast. The spread of the gain over the corners is that of the MIM capacitance, which moves by up to 13% with the kit's capacitor corners. The INL is a smooth bow of about 0.7 mV each way. It rose from 0.008% to 0.085% FS at tt when the sample PMOS went from 5/0.5 to 11/0.75, because the larger device leaves more of its channel charge on the hold above about 0.7 V.
+The supply current scales with the constant-gm bias, which is why it spans 99.6 uA at slow to 231 uA at fast. The specification limits it at typical only, where it is 152 uA, and the fast figure lies above that limit. The spread of the gain over the corners is that of the MIM capacitance, which moves by up to 13% with the kit's capacitor corners. The INL is a smooth bow within 0.6 mV at tt. At slow the held output bends upward above about 1.15 V (1.2 mV above the line at 1.2 V and 4.3 mV at 1.29 V), which sets the swing there, and the clamp takes hold near 1.45 V.
 
-At 1.62 V and 95 C, which the three corners never visit, the slow and fast processes give an OTA gain of 65.1 and 64.9 dB, settling in 1.70 and 1.68 us, residue of 0.004 and 0.009 mV, droop of 0.037 and 0.079 mV and overload residue of 0.065 and 0.116 mV.
+At 1.62 V and 95 C, which the three corners never visit, the slow and fast processes give an OTA gain in the channel of 64.6 and 63.2 dB, settling in 1.69 and 1.66 us, residue of 0.168 and 0.028 mV, read history of 0.148 and 0.020 mV, droop of 0.036 and 0.062 mV and overload residue of 0.111 and 0.567 mV (same run).
 
 Sequencer
 ---------

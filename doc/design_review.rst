@@ -65,7 +65,7 @@ The plan was reviewed before design work by reviewers who had no part in it and 
      - ``linearity`` and ``readout`` at slow (rows ``inl``, ``swing``, ``read_history``).
    * - A lane far above full scale drives OUT_INT within 0.1 V of VDD, where low-Vt PMOS switches leak 0.2 to 2.3 uA at ff and 95 C into the other holds, and the lane's own hold at 1.9 V leaks into the bus through its off read switch for the rest of the frame.
      - serious
-     - The reset switch block holds OUT_INT 0.22 to 0.33 V below VDD with a clamp from the output to the summing node, which opens only above a replica PMOS drop below VDD, so the summing node stays at VREF as well. The slow corner still misses by 0.05 mV (see the pending list), because the OTA and buffer have not recovered from the step of the read bus after a clamped lane when the next sample is taken.
+     - The reset switch block contains an output clamp from the output to the summing node. It was first a sense PMOS against a 540 nA sink driving an NMOS, which held OUT_INT 0.22 to 0.33 V below VDD and missed the row at slow by 0.035 mV. It is now a sense PMOS against a 25 nA threshold with a gain of about 400 behind it (see the review of the output clamp and the quieter buffer below).
      - ``overload`` at every corner and at 1.62 V, 95 C on the slow and fast processes (rows ``overload_residue`` and ``overload_residue_hot_low_supply``).
 
 Review of the corners and the drawn core
@@ -231,3 +231,65 @@ The change of the sample PMOS from 5/0.5 to 11/0.75 was reviewed by a reviewer g
      - ``ctia_loop`` at every corner (row ``ctia_stability``) and at the crossings.
 
 Cases worked in the same review without a failure: tracking at the sample instant (13.2 kOhm at most over 0.4 to 1.31 V, a 27 ns time constant against 0.5 us), the droop of a full-scale hold toward OUT_INT at 0.4 V (15.9 pA at fs, 1.62 V, 95 C with the hold at 1.32 V, or 0.25 mV over 32 us, where the 5/0.5 device gave 1.55 mV), the driver's added gate load (the PMOS is off 1.8 to 2.9 ns after sh falls, 0.2 to 0.4 ns later than before), the test-mode step error (at most 0.35% for a 0.1 V step), and the junction leakage of a dark hold (+1.4 pA through the PMOS against -1.6 pA through the NMOS).
+
+Review of the completed specification
+-------------------------------------
+
+The channel with its drawn core, model, sequencer flow and datasheet was run again on a clean clone and its benches were run at ten corners and crossings. The findings that concern the rows as measured are below. Figures marked CI come from the whole CI run recorded in the run record, the others from ``signoff sim`` and ``make crossings`` on commit 0d05684 (core extracted, other blocks schematic).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 30 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covering run
+   * - The OTA gain row benched the bare OTA. With the reset switch's clamp on out and sum, as in the integrator, the gain at 1.2 V was 49.7 dB at slow and 45.1 to 46.1 dB at 1.62 V and 95 C on every process.
+     - serious
+     - ``benches/ota.sp`` now runs the whole channel in the integrate state and drives the summing node inside the integrator, and ``benches/core_ota.sp`` runs the drawn core the same way. The clamp's sense PMOS is compared with 25 nA instead of 540 nA, with the gain placed behind the comparison (design-failure note on the output clamp). The lowest gain is 63.3 dB at slow, 63.2 dB at ff, 1.62 V, 95 C, 62.5 dB at sf, 1.62 V, -40 C and 64.0 dB at fs, 1.62 V, 95 C.
+     - ``ota`` at every corner and at 1.62 V, 95 C (rows ``ota_gain`` and ``ota_gain_hot_low_supply``), ``core_ota`` (core configuration), ``ota`` in ``make crossings``.
+   * - The clamp's loop while it conducts had never been run.
+     - moderate
+     - ``ctia_loop`` now also breaks the loop with a lane at 4 uA and the clamp setting the operating point. The margin is 35 degrees at slow and 0.6 degrees at ss, 1.98 V, -40 C, below the 60 degrees of the other loops. In the overload runs that were plotted (slow and fs, 1.62 V, 95 C, on the schematic of the reset switch), out rang for about 1 us after the clamp took hold and then stayed at the clamp level. It stands in ``signoff/pending`` with the attempts made.
+     - ``ctia_loop`` at every corner (figure ``pm_overload_deg``) and in ``make crossings``.
+   * - The noise testbench took the sample state at OUT, after the buffer's band, and left out the hold's frozen noise, so the row reported 143 uV where the terms add to 175 to 179 uV.
+     - serious
+     - ``benches/noise.sp`` takes the noise frozen on the hold in cycle 15 and the buffer's read noise on a quiet 2 pF hold, each from 1 Hz to 10 GHz at 0.4, 0.8 and 1.2 V, with kT from the run's temperature and Cint and Cin measured in the run. The buffer was made quieter. The estimate is 172.8 uV at tt (CI) against 200 uV. The aim of 150 uV is not met and stands in ``signoff/pending``.
+     - ``noise`` at tt (row ``noise``), and the model's ``dynamic_range`` that uses it.
+   * - The linearity testbench chose its points by held value, so at fast only five points lay between 0.54 and 1.17 V, and the swing at slow was the last stimulus point.
+     - moderate
+     - The currents come from the Cint measured in the same run, 20 points from dark to 0.15 V below VDD, dense at both ends, the fit by current, and the swing edge interpolated between the last point inside and the first outside.
+     - ``linearity`` at every corner (rows ``inl`` and ``swing``), ``tests/test_linearity.py``.
+   * - sf and fs at 1.62 V at both temperature ends were not among the crossings.
+     - moderate
+     - ``make crossings`` now runs them. With the new clamp the overload case at ss, 1.98 V, -40 C, which missed by 0.38 mV, gives 0.67 mV.
+     - ``make crossings`` (run record).
+   * - The review's open items named no run: the clamp's loop while it conducts, the start-up of the buffer's filtered bias lines and the sample driver's gate-load timing.
+     - moderate
+     - The clamp's loop is above. The sample switch is off 1.0 to 1.7 ns after sh falls, and the reset switch's gates pass half the supply 6.5 to 12.4 ns after ret rises on the same edge, a gap of at least 5.4 ns at ss, 1.98 V, -40 C (``benches/switch_timing.sp`` on the schematic at the three corners and six crossings). The buffer's filtered lines are covered by the first dark frame of ``steps``, which reads the same level as the later dark frames (run record).
+     - ``switch_timing`` in ``make crossings``, ``steps`` at every corner.
+
+Review of the output clamp and the quieter buffer
+-------------------------------------------------
+
+The new output clamp and the buffer's degenerated fold sinks and filtered gates were reviewed by a reviewer given only the specification and the changed plan, working with ``signoff sim`` of the project's testbenches and of small decks of its own (core extracted, other blocks schematic, commit 0d05684).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 30 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covering run
+   * - With a lane at 4 uA the clamp's loop has 0.58 degrees of margin at ss, 1.98 V, -40 C (crossover 2.76 MHz), 5.1 degrees at sf and 19.3 degrees at tt at the same supply and temperature. In the channel transient at ss, 1.98 V, -40 C out overshoots to 1.89 V and rings at about 2 MHz for the whole slot, the bus joining at cycle 13 restarts the ringing, the clamped lane is held at 1.32 V instead of about 1.69 V, and the summing node falls to -0.12 V when ret closes after the clamped slot. The overload residue there is 0.67 mV all the same.
+     - serious
+     - Not fixed. A capacitor on the comparison node lowered the margin further, and a lower clamp gain raises the clamp level and the next lane's error at slow (design-failure note on the output clamp). A dominant pole slow enough to hand the loop back to Cint would let out overshoot at the onset of every overload. The margin stands in ``signoff/pending`` with these figures, and no row holds it.
+     - ``ctia_loop`` at ss, sf and tt with 1.98 V and -40 C (figure ``pm_overload_deg``), ``overload`` at ss, 1.98 V, -40 C (``make crossings``).
+   * - The clamp current comes from out, so it stops at what the OTA's output stack can source near the clamp level. In a DC sweep of the lane current at slow the summing node falls through 0.3 V at 5.75 uA (14 times full scale) and through 0 V at 7.26 uA, and at 20 uA it sits at -0.61 V while VPARK sources 12.5 uA through the off select switches. At ss, 1.62 V, 95 C the same points lie at 7.8 and 10.9 uA.
+     - moderate
+     - The plan now states that the clamp protects lanes up to about 14 times full scale at slow. A clamp fed from VDD was tried and oscillated (design-failure note on the output clamp). The overload testbench stays at ten times full scale.
+     - the reviewer's DC sweep of the lane current (``signoff sim`` of a deck of its own, outside the project).
+
+Cases worked in the same review without a failure: the main CTIA loop at 1.98 V and -40 C on ss, sf, tt and ff and at ss, 1.62 V, 27 C (64.5 to 71.2 degrees), the overload residue at ss, 1.98 V, -40 C (0.668 mV), the clamp level at 4 uA with 1.62 V (1.413 V at slow, 1.391 V at ss, 95 C), and the buffer's loop just above the hand-over at slow (75.1 to 75.8 degrees from 0.80 to 0.95 V), where the NMOS pair's source keeps its tail mirror saturated. The buffer's recovery and noise at the crossings, start-up with the clamp attached and the clamp at fs were not reviewed.

@@ -29,8 +29,8 @@ NOISE_LEVELS = ("0v4", "0v8", "1v2")
 NOISE_TERMS = ("reset_frozen_uv", "hold_uv", "buffer_uv", "ktc_reset_uv", "ktc_diode_uv")
 NOISE_TOTAL = "held_uv"
 NOISE_NAMES = {
-    "reset_frozen_uv": "reset state,\nfrozen at release",
-    "hold_uv": "sample state,\nfrozen on the hold",
+    "reset_frozen_uv": "reset state,\nat release",
+    "hold_uv": "sample state,\non the hold",
     "buffer_uv": "buffer in the\nread state",
     "ktc_reset_uv": "kT/C of the\nreset switch",
     "ktc_diode_uv": "kT/C of the\nphotodiode",
@@ -333,9 +333,9 @@ def draw_noise(values, name, path):
     axis.set_ylabel("held-output noise (uV rms)")
     axis.tick_params(axis="x", labelsize=8)
     axis.grid(axis="y", alpha=0.3)
-    axis.set_title(f"signoff run {name}, noise bench at {values['condition']}, worst level "
-                   f"{values['level'].replace('v', '.')} V, {values['source']}\n"
-                   "estimate from .noise plus kT/C, not a transient noise run", fontsize=9)
+    axis.set_title(f"signoff run {name}, noise bench at {values['condition']}, {values['source']}\n"
+                   f"worst level {values['level'].replace('v', '.')} V, estimate from .noise plus kT/C, "
+                   "not a transient noise run", fontsize=8)
     figure.tight_layout()
     figure.savefig(path)
     plt.close(figure)

@@ -1,99 +1,55 @@
 Run record
 ==========
 
-The four leaves of the integrator core (ota, cap_array, reset_switch and lane_switch) are simulated from their extracted layout, capacitance only, and every other block (bias, buffer, sample-and-hold and test injector) from its schematic. Every figure below comes from ngspice with the kit's combined models through ``signoff``, and says so where a figure comes from the schematic alone or from the real-number model.
+The four leaves of the integrator core (ota, cap_array, reset_switch and lane_switch) are simulated from their extracted layout, capacitance only, and every other block (bias, buffer, sample-and-hold and test injector) from its schematic. Every figure below comes from ngspice with the kit's combined models through ``signoff``, and names its run and whether it comes from the schematic alone or from the real-number model. Each run is named by the commit it ran on.
 
 Figures by corner
 -----------------
 
-The figures below come from the whole CI run on a clean clone (``bash .ci/run``, which calls ``make check``) with the sources as committed, whose ``signoff run signoff/channel.toml`` ended SIGNOFF PASS. signoff labels them "on the schematic" because some blocks of each testbench are not drawn. Stretch rows gate nothing.
+The results table of the README holds every row at tt, slow and fast, with its source, from the whole CI run on a clean clone of commit da72e48 (``bash .ci/run`` with an empty HOME, which calls ``make check``). Both ``signoff run`` configurations ended SIGNOFF PASS: channel 30 of 30 spec items and 3 of 3 faults, core DRC, LVS, PEX, spec and its fault. signoff labels the figures "on the schematic" because some blocks of each testbench are not drawn. The figures below are further ones that the same run printed.
 
 .. list-table::
    :header-rows: 1
 
-   * - Row
+   * - Figure (testbench)
      - tt
      - slow
      - fast
-   * - Integration nonlinearity, 0.4 to 1.2 V (% FS), at most 0.5
-     - 0.085
-     - 0.058
-     - 0.074
-   * - Linear held-output swing (V), at least 0.8 at slow
-     - -
-     - 0.884
-     - -
-   * - OTA DC gain over 0.4 to 1.2 V (dB), at least 60
-     - 66.0
-     - 63.9
-     - 64.8
-   * - Residue after a full-scale lane (mV), at most 1
-     - 0.0053
-     - 0.209
-     - 0.012
-   * - Settling on 2 pF to 0.5 mV (us), at most 2
-     - 1.67
-     - 1.62
-     - 1.67
-   * - Held-output noise, estimate from .noise and kT/C (uV rms), at most 200 at tt
-     - 143
-     - -
-     - -
-   * - Test-mode gain error (%), within 1
-     - 0.063
-     - -0.191
-     - 0.215
-   * - Supply current (uA), at most 200 at tt
-     - 150
-     - -
-     - -
-   * - Hold droop over 32 us at 95 C (mV), stretch, at most 0.5
-     - 0.054
-     - 0.037
-     - 0.055
-   * - Gain error of four rising steps (%), within 3 at tt, 20 at every corner
-     - -0.283
-     - -11.9
-     - 14.4
-   * - CTIA loop phase margin (deg), at least 60
-     - 68.1
-     - 71.1
-     - 63.4
-   * - Buffer loop phase margin (deg), at least 60
-     - 77.3
-     - 77.6
-     - 76.2
-   * - Bias start-up (us), at most 10
-     - 0
-     - 0.130
-     - 0
-   * - Buffer hand-over (V), 0.6 to 0.8
-     - 0.753
-     - 0.769
-     - 0.753
-   * - Full-scale lane read after a full-scale lane rather than a dark one (mV), at most 1
-     - 0.016
-     - 0.083
-     - 0.0069
-   * - Dark lanes beside a lane at ten times full scale (mV), at most 1
-     - 0.022
-     - 0.986
-     - 0.033
-   * - Model against transistors, five currents (mV), at most 3
-     - 0.91
-     - 0.50
-     - 0.91
-   * - Dynamic range on the model (dB), stretch, at least 74
-     - 78.5
-     - 79.0
-     - 78.0
+   * - Cint measured in the linearity run (pF)
+     - 3.512
+     - 3.971
+     - 3.082
+   * - Fitted gain against 7 us/Cint (linearity)
+     - 1.0041
+     - 1.0022
+     - 1.0066
+   * - Swing edge, where the held output leaves the line by 4 mV (V, linearity)
+     - 1.552
+     - 1.287
+     - 1.630
+   * - Supply current over a frame (uA, steps; the limit applies at tt)
+     - 152.1
+     - 99.6
+     - 231.2
+   * - Dark level, first reading after reset against the later dark readings (mV, steps)
+     - +0.05
+     - +0.20
+     - +0.01
+   * - Clamp loop margin with a lane at 4 uA (degrees, ctia_loop, ``pm_overload_deg``)
+     - 56.1
+     - 34.9
+     - 66.3
+   * - Out held by the clamp in that state (V, ctia_loop)
+     - 1.532
+     - 1.413
+     - 1.650
 
-The gain error of four rising steps at typical is -0.28%, against -0.36% with the 5/0.5 sample PMOS. The test-mode gain error over 16 fixed-seed mismatch samples at typical lies between -0.106% and 0.176%, and the mismatch sigma of the buffer's hand-over step is 0.72 mV (at most 1). The overload row at slow is met by 1%.
+The linearity testbench takes 20 lane currents over five frames from the Cint that it measures in the same run: the dark level, 0.42, 0.45 and 0.48 V, five points from 0.6 to 1.2 V dense toward the top, and nine above 1.2 V up to 0.15 V below VDD. At slow the points read (nominal, held, distance from the line fitted over 0.4 to 1.2 V): 0.40 V, 0.40046 V, +0.52 mV; 0.60 V, 0.60017 V, -0.21 mV; 0.90 V, 0.90033 V, -0.72 mV; 1.20 V, 1.20292 V, +1.20 mV; 1.26 V, 1.26522 V, +3.37 mV; 1.29 V, 1.29618 V, +4.26 mV; 1.32 V, 1.32723 V, +5.24 mV; 1.44 V, 1.44952 V, +7.26 mV; 1.47 V, 1.28884 V, clamped. The swing edge at slow lies between 1.266 and 1.296 V, where the held output bends upward. The first linearity run with the new testbench, on the earlier output clamp (commit d1c27e6 working tree, ``signoff sim``), bent downward only at the clamp, with an edge of 1.380 V and INL of 0.059% FS at slow. The upward bend came with the new clamp and its cause has not been isolated. At tt and fast the edge is the clamp itself.
 
 Hot at low supply
 -----------------
 
-The project rows at 1.62 V and 95 C run the slow and fast processes with their own R and C corners. Same run as above.
+The project rows at 1.62 V and 95 C run the slow and fast processes with their own R and C corners. Same run as above, core extracted, rest schematic.
 
 .. list-table::
    :header-rows: 1
@@ -101,34 +57,216 @@ The project rows at 1.62 V and 95 C run the slow and fast processes with their o
    * - Row
      - ss, 1.62 V, 95 C
      - ff, 1.62 V, 95 C
-   * - OTA DC gain (dB), at least 60
-     - 65.1
-     - 64.9
+   * - OTA DC gain in the channel with its clamp (dB), at least 60
+     - 64.6
+     - 63.2
    * - Settling (us), at most 2
-     - 1.70
-     - 1.68
+     - 1.69
+     - 1.66
    * - Residue (mV), at most 1
-     - 0.0038
-     - 0.0085
+     - 0.168
+     - 0.028
    * - Read history (mV), at most 1
+     - 0.148
      - 0.020
-     - 0.017
    * - Hold droop (mV), stretch, at most 0.5
-     - 0.037
-     - 0.079
+     - 0.036
+     - 0.062
    * - Overload residue (mV), at most 1
-     - 0.065
-     - 0.116
+     - 0.111
+     - 0.567
+
+No cold low-supply row was added, since the OTA gain in the channel is at least 62.5 dB at every process at 1.62 V and -40 C (crossings below).
 
 Integrator core
 ---------------
 
-``signoff run signoff/core.toml`` ended SIGNOFF PASS: zero DRC errors in the kit's KLayout deck and in Magic for each of the four leaves, an LVS match for each, and the lowest OTA gain over 0.4 to 1.2 V on the extracted OTA with a 10 uA bench bias (testbench core_ota) of 65.9, 65.1 and 65.4 dB at tt, slow and fast. The planted fault ``cint_top_plate_open`` (one Cint unit's top-plate contact left out of the layout) fails LVS. In the channel configuration the planted fault ``cint_unit_missing`` (one Cint unit left out of both the schematic and the layout) fails main_typical. ``layout/core.py`` prints the core routes, 264.0 um on sum (52.4 um of metal 2, 211.6 um of metal 4) and 75.2 um on out (41.8 um of metal 2, 33.4 um of metal 3), from which the integrator's wire loads of 26 fF and 8 fF are estimated at 0.1 fF/um.
+``signoff run signoff/core.toml`` ended SIGNOFF PASS: zero DRC errors in the kit's KLayout deck and in Magic for each of the four leaves, an LVS match for each, and the lowest OTA gain over 0.4 to 1.2 V in the extracted core with its reset switch and clamp, lane switches and array, with a 10 uA bench bias (testbench core_ota), of 65.9, 64.8 and 65.3 dB at tt, slow and fast (CI run on da72e48). The reset switch cell grew from 58.0 by 17.2 um to 85.9 by 25.4 um with the new clamp, and the out route of the core from 75 to 88 um, so the integrator's wire load on out is now 9 fF. The planted fault ``cint_top_plate_open`` (one Cint unit's top-plate contact left out of the layout) fails LVS. In the channel configuration the planted fault ``cint_unit_missing`` (one Cint unit left out of both the schematic and the layout) fails main_typical. ``layout/core.py`` prints the core routes, 264.0 um on sum (52.4 um of metal 2, 211.6 um of metal 4) and 75.2 um on out (41.8 um of metal 2, 33.4 um of metal 3), from which the integrator's wire loads of 26 fF and 8 fF are estimated at 0.1 fF/um.
 
 Crossings
 ---------
 
 ``make crossings`` (``benches/crossings.sh``) runs every block's testbench once at the crossings that the three corners never visit, outside CI, and prints the figures of each run and the rows that it missed. The names stand for ss at -40 C with 1.62 and 1.98 V, ff at 95 C with 1.62 V, ss at 95 C with 1.62 V, sf and fs at 1.8 V and 27 C, ss at 1.62 V and -40 C with low R and C, and ff at 1.98 V and 95 C with high R and C. The droop testbench always runs at 95 C.
+
+After the in-circuit OTA gain, the new output clamp and the quieter buffer, ``make crossings`` on commit 0d05684 (core extracted, rest schematic, CORES=5, while the CI run shared the machine). The names add sf and fs at 1.62 V with 95 C (hot) and -40 C (cold) to the earlier eight. Droop runs at 95 C in every crossing. The overload case at fs, 1.62 V, 95 C misses, and stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ss_cold_1v62
+     - ss_cold_1v98
+     - ff_hot_1v62
+     - ss_hot_1v62
+     - sf
+     - fs
+     - sf_hot_1v62
+     - fs_hot_1v62
+     - sf_cold_1v62
+     - fs_cold_1v62
+     - ss_low_rc
+     - ff_high_rc
+   * - OTA gain in the channel (dB), at least 60
+     - 63.3
+     - 64.9
+     - 63.2
+     - 64.6
+     - 64.9
+     - 66.9
+     - 63.6
+     - 64.0
+     - 62.5
+     - 65.3
+     - 65.0
+     - 65.3
+   * - CTIA loop margin (deg), at least 60
+     - 71.2
+     - 70.1
+     - 65.1
+     - 71.2
+     - 70.4
+     - 65.8
+     - 70.9
+     - 61.7
+     - 71.5
+     - 65.3
+     - 66.3
+     - 66.5
+   * - Clamp loop margin at 4 uA (deg), no row
+     - 34.9
+     - 0.6
+     - 68.7
+     - 66.2
+     - 44.3
+     - 58.5
+     - 68.7
+     - 65.4
+     - 21.3
+     - 54.3
+     - 55.0
+     - 56.3
+   * - Buffer loop margin (deg), at least 60
+     - 75.3
+     - 76.3
+     - 67.8
+     - 74.1
+     - 72.6
+     - 73.2
+     - 71.2
+     - 71.9
+     - 72.6
+     - 73.1
+     - 69.8
+     - 75.7
+   * - Buffer hand-over (V), 0.6 to 0.8
+     - 0.764
+     - 0.770
+     - 0.748
+     - 0.741
+     - 0.717
+     - 0.787
+     - 0.705
+     - 0.780
+     - 0.725
+     - 0.793
+     - 0.791
+     - 0.710
+   * - Bias start-up (us), at most 10
+     - 0.13
+     - 0.00
+     - 0.00
+     - 0.00
+     - 0.00
+     - 0.00
+     - 0.00
+     - 0.00
+     - 0.08
+     - 0.13
+     - 0.10
+     - 0.00
+   * - Settling (us), at most 2
+     - 1.62
+     - 1.56
+     - 1.66
+     - 1.69
+     - 1.64
+     - 1.67
+     - 1.67
+     - 1.69
+     - 1.62
+     - 1.67
+     - 1.63
+     - 1.71
+   * - Residue (mV), at most 1
+     - 0.056
+     - 0.123
+     - 0.028
+     - 0.168
+     - 0.048
+     - 0.116
+     - 0.065
+     - 0.098
+     - 0.048
+     - 0.126
+     - 0.104
+     - 0.166
+   * - Read history (mV), at most 1
+     - 0.851
+     - 0.218
+     - 0.020
+     - 0.147
+     - 0.054
+     - 0.066
+     - 0.046
+     - 0.124
+     - 0.146
+     - 0.147
+     - 0.016
+     - 0.173
+   * - Overload residue (mV), at most 1
+     - 0.661
+     - 0.668
+     - 0.567
+     - 0.111
+     - 0.143
+     - 0.065
+     - 0.219
+     - 2.309
+     - 0.261
+     - 0.164
+     - 0.198
+     - 0.077
+   * - Test-mode gain error (%), within 1
+     - -0.35
+     - -0.35
+     - 0.20
+     - -0.12
+     - -0.13
+     - -0.07
+     - -0.10
+     - 0.27
+     - -0.27
+     - -0.26
+     - -0.31
+     - 0.13
+   * - Droop at 95 C (mV), stretch
+     - 0.036
+     - 0.039
+     - 0.062
+     - 0.036
+     - 0.049
+     - 0.036
+     - 0.056
+     - 0.059
+     - 0.061
+     - 0.062
+     - 0.068
+     - 0.032
+
+On commit 1a9cf0b, before these changes and outside CI, the four new crossings passed every project row with the bare OTA (OTA gain 63.1 to 66.5 dB, settling 1.62 to 1.72 us, residue at most 0.063 mV, read history at most 0.22 mV, overload residue at most 0.41 mV at fs, 1.62 V, 95 C, CTIA margin at least 61.6 degrees), while the OTA gain with the clamp attached was 45.1 to 46.1 dB at 95 C and 49.7 and 47.8 dB at sf and fs at -40 C.
+
+The switch timing (``benches/switch_timing.sp``, schematic, ``signoff sim`` on commit 0d05684 at the three corners and the crossings) puts the sample switch off 0.97 to 1.74 ns after sh falls and the reset switch gates at half the supply 6.5 to 12.4 ns after ret rises on the same edge. The smallest gap is 5.4 ns at ss, 1.98 V, -40 C, and 5.8 ns at fast.
+
 
 Before the changes for the crossings, schematic throughout, with the CTIA loop testbench that loaded the OTA with a bare 2 pF capacitor:
 
@@ -479,34 +617,39 @@ Runs made outside CI for the review of the changed plan, on the same netlists: `
 Noise
 -----
 
-The estimate at typical from the same run is 143.2 uV rms (at most 200): 44.7 uV of OTA noise frozen when reset opens, 128.4 uV at OUT in the sample state (OTA, switches, references, the hold's own kT/C and the buffer), 40.8 uV of kT/C of the reset and 18.4 uV of photodiode charge taken at deselect. It was 178.3 uV before the buffer's bias line was filtered and the OTA reworked. The largest device contributors at OUT in the sample state, from an earlier .noise run with a summary per device at typical on the schematic, with the 5/0.5 sample PMOS and before and after the buffer and OTA changes, are:
+The noise testbench takes each term where it is frozen, from 1 Hz to 10 GHz, at held levels of 0.4, 0.8 and 1.2 V, with kT from the run's temperature and Cint and Cin measured in the run: the OTA, switch and reference noise frozen on the hold in cycle 15, the buffer's own noise at OUT in the read with its input on a quiet 2 pF hold, the integrator noise frozen on the summing node when reset opens, and the kT/C of the reset and of the photodiode. The worst level is the figure. CI run on da72e48 at tt, core extracted, rest schematic (Cint 3.512 pF, Cin 1.629 pF):
 
 .. list-table::
    :header-rows: 1
 
-   * - Device
-     - Before (uV rms)
-     - After (uV rms)
-   * - buffer output NMOS (xno)
-     - 55.6
-     - 54.6
-   * - buffer summing mirror (xnb2, xnb1)
-     - 55.2, 50.7
-     - 45.1, 42.7
-   * - buffer nulling resistor (xrz)
-     - 50.2
-     - 42.7
-   * - bias diode (xmn1 in bias)
-     - 34.8
-     - 7.0
-   * - buffer top current sources (xpt2, xpt1)
-     - 33.0, 30.3
-     - 26.7, 25.3
-   * - each OTA fold sink (16 before, 10 after)
-     - 18.0
-     - 16.3
+   * - Term (uV rms)
+     - 0.4 V
+     - 0.8 V
+     - 1.2 V
+   * - frozen on the hold in the sample state
+     - 100.2
+     - 95.9
+     - 98.1
+   * - buffer in the read state, at OUT
+     - 122.0
+     - 117.7
+     - 118.6
+   * - reset state, frozen on the summing node
+     - 53.1
+     - 53.1
+     - 53.1
+   * - kT/C of the reset, of the photodiode
+     - 41.6, 18.3
+     - 41.6, 18.3
+     - 41.6, 18.3
+   * - total
+     - 172.7
+     - 167.2
+     - 169.1
 
-In the reset state of that run the largest contributors at OUT_INT are the sample switch NMOS (53.9 uV), the lane switch NMOS (45.2 uV), the OTA's output NMOS cascode (42.7 uV) and the test injector (39.6 uV).
+Before the buffer change, the same testbench on the circuits of commit 1a9cf0b (``signoff sim`` at tt, outside CI) gave 177.7, 182.1 and 186.9 uV (hold 100.9, 102.3, 105.9 and buffer 128.4, 133.3, 137.0 uV), where the earlier testbench had reported 143 uV. The model bench gives 139.6 uV at slow and 208.6 uV at fast from the same testbench, which the row does not judge. The largest device contributors at OUT in the read state, from a .noise summary per device at tt (schematic buffer, outside CI), are in the design-failure note on the buffer's read noise on a floating hold: before, the output NMOS (55.1 uV), the nulling resistor (42.6), the NMOS input pair (41.5, 40.8), the NMOS tail mirror (37.3, 33.9) and the switch reference diode (35.5) at 1.2 V, and after, the output NMOS (54.3), the NMOS input pair (38.7, 38.3), the nulling resistor (37.7) and the fold sinks (28.3, 26.6). In the sample state the hold term is mostly the OTA (87 uV), and the buffer adds 26 uV.
+
+The aim of 150 uV is not met and stands in ``signoff/pending``.
 
 Model, logic and flow
 ---------------------
@@ -521,33 +664,33 @@ The model bench (``python3 model/bench.py``, a command bench of ``signoff/channe
      - slow
      - fast
    * - Worst held-output difference, model against transistors (mV), at most 3
-     - 0.91
-     - 0.50
-     - 0.91
+     - 1.04
+     - 0.52
+     - 1.05
    * - Dynamic range on the model (dB), stretch, at least 74
-     - 78.5
-     - 79.0
-     - 78.0
+     - 76.1
+     - 77.0
+     - 76.7
    * - Linear swing on the model, 0 to 800 nA in 8 nA steps (V)
-     - 1.200
-     - 1.085
-     - 1.331
+     - 1.099
+     - 0.991
+     - 1.428
    * - Held-output noise, estimate from .noise plus kT/C (uV rms)
-     - 143.2
-     - 122.2
-     - 167.3
+     - 172.7
+     - 139.6
+     - 208.6
    * - Cint at 100 kHz (pF)
      - 3.512
      - 3.971
      - 3.082
    * - Extra integration window fitted at 400 nA (ns)
-     - -1.5
-     - 2.6
-     - -2.4
+     - -3.5
+     - 0.6
+     - -4.6
 
-Under the planted fault ``park_unconnected`` the same run's fault check gave an agreement of 207.97 mV at tt and 161.08 mV at its lowest corner, against 3 mV. In an earlier scratch run at tt (``signoff sim``, 205.4 mV) lanes 2 and 3 read 204 and 205 mV high on the transistors, since lane 0's 100 nA reached the summing node while they were integrated.
+Under the planted fault ``park_unconnected`` the same run's fault check gave an agreement of 209.10 mV at tt and 161.49 mV at its lowest corner, against 3 mV. The mechanism was seen in a ``signoff sim`` of the model bench at tt on an earlier commit (205.4 mV): lanes 2 and 3 read 204 and 205 mV high on the transistors, since lane 0's 100 nA reached the summing node while they were integrated. The planted faults ``cint_unit_missing`` (main_typical 11.18%) and ``test_step_in_reset`` (188 failures) were caught in the same run.
 
-The sequencer's testbench around the nominal model (``python3 tb/logic.py``) made 51456 checks with no failure, 3416 of them on held values over 349 readings (52 dark, 45 at full scale, 189 test-mode and 190 normal slots). The reset testbench found no unknown output in 17240 samples. Under the planted fault ``test_step_in_reset`` the testbench reported 188 failures in the same run's fault check, all from the tstep check in cycle 1 (an earlier scratch run).
+The sequencer's testbench around the nominal model (``python3 tb/logic.py``) made 51456 checks with no failure, 3416 of them on held values over 349 readings (52 dark, 45 at full scale, 189 test-mode and 190 normal slots). The reset testbench found no unknown output in 17240 samples. Under the planted fault ``test_step_in_reset`` the testbench reported 188 failures in the same run's fault check. That they all come from the tstep check in cycle 1 was read from an earlier ``python3 tb/logic.py`` run on a patched copy, not from the CI log.
 
 The stock OpenROAD flow (``flow/run.sh``) placed 131 standard cells (35 flip-flops) with 52 taps in a 70.1 um square die. The routed block, timed with its extracted parasitics and a 5% derate, has a worst setup slack of 3.77 ns at slow and 4.62 ns at fast and a worst hold slack of 0.38 ns at slow and 0.12 ns at fast, with no routing DRC violation and no unrouted net. The worst setup path is the 5 ns bound from test_mode to its first flip-flop, and the worst hold check is the removal check of the synchronised reset. An earlier run of the flow alone took about 100 seconds of wall time on two cores.
 
@@ -580,11 +723,11 @@ Long records on the model
      - 0.010
      - 0.042
 
-The linearity sweep gave the same figures on all four lanes. No reading failed its tag check, and ``model/records.py`` exited 0 at each corner. The figures come from ``make records`` with the 11/0.75 sample PMOS, which took 26 minutes of wall time on one core. The model's linearity is that of its fitted OTA gain table and its straight-line hold pedestal, so these records show the sequencing and the model's range rather than a transistor INL, which the linearity testbench measures (0.085% FS at tt, against 0.0013% here).
+The linearity sweep gave the same figures on all four lanes. No reading failed its tag check, and ``model/records.py`` exited 0 at each corner. The figures come from ``make records`` with the 11/0.75 sample PMOS, which took 26 minutes of wall time on one core. The model's linearity is that of its fitted OTA gain table and its straight-line hold pedestal, so these records show the sequencing and the model's range rather than a transistor INL, which the linearity testbench measures (0.085% FS at tt, against 0.0013% here). These records were not made again after the output clamp and the buffer changed, so they describe the circuits of commit 1a9cf0b.
 
 CPU time
 --------
 
-The whole CI run on a clean clone (``bash .ci/run`` with an empty HOME: package checks, unit tests, the sequencer testbenches, the core layout, then ``signoff run`` on both configurations) took 21 minutes 16 seconds of wall time and 117 minutes of CPU time (6899 s user, 104 s system) on the 8-core build machine, one ngspice thread a run. Within it, the spec part of ``signoff run signoff/channel.toml`` (three corners, the two hot low-supply crossings, 16 mismatch samples of testmode and of buffer_dc, the model bench at each corner, the logic testbenches and the sequencer flow) took 816 s and its three planted faults 378 s. ``signoff run signoff/core.toml`` took about 20 seconds. A second CI run on a clean clone, after the model bench and the records were made to share their stimulus schedule, gave the same values.csv in 18 minutes 40 seconds of wall time and 105 minutes of CPU time. ``make crossings`` with ``CORES=5`` took 20 minutes 57 seconds of wall time and 84 minutes of CPU time.
+The whole CI run on a clean clone of commit da72e48 (``bash .ci/run`` with an empty HOME: package checks, unit tests, the sequencer testbenches, the core layout, then ``signoff run`` on both configurations) took 12 minutes 4 seconds of wall time and 45.6 minutes of CPU time (2669 s user, 66 s system) on the 8-core build machine, one ngspice thread a run, while ``make crossings`` ran beside it on five cores. Within it, the spec part of ``signoff run signoff/channel.toml`` (three corners, the two hot low-supply crossings, 16 mismatch samples of testmode and of buffer_dc, the model bench at each corner, the logic testbenches and the sequencer flow) took 490 s and its three planted faults 195 s. The linearity testbench now runs five frames (about 65 CPU s a corner against 35 s before).
 
-``signoff run signoff/channel.toml --release`` in the working tree beside the locked limits, on the same sources, ended SIGNOFF PASS with the lock compared (2 of 2 items), 30 of 30 spec items and 3 of 3 planted faults, in 21 minutes 16 seconds of wall time.
+That run compared no lock, because no copy of the shared lock lay beside the clone. signoff/channel.limits.toml was compared with the locked file by ``diff`` and is identical.

@@ -17,35 +17,35 @@ nevctia is a four-lane received-power monitor front end for a quad optical trans
 
 ## Results
 
-The four leaves of the integrator core (OTA, capacitor array, reset switch and lane switches) are drawn and simulated from their extracted layout (capacitance only), and the bias, buffer, sample-and-holds and test injector from their schematics. Every figure below comes from `signoff run signoff/channel.toml`, in ngspice with the kit's combined models, at the three corners of the specification: tt (1.8 V, 27 C), slow (ss, 1.62 V, -40 C, high R and C) and fast (ff, 1.98 V, 95 C, low R and C). Start-up 0 us means that the bias current had passed half its value before the supply reached 90%.
+The four leaves of the integrator core (OTA, capacitor array, reset switch and lane switches) are drawn and simulated from their extracted layout (capacitance only). The bias, buffer, sample-and-holds and test injector are still simulated from their schematics. Every figure below comes from one CI run on a clean clone of commit da72e48 (`signoff run signoff/channel.toml` within `bash .ci/run`, SIGNOFF PASS), in ngspice with the kit's combined models, at the three corners of the specification: tt (1.8 V, 27 C), slow (ss, 1.62 V, -40 C, high R and C) and fast (ff, 1.98 V, 95 C, low R and C). The source column says what each testbench simulates: "core extracted, rest schematic" for the whole channel or the integrator with its holds and buffer, "schematic" for a testbench that holds none of the drawn leaves, and "model" for the real-number model. Start-up 0 us means that the bias current had passed half its value before the supply reached 90%.
 
-| Row | Limit | tt | slow | fast | Status |
-|---|---|---|---|---|---|
-| Integration nonlinearity, 0.4 to 1.2 V (% FS) | at most 0.5 | 0.085 | 0.058 | 0.074 | met |
-| Linear held-output swing (V) | at least 0.8 at slow | | 0.884 | | met |
-| OTA DC gain over 0.4 to 1.2 V (dB) | at least 60 | 66.0 | 63.9 | 64.8 | met |
-| Residue after a full-scale lane (mV) | at most 1 | 0.005 | 0.209 | 0.012 | met |
-| Settling on 2 pF to 0.5 mV (us) | at most 2 | 1.67 | 1.62 | 1.67 | met |
-| Held-output noise, estimate from .noise and kT/C (uV rms) | at most 200 at tt | 143 | | | met |
-| Test-mode gain error (%) | within 1 | 0.06 | -0.19 | 0.22 | met |
-| Test-mode gain error, 16 mismatch samples (%) | within 1 | -0.11 to 0.18 | | | met |
-| Supply current (uA) | at most 200 at tt | 150 | | | met |
-| Hold droop over 32 us at 95 C (mV), stretch | at most 0.5 | 0.054 | 0.037 | 0.055 | met |
-| Gain error of four rising steps (%) | within 3 at tt, 20 at every corner | -0.28 | -11.9 | 14.4 | met |
-| CTIA loop phase margin (deg) | at least 60 | 68.1 | 71.1 | 63.4 | met |
-| Buffer loop phase margin (deg) | at least 60 | 77.3 | 77.6 | 76.2 | met |
-| Bias start-up (us) | at most 10 | 0 | 0.13 | 0 | met |
-| Buffer hand-over (V) | 0.6 to 0.8 | 0.753 | 0.769 | 0.753 | met |
-| Buffer hand-over step, mismatch sigma (mV) | at most 1 | 0.72 | | | met |
-| Full-scale lane read after a full-scale lane rather than a dark one (mV) | at most 1 | 0.016 | 0.083 | 0.007 | met |
-| Dark lanes beside a lane at ten times full scale (mV) | at most 1 | 0.022 | 0.986 | 0.033 | met |
-| Model against transistors, five currents (mV) | at most 3 | 0.91 | 0.50 | 0.91 | met |
-| Dynamic range on the model (dB), stretch | at least 74 | 78.5 | 79.0 | 78.0 | met |
-| Sequencer testbench around the model: failures / checks | 0 / at least 1000 | 0 / 51456 | | | met |
-| Sequencer outputs unknown after reset | 0 | 0 | | | met |
-| Routed sequencer, setup / hold slack at the flow's slow and fast corners (ns) | at least 0 | | 3.77 / 0.38 | 4.62 / 0.12 | met, 0 violations |
+| Row | Limit | tt | slow | fast | Source | Status |
+|---|---|---|---|---|---|---|
+| Integration nonlinearity, 0.4 to 1.2 V (% FS) | at most 0.5 | 0.120 | 0.150 | 0.108 | core extracted, rest schematic | met |
+| Linear held-output swing (V) | at least 0.8 at slow | | 0.887 | | core extracted, rest schematic | met |
+| OTA DC gain over 0.4 to 1.2 V, in the channel with its clamp (dB) | at least 60 | 66.0 | 63.3 | 64.7 | core extracted, rest schematic | met |
+| Residue after a full-scale lane (mV) | at most 1 | 0.072 | 0.056 | 0.024 | core extracted, rest schematic | met |
+| Settling on 2 pF to 0.5 mV (us) | at most 2 | 1.66 | 1.62 | 1.64 | core extracted, rest schematic | met |
+| Held-output noise, estimate from .noise and kT/C (uV rms) | at most 200 at tt | 172.7 | | | core extracted, rest schematic | met |
+| Test-mode gain error (%) | within 1 | -0.11 | -0.35 | 0.17 | core extracted, rest schematic | met |
+| Test-mode gain error, 16 mismatch samples (%) | within 1 | -0.21 to 0.16 | | | core extracted, rest schematic | met |
+| Supply current (uA) | at most 200 at tt | 152 | | | core extracted, rest schematic | met |
+| Hold droop over 32 us at 95 C (mV), stretch | at most 0.5 | 0.043 | 0.036 | 0.048 | schematic | met |
+| Gain error of four rising steps (%) | within 3 at tt, 20 at every corner | -0.40 | -12.0 | 14.3 | core extracted, rest schematic | met |
+| CTIA loop phase margin (deg) | at least 60 | 68.2 | 71.2 | 63.5 | core extracted, rest schematic | met |
+| Buffer loop phase margin at 0.4, 0.75 and 1.2 V (deg) | at least 60 | 72.8 | 75.3 | 68.6 | schematic | met |
+| Bias start-up (us) | at most 10 | 0 | 0.13 | 0 | schematic | met |
+| Buffer hand-over (V) | 0.6 to 0.8 | 0.751 | 0.764 | 0.755 | schematic | met |
+| Buffer hand-over step, mismatch sigma (mV) | at most 1 | 0.59 | | | schematic | met |
+| Full-scale lane read after a full-scale lane rather than a dark one (mV) | at most 1 | 0.053 | 0.851 | 0.009 | core extracted, rest schematic | met |
+| Dark lanes beside a lane at ten times full scale (mV) | at most 1 | 0.102 | 0.661 | 0.127 | core extracted, rest schematic | met |
+| Model against transistors, five currents (mV) | at most 3 | 1.04 | 0.52 | 1.05 | model against core extracted, rest schematic | met |
+| Dynamic range on the model (dB), stretch | at least 74 | 76.1 | 77.0 | 76.7 | model | met |
+| Sequencer testbench around the model: failures / checks | 0 / at least 1000 | 0 / 51456 | | | RTL in Icarus | met |
+| Sequencer outputs unknown after reset | 0 | 0 | | | RTL in Icarus | met |
+| Routed sequencer, worst setup / hold slack over the flow's slow and fast corners (ns) | at least 0 | 3.77 / 0.12 | | | routed sequencer | met, 0 violations |
 
-At 1.62 V and 95 C, which the three corners never visit, project rows hold the slow and fast processes to the same limits (ss / ff): OTA gain 65.1 / 64.9 dB, settling 1.70 / 1.68 us, residue 0.004 / 0.009 mV, read history 0.020 / 0.017 mV, droop 0.037 / 0.079 mV and overload residue 0.065 / 0.116 mV. The planted faults (a missing unit of the integrating capacitor, an unconnected park switch and a test step during reset) each fail their row in the same run. One crossing still misses outside CI: at ss, 1.98 V, -40 C a dark lane read after a clamped lane comes out 1.38 mV low (`make crossings`), which stands in `signoff/pending`. `signoff run signoff/core.toml` passes on the four drawn leaves: zero DRC errors in KLayout and Magic, LVS match, and an OTA gain of 65.9, 65.1 and 65.4 dB on the extracted OTA at tt, slow and fast.
+At 1.62 V and 95 C, which the three corners never visit, project rows hold the slow and fast processes to the same limits (ss / ff): OTA gain in the channel 64.6 / 63.2 dB, settling 1.69 / 1.66 us, residue 0.168 / 0.028 mV, read history 0.148 / 0.020 mV, droop 0.036 / 0.062 mV and overload residue 0.111 / 0.567 mV. The planted faults (a missing unit of the integrating capacitor, an unconnected park switch and a test step during reset) each fail their row in the same run. `signoff run signoff/core.toml` passes on the four drawn leaves: zero DRC errors in KLayout and Magic, LVS match, and an OTA gain of at least 60 dB in the drawn core with its clamp. Two items stand in `signoff/pending` outside every row: the output clamp's own loop has 35 degrees of margin at slow and almost none at ss, 1.98 V, -40 C while it holds a lane far above full scale, and the noise estimate is above the 150 uV that was aimed at.
 
 The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives the pins, the timing of a slot, the operating conditions, the electrical characteristics and the main curves. The run record in [doc/runs.rst](doc/runs.rst) holds the crossing tables, the noise terms and CPU times. The design and its timing are described in [doc/architecture.rst](doc/architecture.rst), the review of the plan in [doc/design_review.rst](doc/design_review.rst), the layout in [layout/README.md](layout/README.md), and every design failure met so far in [doc/failures/](doc/failures/). After `make check` the figures of each run are in `build/signoff/channel/spec/table.md`.
 
@@ -70,7 +70,7 @@ Other targets, outside CI:
 | `make records` | long records on the model at tt, slow and fast: a 161-point linearity sweep on every lane and 300 frames of random lane currents |
 | `make flow` | the sequencer through the stock OpenROAD flow on sky130hd, and `doc/sequencer_layout.png` |
 | `make plots` | the datasheet's curves from the last `signoff run signoff/channel.toml` |
-| `make crossings` | every block's testbench at the crossings that the three corners never visit |
+| `make crossings` | every block's testbench at the crossings that the three corners never visit, and the switch timing on the schematic |
 | `make logic` | the sequencer's testbench around the model and its reset test in Icarus |
 
 Both set-up commands install pytest, NumPy and matplotlib from PyPI on first use. `bash .ci/run` also installs the Debian packages that the project needs and then runs `make check`. `doc/steps.png` is written by `make sim` (`benches/plot_steps.py`).
