@@ -23,7 +23,7 @@ xlane1 vdd 0 in1 sum vpark 0 lane_switch
 xlane2 vdd 0 in2 sum vpark 0 lane_switch
 xlane3 vdd 0 in3 sum vpark 0 lane_switch
 csum_wire sum 0 26f
-cout_wire out 0 9f
+cout_wire out 0 8f
 xinjector vdd 0 vtest tbot 0 test_injector
 cwire_tbot tbot 0 10f
 

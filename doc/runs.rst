@@ -81,7 +81,7 @@ No cold low-supply row was added, since the OTA gain in the channel is at least 
 Integrator core
 ---------------
 
-``signoff run signoff/core.toml`` ended SIGNOFF PASS: zero DRC errors in the kit's KLayout deck and in Magic for each of the four leaves, an LVS match for each, and the lowest OTA gain over 0.4 to 1.2 V in the extracted core with its reset switch and clamp, lane switches and array, with a 10 uA bench bias (testbench core_ota), of 65.9, 64.8 and 65.3 dB at tt, slow and fast (CI run on da72e48). The reset switch cell grew from 58.0 by 17.2 um to 85.9 by 25.4 um with the new clamp, and the out route of the core from 75 to 88 um, so the integrator's wire load on out is now 9 fF. The planted fault ``cint_top_plate_open`` (one Cint unit's top-plate contact left out of the layout) fails LVS. In the channel configuration the planted fault ``cint_unit_missing`` (one Cint unit left out of both the schematic and the layout) fails main_typical. ``layout/core.py`` prints the core routes, 264.0 um on sum (52.4 um of metal 2, 211.6 um of metal 4) and 75.2 um on out (41.8 um of metal 2, 33.4 um of metal 3), from which the integrator's wire loads of 26 fF and 8 fF are estimated at 0.1 fF/um.
+``signoff run signoff/core.toml`` ended SIGNOFF PASS: zero DRC errors in the kit's KLayout deck and in Magic for each of the four leaves, an LVS match for each, and the lowest OTA gain over 0.4 to 1.2 V in the extracted core with its reset switch and clamp, lane switches and array, with a 10 uA bench bias (testbench core_ota), of 65.9, 64.8 and 65.3 dB at tt, slow and fast (CI run on da72e48). The reset switch cell grew from 58.0 by 17.2 um to 85.9 by 25.4 um with the new clamp, and the out route of the core from 75 to 83 um, which leaves the integrator's wire load on out at 8 fF. The planted fault ``cint_top_plate_open`` (one Cint unit's top-plate contact left out of the layout) fails LVS. In the channel configuration the planted fault ``cint_unit_missing`` (one Cint unit left out of both the schematic and the layout) fails main_typical. ``layout/core.py`` prints the core routes, 264.0 um on sum (52.4 um of metal 2, 211.6 um of metal 4) and 83.4 um on out (41.8 um of metal 2, 41.6 um of metal 3), from which the integrator's wire loads of 26 fF and 8 fF are estimated at 0.1 fF/um.
 
 Crossings
 ---------

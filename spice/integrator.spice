@@ -11,10 +11,10 @@ xlane2 vdd vss in2 sum vpark sel2 lane_switch
 xlane3 vdd vss in3 sum vpark sel3 lane_switch
 
 * estimated wire loads
-* The drawn core joins its leaves with 264 um of metal 4 and metal 2 on sum and 88 um
+* The drawn core joins its leaves with 264 um of metal 4 and metal 2 on sum and 83 um
 * of metal 3 and metal 2 on out (layout/core.py), taken at 0.1 fF/um. The leaves'
 * own wiring comes from their extraction.
 csum_wire sum vss 26f
-cout_wire out vss 9f
+cout_wire out vss 8f
 
 .ends integrator

@@ -10,7 +10,7 @@
 |---|---|---|
 | cap_array | 83.6 x 84.4 | 5 by 5 MIM units of 13.08 um, Ctest in the centre, the ten Cint units around it, 14 dummies |
 | ota | 217.3 x 32.6 | one row of 38 devices and two dummies, PMOS in one n-well |
-| reset_switch | 58.0 x 17.2 | one row of 27 devices, the clamp's two series stacks folded |
+| reset_switch | 85.9 x 25.4 | one row of 31 devices, the clamp's three series stacks folded |
 | lane_switch | 69.3 x 13.0 | one row of 16 devices |
 
 Every port is labelled on metal in its own cell with the schematic's name. Each cell's devices are a table in `core.py` (name, type, w, l and the drain, gate, source and bulk nets), so a change of size in a netlist is a change of one table entry.
@@ -33,7 +33,7 @@ The ten Cint units are point-symmetric about Ctest. Each of them takes its top-p
 
 The switches and the OTA share one style. The devices stand in one row, NMOS and PMOS in groups, with a tap column beside every device and a tap strip under each group, so no diffusion lies more than a few um from a tap. Devices wider than 20 um are folded into equal fingers with drain and source alternating. Source, drain, gate and tap columns are strapped on metal 1 up to one metal-2 track a net, which runs to the right edge of the cell. The most sensitive net is on the top track, so no other strap crosses it (sum in both switches, inn in the OTA). Gates shorter than 1 um get 0.6 um of diffusion on each side, to leave room for the gate strap between the source and drain straps, which makes their ad and as about twice the schematic's.
 
-A series stack on one gate net whose middle nodes go nowhere else (the replica and sink stacks of the reset switch's clamp, 3 and 12 devices of 0.5/8) is drawn as vertical diffusion strips under one poly sheet, joined alternately at the top and bottom on li. The 12 sink devices then take 10 um by 9 um instead of a row of about 100 um. In the reset switch the tracks start at their leftmost strap and the ports are labelled at the right end, so sum and out stay short. vss lies between out and sum.
+A series stack on one gate net whose middle nodes go nowhere else (in the reset switch's clamp, the replica stack of three 0.5/8 NMOS, the threshold stack of eight 0.42/15 PMOS and the dead-band stack of four 0.42/15 PMOS) is drawn as vertical diffusion strips under one poly sheet, joined alternately at the top and bottom on li, so a long stack takes a few um of the row instead of its whole length. In the reset switch the tracks start at their leftmost strap and the ports are labelled at the right end, so sum and out stay short. vss lies between out and sum.
 
 The OTA's input pair is placed as min1, mip1, mip2, min2 between two dummies of one finger each (a common centroid along the row), the tail units as tail, ref, tail, tail, ref, tail, and the ten folding sinks alternate a and b on each side of the two vbn diode units. The dummies have every terminal on vdd.
 
@@ -44,17 +44,17 @@ The OTA and the reset switch above it end 30 um left of the array, and the four 
 | Net | metal 2 (um) | metal 3 (um) | metal 4 (um) | total (um) |
 |---|---|---|---|---|
 | sum | 52.4 | | 211.6 | 264.0 |
-| out | 41.8 | 33.4 | | 75.2 |
+| out | 41.8 | 41.6 | | 83.4 |
 
 ## Sign-off
 
-`signoff run signoff/core.toml` judges the four cells: DRC in the PDK's KLayout deck and in Magic's full rules, LVS, extraction of capacitance, and the OTA's lowest DC gain over 0.4 to 1.2 V output on the extracted netlist (benches/core_ota.sp, with a 10 uA bench bias current in place of the bias block).
+`signoff run signoff/core.toml` judges the four cells: DRC in the PDK's KLayout deck and in Magic's full rules, LVS, extraction of capacitance, and the OTA's lowest DC gain over 0.4 to 1.2 V output in the extracted core with the reset switch's clamp attached (benches/core_ota.sp, with a 10 uA bench bias current in place of the bias block). The figures come from the CI run on commit da72e48.
 
 | Corner | Lowest OTA gain, extracted layout (dB) |
 |---|---|
 | tt | 65.91 |
-| slow | 65.12 |
-| fast | 65.36 |
+| slow | 64.79 |
+| fast | 65.26 |
 
 The planted fault `tests/faults/cint_top_plate_open.patch` leaves out the top-plate contact of one Cint unit and must fail LVS.
 
