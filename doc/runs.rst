@@ -730,4 +730,4 @@ CPU time
 
 The whole CI run on a clean clone of commit da72e48 (``bash .ci/run`` with an empty HOME: package checks, unit tests, the sequencer testbenches, the core layout, then ``signoff run`` on both configurations) took 12 minutes 4 seconds of wall time and 45.6 minutes of CPU time (2669 s user, 66 s system) on the 8-core build machine, one ngspice thread a run, while ``make crossings`` ran beside it on five cores. Within it, the spec part of ``signoff run signoff/channel.toml`` (three corners, the two hot low-supply crossings, 16 mismatch samples of testmode and of buffer_dc, the model bench at each corner, the logic testbenches and the sequencer flow) took 490 s and its three planted faults 195 s. The linearity testbench now runs five frames (about 65 CPU s a corner against 35 s before).
 
-That run compared no lock, because no copy of the shared lock lay beside the clone. signoff/channel.limits.toml was compared with the locked file by ``diff`` and is identical.
+That run compared no lock, because no copy of the shared lock lay beside the clone. A second whole CI run on a clean clone of commit 286d617 (the integrator's out wire load at 8 fF instead of 9 fF, and documents), with the shared folder beside it, ended SIGNOFF PASS on both configurations with the lock compared, in 8 minutes 46 seconds of wall time and 42.9 minutes of CPU time (2518 s user, 56 s system) on an otherwise idle machine. Its figures agree with the first run's within the last digit shown in the README (for example INL at slow 0.149 against 0.150% FS, noise 172.7 uV, read history at slow 0.851 mV).
