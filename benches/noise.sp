@@ -1,6 +1,7 @@
 nevctia noise: held-output noise estimate from .noise in the reset, sample and read states plus kT/C terms
 
 .include spice/integrator.spice
+.include spice/channel.spice
 
 .param cpd=1p
 
@@ -33,31 +34,18 @@ vrd2 rd2 0 0
 vrd3 rd3 0 0
 vtstep tstep 0 0
 
-* channel
-xbias vdd 0 ib_ota ib_buf bias
-xintegrator vdd 0 in0 in1 in2 in3 vref vpark tbot out_int sel0 sel1 sel2 sel3 ret ib_ota integrator
-xinjector vdd 0 vtest tbot tstep test_injector
-xhold0 vdd 0 out_int bus sh0 rd0 sample_hold
-xhold1 vdd 0 out_int bus sh1 rd1 sample_hold
-xhold2 vdd 0 out_int bus sh2 rd2 sample_hold
-xhold3 vdd 0 out_int bus sh3 rd3 sample_hold
-xbuffer vdd 0 bus out ib_buf buffer
+xchannel vdd 0 in0 in1 in2 in3 vref vpark vtest out
++ ret sel0 sel1 sel2 sel3 sh0 sh1 sh2 sh3 rd0 rd1 rd2 rd3 tstep channel
 cadc out 0 2p
-
-* wire loads as in the channel
-cwire_out_int out_int 0 40f
-cwire_bus bus 0 40f
-cwire_out out 0 30f
-cwire_tbot tbot 0 10f
 
 * held level
 * A noiseless 10 GOhm path across Cint gives the integrator an operating point with no
 * lane selected, and iservo sets its output to the held level. The corner with Cint lies
-* near 5 Hz. Both reach the summing node by its flattened name, xintegrator.sum. rquiet
+* near 5 Hz. Both reach the summing node by its flattened name, xchannel.xintegrator.sum. rquiet
 * gives the bus, and a hold that is read but not driven, the same level.
-rdc xintegrator.sum out_int 10g noisy=0
-iservo xintegrator.sum 0 0
-rquiet bus quiet 10g noisy=0
+rdc xchannel.xintegrator.sum xchannel.out_int 10g noisy=0
+iservo xchannel.xintegrator.sum 0 0
+rquiet xchannel.bus quiet 10g noisy=0
 vquiet quiet 0 0.4
 
 * array as simulated, for Cint
@@ -90,14 +78,14 @@ let quiet = 0
 * reset: integrator output noise, frozen on the summing node when reset opens
 op
 let const.supply = v(vdd)
-noise v(out_int) vref_source dec 20 $&band_low_hz $&band_high_hz
+noise v(xchannel.out_int) vref_source dec 20 $&band_low_hz $&band_high_hz
 let const.reset_noise = onoise_total
 
 * Cint, and Cin from the integrator's noise gain 1 + Cin/Cint with lane 0 selected
 alter vret dc=0
 ac lin 1 1k 1k
 let const.cint = mag(i(vprobe_sum))/(2*pi*1e3)
-let const.cin = const.cint*(real(v(out_int)/v(vref)) - 1)
+let const.cin = const.cint*(real(v(xchannel.out_int)/v(vref)) - 1)
 
 * kT/C of the reset and of the photodiode at deselect
 setplot const
@@ -110,7 +98,6 @@ let ktc_diode_uv = 1e6*sqrt(kt*cpd)/cint
 * bus joined, so the hold node carries the OTA, switches, references and the hold's own
 * kT/C when the sample switch opens. The read then adds the buffer's own noise and that
 * of the read switch, with the hold floating.
-alter vret dc=0
 alter vsel0 dc=0
 foreach level 0.4 0.8 1.2
   setplot const
@@ -122,16 +109,16 @@ foreach level 0.4 0.8 1.2
   repeat 3
     alter iservo dc=$&servo
     op
-    let const.servo = const.servo + (const.target - v(out_int))/const.servo_r
+    let const.servo = const.servo + (const.target - v(xchannel.out_int))/const.servo_r
   end
   alter iservo dc=$&servo
-  noise v(xhold0.hold) vref_source dec 20 $&band_low_hz $&band_high_hz
+  noise v(xchannel.xhold0.hold) vref_source dec 20 $&band_low_hz $&band_high_hz
   let const.hold_uv[const.index] = 1e6*onoise_total
 
   alter vsh0 dc=0
   repeat 3
     op
-    let const.quiet = const.quiet + const.target - v(bus)
+    let const.quiet = const.quiet + const.target - v(xchannel.bus)
     alter vquiet dc=$&quiet
   end
   noise v(out) vref_source dec 20 $&band_low_hz $&band_high_hz

@@ -59,7 +59,7 @@ def model_cint(params):
     raise MeasurementError(f"{params}: no cint")
 
 
-def linearity_record(workdir, vvp, params):
+def linearity_record(workdir, vvp, params, cint):
     currents = [index * 5e-9 for index in range(161)]
     held_by_lane = []
     for lane in range(4):
@@ -68,7 +68,6 @@ def linearity_record(workdir, vvp, params):
             frames[frame][lane] = current
         rows, _ = simulate(workdir, vvp, params, frames, f"linearity{lane}")
         held_by_lane.append([rows[4 * (frame + 1) + lane][3] for frame in range(len(currents))])
-    cint = model_cint(params)
     results = []
     for lane, held in enumerate(held_by_lane):
         results.append((lane, linearity.inl_pct(currents, held, cint, TINT),
@@ -106,8 +105,9 @@ def main():
     vvp = os.path.join(arguments.workdir, "model.vvp")
     try:
         bench.compile_model(vvp)
-        results, currents, held_by_lane = linearity_record(arguments.workdir, vvp, arguments.params)
-        slope, offset, _, _ = linearity.fit_line(currents, held_by_lane[0], model_cint(arguments.params), TINT)
+        cint = model_cint(arguments.params)
+        results, currents, held_by_lane = linearity_record(arguments.workdir, vvp, arguments.params, cint)
+        slope, offset, _, _ = linearity.fit_line(currents, held_by_lane[0], cint, TINT)
         readings, wrong_tags, worst = random_record(arguments.workdir, vvp, arguments.params,
                                                     arguments.frames, (slope, offset))
     except (bench.BenchError, MeasurementError, subprocess.CalledProcessError) as error:
