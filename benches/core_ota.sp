@@ -23,7 +23,7 @@ rsel0 high sel0 2k
 rsel1 0 sel1 2k
 rsel2 0 sel2 2k
 rsel3 0 sel3 2k
-xintegrator vdd 0 in0 in1 in2 in3 vref vpark tbot out sel0 sel1 sel2 sel3 ret ib_ota integrator
+xintegrator vdd 0 in0 in1 in2 in3 vref vpark tbot out sel0 sel1 sel2 sel3 ret ib_ota trip integrator
 rtbot tbot 0 1k
 
 * hold capacitor load

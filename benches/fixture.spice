@@ -33,7 +33,7 @@ xsequencer vdd clk rst_n test_mode ret sel0 sel1 sel2 sel3 sh0 sh1 sh2 sh3 rd0 r
 + tstep valid lane0 lane1 test sequencer_cosim
 
 xchannel vdd 0 in0 in1 in2 in3 vref vpark vtest out
-+ ret sel0 sel1 sel2 sel3 sh0 sh1 sh2 sh3 rd0 rd1 rd2 rd3 tstep channel
++ ret sel0 sel1 sel2 sel3 sh0 sh1 sh2 sh3 rd0 rd1 rd2 rd3 tstep trip channel
 
 * ADC sampling load
 cadc out 0 2p

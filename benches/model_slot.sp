@@ -45,7 +45,7 @@ vtstep tstep_src 0 pwl(0 0 9.5u 0 9.501u {vdd*test_on} 10.5u {vdd*test_on} 10.50
 rtstep tstep_src tstep 2k
 
 xchannel vdd 0 in0 in1 in2 in3 vref vpark vtest out
-+ ret sel0 0 0 0 sh0 sh1 sh2 sh3 rd0 rd1 0 0 tstep channel
++ ret sel0 0 0 0 sh0 sh1 sh2 sh3 rd0 rd1 0 0 tstep trip channel
 cadc out 0 2p
 
 .control

@@ -35,7 +35,7 @@ vrd3 rd3 0 0
 vtstep tstep 0 0
 
 xchannel vdd 0 in0 in1 in2 in3 vref vpark vtest out
-+ ret sel0 sel1 sel2 sel3 sh0 sh1 sh2 sh3 rd0 rd1 rd2 rd3 tstep channel
++ ret sel0 sel1 sel2 sel3 sh0 sh1 sh2 sh3 rd0 rd1 rd2 rd3 tstep trip channel
 cadc out 0 2p
 
 * held level
