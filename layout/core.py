@@ -3,6 +3,8 @@ import sys
 
 import klayout.db as db
 
+import netlist
+
 LAYERS = {
     "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20),
     "licon": (66, 44), "npc": (95, 20), "nsdm": (93, 44), "psdm": (94, 20),
@@ -11,6 +13,8 @@ LAYERS = {
     "met3": (70, 20), "via3": (70, 44), "met4": (71, 20), "capm": (89, 44),
 }
 LABELS = {"met2": (69, 5), "met3": (70, 5), "met4": (71, 5)}
+
+SPICE = os.path.normpath(os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "spice"))
 
 layout = db.Layout()
 layout.dbu = 0.001
@@ -48,30 +52,57 @@ def cuts(cell, layer, x1, y1, x2, y2, size, space, margin):
             box(cell, layer, x, y, x + size, y + size)
 
 
+def fail(message):
+    sys.exit(f"layout: {message}")
+
+
+def cell_devices(cell, order, dummies=None):
+    """Devices of one cell from its subcircuit in spice/, in placement order.
+
+    dummies maps a layout-only dummy to the device it copies, one finger of it with
+    every terminal on that device's bulk.
+    """
+    try:
+        devices = netlist.read_cell(os.path.join(SPICE, cell + ".spice"), cell)
+        extra = {}
+        for name, original in (dummies or {}).items():
+            if original not in devices:
+                raise netlist.NetlistError(f"{cell}: {name} copies {original}, which is not in the netlist")
+            device = devices[original]
+            width = device.w / fingers(device.w)
+            extra[name] = device._replace(name=name, w=width, nets=(device.nets[-1],) * 4)
+        return netlist.placed(devices, order, cell, extra)
+    except netlist.NetlistError as error:
+        fail(error)
+
+
 # cap array
 
-UNIT = 13.08
+# (column, row) of each unit from the lower left, and the side of its top-plate contact
+CAP_PLACES = {
+    "xctest": ((2, 2), "top"),
+    "xcint0": ((1, 1), "bottom"),
+    "xcint1": ((3, 3), "bottom"),
+    "xcint2": ((2, 1), "bottom"),
+    "xcint3": ((2, 3), "bottom"),
+    "xcint4": ((3, 1), "bottom"),
+    "xcint5": ((1, 3), "bottom"),
+    "xcint6": ((1, 2), "top"),
+    "xcint7": ((3, 2), "top"),
+    "xcint8": ((2, 0), "top"),
+    "xcint9": ((2, 4), "bottom"),
+}
+CAP_UNITS = cell_devices("cap_array", list(CAP_PLACES))
+
+# the array is drawn for square units of one size
+if len({(device.type, device.w, device.l) for device in CAP_UNITS}) != 1 or CAP_UNITS[0].w != CAP_UNITS[0].l:
+    fail("cap_array: units are not square and of one size")
+UNIT = CAP_UNITS[0].w
 PLATE_MARGIN = 0.3
 PLATE = UNIT + 2 * PLATE_MARGIN
 CHANNEL = 3.0
 PITCH = PLATE + CHANNEL
 TBOT_WIDTH = 0.6
-
-# (column, row) of each unit from the lower left, and the side of its top-plate contact
-CAP_UNITS = [
-    # name, type, w, l, nets (top, bottom), place, contact side
-    ("xctest", "cap_mim_m3_1", 13.08, 13.08, ("sum", "tbot"), (2, 2), "top"),
-    ("xcint0", "cap_mim_m3_1", 13.08, 13.08, ("sum", "out"), (1, 1), "bottom"),
-    ("xcint1", "cap_mim_m3_1", 13.08, 13.08, ("sum", "out"), (3, 3), "bottom"),
-    ("xcint2", "cap_mim_m3_1", 13.08, 13.08, ("sum", "out"), (2, 1), "bottom"),
-    ("xcint3", "cap_mim_m3_1", 13.08, 13.08, ("sum", "out"), (2, 3), "bottom"),
-    ("xcint4", "cap_mim_m3_1", 13.08, 13.08, ("sum", "out"), (3, 1), "bottom"),
-    ("xcint5", "cap_mim_m3_1", 13.08, 13.08, ("sum", "out"), (1, 3), "bottom"),
-    ("xcint6", "cap_mim_m3_1", 13.08, 13.08, ("sum", "out"), (1, 2), "top"),
-    ("xcint7", "cap_mim_m3_1", 13.08, 13.08, ("sum", "out"), (3, 2), "top"),
-    ("xcint8", "cap_mim_m3_1", 13.08, 13.08, ("sum", "out"), (2, 0), "top"),
-    ("xcint9", "cap_mim_m3_1", 13.08, 13.08, ("sum", "out"), (2, 4), "bottom"),
-]
 
 # sum runs in the channels above rows 0, 2 and 3 and up the channel right of column 1
 SUM_CHANNELS = (0, 2, 3)
@@ -129,7 +160,7 @@ def draw_top_contact(cell, column, row, side):
 
 def draw_cap_array():
     cell = layout.create_cell("cap_array")
-    units = {place: (nets, side) for _, _, _, _, nets, place, side in CAP_UNITS}
+    units = {CAP_PLACES[name][0]: (nets, CAP_PLACES[name][1]) for name, _, _, _, nets in CAP_UNITS}
     bottom = {}
     for column in range(5):
         for row in range(5):
@@ -374,30 +405,12 @@ def draw_mos_cell(name, devices, tracks, port_names, trimmed=False):
     return cell
 
 
-LVT = "pfet_01v8_lvt"
-
-
 # lane switch
 
-LANE_SWITCH = [
-    # name, type, w, l, (d, g, s, b)
-    ("xmi1n", "nfet_01v8", 0.42, 0.15, ("selb", "sel", "vss", "vss")),
-    ("xmsg1n", "nfet_01v8", 0.84, 0.15, ("sn", "selb", "vss", "vss")),
-    ("xcsn", "nfet_01v8", 4, 4, ("vss", "sn", "vss", "vss")),
-    ("xmsg2n", "nfet_01v8", 0.42, 4, ("sp", "sn", "vss", "vss")),
-    ("xmsn", "nfet_01v8", 1, 0.5, ("in", "sn", "sum", "vss")),
-    ("xmpn", "nfet_01v8", 1, 0.5, ("in", "pn", "vpark", "vss")),
-    ("xmpg2n", "nfet_01v8", 0.42, 4, ("pp", "pn", "vss", "vss")),
-    ("xcpn", "nfet_01v8", 4, 4, ("vss", "pn", "vss", "vss")),
-    ("xmpg1n", "nfet_01v8", 0.84, 0.15, ("pn", "sel", "vss", "vss")),
-    ("xmpg1p", "pfet_01v8", 0.42, 4, ("pn", "sel", "vdd", "vdd")),
-    ("xmpg2p", "pfet_01v8", 0.84, 0.15, ("pp", "pn", "vdd", "vdd")),
-    ("xmpp", "pfet_01v8", 1, 0.5, ("in", "pp", "vpark", "vdd")),
-    ("xmsp", "pfet_01v8", 1, 0.5, ("in", "sp", "sum", "vdd")),
-    ("xmsg2p", "pfet_01v8", 0.84, 0.15, ("sp", "sn", "vdd", "vdd")),
-    ("xmsg1p", "pfet_01v8", 0.42, 4, ("sn", "selb", "vdd", "vdd")),
-    ("xmi1p", "pfet_01v8", 0.84, 0.15, ("selb", "sel", "vdd", "vdd")),
-]
+LANE_SWITCH = cell_devices("lane_switch", [
+    "xmi1n", "xmsg1n", "xcsn", "xmsg2n", "xmsn", "xmpn", "xmpg2n", "xcpn", "xmpg1n",
+    "xmpg1p", "xmpg2p", "xmpp", "xmsp", "xmsg2p", "xmsg1p", "xmi1p",
+])
 LANE_SWITCH_PORTS = ["vdd", "vss", "in", "sum", "vpark", "sel"]
 # sum on the top track, so no other strap crosses it
 LANE_SWITCH_TRACKS = ["vdd", "sel", "selb", "sn", "pn", "sp", "pp", "in", "vpark", "vss", "sum"]
@@ -405,38 +418,13 @@ LANE_SWITCH_TRACKS = ["vdd", "sel", "selb", "sn", "pn", "sp", "pp", "in", "vpark
 
 # reset switch
 
-RESET_SWITCH = [
-    # series stacks, each drawn as one block from its supply end
-    ("xmcr3", "nfet_01v8", 0.5, 8, ("cr2", "vdd", "vss", "vss")),
-    ("xmcr2", "nfet_01v8", 0.5, 8, ("cr1", "vdd", "cr2", "vss")),
-    ("xmcr1", "nfet_01v8", 0.5, 8, ("vb", "vdd", "cr1", "vss")),
-    ("xmi1n", "nfet_01v8", 0.42, 0.15, ("retb", "ret", "vss", "vss")),
-    ("xmg1n", "nfet_01v8", 0.84, 0.15, ("gn", "retb", "vss", "vss")),
-    ("xcgn", "nfet_01v8", 2, 2, ("vss", "gn", "vss", "vss")),
-    ("xmg2n", "nfet_01v8", 0.42, 0.15, ("gp", "gn", "vss", "vss")),
-    ("xmtd", "nfet_01v8", 0.5, 4, ("nt", "nt", "vss", "vss")),
-    ("xmts", "nfet_01v8", 0.5, 4, ("cx", "nt", "vss", "vss")),
-    ("xmcd", "nfet_01v8", 0.5, 2, ("cx", "cx", "vss", "vss")),
-    ("xmcm", "nfet_01v8", 1.25, 0.5, ("px", "cx", "vss", "vss")),
-    ("xmsn", "nfet_01v8", 1, 0.15, ("sum", "gn", "out", "vss")),
-    ("xmco", LVT, 10, 0.5, ("sum", "px", "out", "vdd")),
-    ("xmcp", LVT, 0.5, 1, ("px", "px", "out", "vdd")),
-    ("xmcs", LVT, 0.42, 5, ("cx", "vb", "out", "vdd")),
-    ("xmcr", LVT, 0.42, 1, ("vb", "vb", "vdd", "vdd")),
-] + [
-    # threshold stack, xmct8 on vdd down to xmct1 on nt
-    (f"xmct{k}", LVT, 0.42, 15, ("nt" if k == 1 else f"ct{k - 1}", "vb", "vdd" if k == 8 else f"ct{k}", "vdd"))
-    for k in range(8, 0, -1)
-] + [
-    # dead-band stack, xmcu4 on vdd down to xmcu1 on px
-    (f"xmcu{k}", LVT, 0.42, 15, ("px" if k == 1 else f"cu{k - 1}", "vb", "vdd" if k == 4 else f"cu{k}", "vdd"))
-    for k in range(4, 0, -1)
-] + [
-    ("xmsp", "pfet_01v8", 1, 0.15, ("sum", "gp", "out", "vdd")),
-    ("xmg2p", "pfet_01v8", 0.84, 0.15, ("gp", "gn", "vdd", "vdd")),
-    ("xmg1p", "pfet_01v8", 0.42, 4, ("gn", "retb", "vdd", "vdd")),
-    ("xmi1p", "pfet_01v8", 0.84, 0.15, ("retb", "ret", "vdd", "vdd")),
-]
+# each series stack from its supply end: replica, then threshold and dead band
+RESET_SWITCH = cell_devices("reset_switch", [
+    "xmcr3", "xmcr2", "xmcr1", "xmi1n", "xmg1n", "xcgn", "xmg2n", "xmtd", "xmts", "xmcd", "xmcm", "xmsn",
+    "xmco", "xmcp", "xmcs", "xmcr",
+] + [f"xmct{k}" for k in range(8, 0, -1)] + [f"xmcu{k}" for k in range(4, 0, -1)] + [
+    "xmsp", "xmg2p", "xmg1p", "xmi1p",
+])
 RESET_SWITCH_PORTS = ["vdd", "vss", "sum", "out", "ret"]
 # vss lies between out and sum, so the long tracks add little to Cint
 RESET_SWITCH_TRACKS = ["vdd", "ret", "retb", "gn", "gp", "vb", "nt", "cx", "px", "out", "vss", "sum"]
@@ -444,51 +432,15 @@ RESET_SWITCH_TRACKS = ["vdd", "ret", "retb", "gn", "gp", "vb", "nt", "cx", "px",
 
 # ota
 
-DUMMY_P = ("vdd", "vdd", "vdd", "vdd")
-
 # the input pair is interleaved min1 mip1 mip2 min2 between dummies, the sinks a b a b a around the vbn diode
-OTA = [
-    ("xmpt3", LVT, 4, 1, ("pcas", "vcp", "vdd", "vdd")),
-    ("xmpc3", LVT, 100, 2, ("vcp", "vcp", "pcas", "vdd")),
-    ("xmpb2", LVT, 5, 1, ("vcn", "ibias", "vdd", "vdd")),
-    ("xmpb1", LVT, 5, 1, ("vbn", "ibias", "vdd", "vdd")),
-    ("xmtail1", LVT, 5, 1, ("tail", "ibias", "vdd", "vdd")),
-    ("xmref1", LVT, 5, 1, ("ibias", "ibias", "vdd", "vdd")),
-    ("xmtail2", LVT, 5, 1, ("tail", "ibias", "vdd", "vdd")),
-    ("xmtail3", LVT, 5, 1, ("tail", "ibias", "vdd", "vdd")),
-    ("xmref2", LVT, 5, 1, ("ibias", "ibias", "vdd", "vdd")),
-    ("xmtail4", LVT, 5, 1, ("tail", "ibias", "vdd", "vdd")),
-    ("dummy1", LVT, 20, 1, DUMMY_P),
-    ("xmin1", LVT, 40, 1, ("folda", "inn", "tail", "vdd")),
-    ("xmip1", LVT, 40, 1, ("foldb", "inp", "tail", "vdd")),
-    ("xmip2", LVT, 40, 1, ("foldb", "inp", "tail", "vdd")),
-    ("xmin2", LVT, 40, 1, ("folda", "inn", "tail", "vdd")),
-    ("dummy2", LVT, 20, 1, DUMMY_P),
-    ("xmla", LVT, 40, 1, ("topa", "mirror", "vdd", "vdd")),
-    ("xmcpa", LVT, 100, 2, ("out", "vcp", "topa", "vdd")),
-    ("xmcpb", LVT, 100, 2, ("mirror", "vcp", "topb", "vdd")),
-    ("xmlb", LVT, 40, 1, ("topb", "mirror", "vdd", "vdd")),
-    ("xmka", "nfet_01v8", 4, 1, ("folda", "folda", "vss", "vss")),
-    ("xmcna", "nfet_01v8", 30, 2, ("out", "vcn", "folda", "vss")),
-    ("xmcnb", "nfet_01v8", 30, 2, ("mirror", "vcn", "foldb", "vss")),
-    ("xmnc2a", "nfet_01v8", 30, 2, ("vcn", "vcn", "ncas", "vss")),
-    ("xmnc2b", "nfet_01v8", 30, 2, ("vcn", "vcn", "ncas", "vss")),
-    ("xmnt2", "nfet_01v8", 5, 4, ("ncas", "vcn", "vss", "vss")),
-    ("xmnb3", "nfet_01v8", 12, 4, ("vcp", "vbn", "vss", "vss")),
-    ("xmsa1", "nfet_01v8", 12, 4, ("folda", "vbn", "vss", "vss")),
-    ("xmsb1", "nfet_01v8", 12, 4, ("foldb", "vbn", "vss", "vss")),
-    ("xmsa2", "nfet_01v8", 12, 4, ("folda", "vbn", "vss", "vss")),
-    ("xmsb2", "nfet_01v8", 12, 4, ("foldb", "vbn", "vss", "vss")),
-    ("xmsa3", "nfet_01v8", 12, 4, ("folda", "vbn", "vss", "vss")),
-    ("xmnb1a", "nfet_01v8", 12, 4, ("vbn", "vbn", "vss", "vss")),
-    ("xmnb1b", "nfet_01v8", 12, 4, ("vbn", "vbn", "vss", "vss")),
-    ("xmsb3", "nfet_01v8", 12, 4, ("foldb", "vbn", "vss", "vss")),
-    ("xmsa4", "nfet_01v8", 12, 4, ("folda", "vbn", "vss", "vss")),
-    ("xmsb4", "nfet_01v8", 12, 4, ("foldb", "vbn", "vss", "vss")),
-    ("xmsa5", "nfet_01v8", 12, 4, ("folda", "vbn", "vss", "vss")),
-    ("xmsb5", "nfet_01v8", 12, 4, ("foldb", "vbn", "vss", "vss")),
-    ("xmkb", "nfet_01v8", 4, 1, ("foldb", "foldb", "vss", "vss")),
-]
+OTA = cell_devices("ota", [
+    "xmpt3", "xmpc3", "xmpb2", "xmpb1", "xmtail1", "xmref1", "xmtail2", "xmtail3", "xmref2", "xmtail4",
+    "dummy1", "xmin1", "xmip1", "xmip2", "xmin2", "dummy2",
+    "xmla", "xmcpa", "xmcpb", "xmlb",
+    "xmka", "xmcna", "xmcnb", "xmnc2a", "xmnc2b", "xmnt2", "xmnb3",
+    "xmsa1", "xmsb1", "xmsa2", "xmsb2", "xmsa3", "xmnb1a", "xmnb1b", "xmsb3", "xmsa4", "xmsb4", "xmsa5", "xmsb5",
+    "xmkb",
+], dummies={"dummy1": "xmin1", "dummy2": "xmin2"})
 OTA_PORTS = ["vdd", "vss", "inp", "inn", "out", "ibias"]
 OTA_TRACKS = [
     "vdd", "vss", "ibias", "vbn", "vcn", "ncas", "vcp", "pcas", "tail",

@@ -91,5 +91,5 @@ The project needs ngspice 45 with XSPICE d_cosim, Icarus Verilog, OpenROAD-flow-
 | `benches/` | the ngspice testbenches and their measurement scripts |
 | `tb/` | the sequencer's self-checking testbench around the model, and its reset test |
 | `signoff/` | the sign-off configurations (channel and drawn core), the locked limits and the pending list |
-| `tests/` | unit tests of the measurement scripts, with planted faults in `tests/faults/` |
+| `tests/` | unit tests of the measurement scripts and of the layout's netlist reader, with planted faults in `tests/faults/` |
 | `doc/` | datasheet, architecture, design review, design failures, run records and the datasheet's plots with their generator |

@@ -10,10 +10,17 @@
 |---|---|---|
 | cap_array | 83.6 x 84.4 | 5 by 5 MIM units of 13.08 um, Ctest in the centre, the ten Cint units around it, 14 dummies |
 | ota | 217.3 x 32.6 | one row of 38 devices and two dummies, PMOS in one n-well |
-| reset_switch | 85.9 x 25.4 | one row of 31 devices, the clamp's three series stacks folded |
+| reset_switch | 85.9 x 25.4 | one row of 32 devices, the clamp's three series stacks folded |
 | lane_switch | 69.3 x 13.0 | one row of 16 devices |
 
-Every port is labelled on metal in its own cell with the schematic's name. Each cell's devices are a table in `core.py` (name, type, w, l and the drain, gate, source and bulk nets), so a change of size in a netlist is a change of one table entry.
+Every port is labelled on metal in its own cell with the schematic's name. Device sizes come from the netlists only. `core.py` reads each cell's devices (instance name, model, w, l and nets) from the cell's own subcircuit in `spice/` through `netlist.py`, and the capacitor array takes its unit size from there too, so every unit must be square and of one size. `core.py` itself holds what belongs to the layout alone:
+
+- the placement order of the devices, by instance name
+- the OTA's two dummies, each a copy of one finger of the input device beside it
+- the track order and the ports of each cell
+- the capacitor array's map and the side of each unit's top-plate contact
+
+`make layout` stops with a message when a netlist device is not placed, a placed name is not in the netlist, a line cannot be read, the subcircuit is missing, or an instance carries m=.
 
 ### Capacitor array
 
