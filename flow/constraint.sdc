@@ -3,7 +3,7 @@ current_design sequencer
 source /opt/signoff/sdc.tcl
 
 set period 500.0
-set async_inputs [get_ports {rst_n test_mode}]
+set async_inputs [get_ports {rst_n test_mode trip}]
 set outputs [all_outputs]
 
 create_clock -name clk -period $period [get_ports clk]
@@ -20,7 +20,7 @@ set_load 0.02 $outputs
 
 set outside [at_mean_arrival clk]
 
-# both inputs are synchronised inside, so their delay only anchors them to the clock,
+# these inputs are synchronised inside, so their delay only anchors them to the clock,
 # the bound keeps the wire to the first flop short, and no hold check applies
 set_input_delay {*}$outside 0.0 $async_inputs
 set_max_delay 5.0 -ignore_clock_latency -from $async_inputs

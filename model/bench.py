@@ -20,6 +20,7 @@ BLOCK_DECKS = {
     "buffer": "benches/buffer_dc.sp",
     "slot": "benches/model_slot.sp",
     "noise": "benches/noise.sp",
+    "overrange": "benches/overrange_dc.sp",
 }
 CHANNEL_DECK = "benches/steps.sp"
 MODEL_SOURCES = ("rtl/sequencer.sv", "model/channel_model.sv", "model/model_tb.sv")
@@ -157,7 +158,8 @@ def main():
             target = os.path.join(workdir, f"block_{name}.sp")
             compose(deck, header, netlist, target)
             logs[name] = ngspice(target, workdir)
-        values, gain_table = fit.parameters(logs["ota"], logs["capacitors"], logs["slot"], logs["buffer"])
+        values, gain_table = fit.parameters(logs["ota"], logs["capacitors"], logs["slot"], logs["buffer"],
+                                            logs["overrange"])
         noise = fit.figure(logs["noise"], "held_uv") * 1e-6
         params_path = os.path.join(workdir, "model.params")
         fit.write(params_path, values, gain_table)

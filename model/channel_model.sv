@@ -13,11 +13,13 @@ module channel_model #(
   input  real        i2,
   input  real        i3,
   input  real        vtest,
-  output real        out
+  output real        out,
+  output logic       trip
 );
 
   localparam int GAIN_POINTS = 64;
   localparam real DARK = 0.4;
+  localparam real STEP_S = STEP_NS * 1e-9;
 
   // parameters, nominal until a block-run file is read
   real cint = 3.5e-12;
@@ -27,7 +29,8 @@ module channel_model #(
   real v_start = 0.4;
   real window_extra = 0.0;
   real select_pedestal = 0.0;
-  real v_clamp = 1.5;
+  real trip_v = 1.58;
+  real trip_delay = 20e-9;
   real hold_pedestal = 0.0;
   real hold_pedestal_slope = 0.0;
   real droop = 0.0;
@@ -88,7 +91,8 @@ module channel_model #(
         "v_start": v_start = value;
         "window_extra": window_extra = value;
         "select_pedestal": select_pedestal = value;
-        "v_clamp": v_clamp = value;
+        "trip_v": trip_v = value;
+        "trip_delay": trip_delay = value;
         "hold_pedestal": hold_pedestal = value;
         "hold_pedestal_slope": hold_pedestal_slope = value;
         "droop": droop = value;
@@ -123,6 +127,12 @@ module channel_model #(
   logic ret_last = 1'b1;
   logic tstep_last = 1'b0;
 
+  // over-range latch: lanes waiting for their switch to open, and lanes parked
+  logic [3:0] latched = 4'b0000;
+  logic [3:0] parked = 4'b0000;
+  real open_at [4];
+  real now, v_before, after_crossing, connected;
+
   string param_file;
 
   initial begin
@@ -135,6 +145,7 @@ module channel_model #(
     for (int k = 0; k < 4; k++) hold[k] = v_reset;
     bus = v_reset;
     out = buffer_out(bus);
+    trip = 1'b0;
   end
 
   always begin
@@ -147,21 +158,57 @@ module channel_model #(
       else if (sh_last[k]) hold[k] = v_int + hold_pedestal + hold_pedestal_slope * (v_int - DARK);
       else hold[k] += droop * STEP_NS * 1e-9;
 
-    // integrator
-    if (ret) v_int = v_reset;
-    else begin
+    // integrator, over the step that ends now
+    now = $realtime * 1e-9;
+    if (ret) begin
+      v_int = v_reset;
+      trip = 1'b0;
+      latched = 4'b0000;
+      parked = 4'b0000;
+    end else begin
       if (ret_last) v_int = v_start;
+      v_before = v_int;
       for (int k = 0; k < 4; k++)
-        if (sel[k]) v_int = integrate(v_int, lane_current[k] * STEP_NS * 1e-9);
+        if (sel[k] && !parked[k]) begin
+          connected = latched[k] ? open_at[k] - (now - STEP_S) : STEP_S;
+          if (connected > STEP_S) connected = STEP_S;
+          if (connected < 0.0) connected = 0.0;
+          v_int = integrate(v_int, lane_current[k] * connected);
+          if (latched[k] && open_at[k] <= now) begin
+            v_int += select_pedestal;
+            latched[k] = 1'b0;
+            parked[k] = 1'b1;
+          end
+        end
       if (tstep_last && !tstep) v_int = integrate(v_int, ctest * vtest);
       if (!tstep_last && tstep) v_int = integrate(v_int, -ctest * vtest);
+
+      // Place the crossing within the step, so that the charge after it does not depend on
+      // where the step falls. A delay shorter than the rest of the step takes charge back.
+      if (!trip && (sel & ~parked) != 0 && v_int >= trip_v) begin
+        trip = 1'b1;
+        after_crossing = (v_int > v_before) ? STEP_S * (v_int - trip_v) / (v_int - v_before) : 0.0;
+        if (after_crossing > STEP_S) after_crossing = STEP_S;
+        for (int k = 0; k < 4; k++)
+          if (sel[k] && !parked[k]) begin
+            open_at[k] = now - after_crossing + trip_delay;
+            if (open_at[k] <= now) begin
+              v_int = integrate(v_int, lane_current[k] * (open_at[k] - now)) + select_pedestal;
+              parked[k] = 1'b1;
+            end else latched[k] = 1'b1;
+          end
+      end
     end
 
-    // the select switch opens a little after sel falls, which window_extra gathers
+    // The select switch opens a little after sel falls, which window_extra gathers, unless
+    // the over-range latch opens it first or has already parked the lane.
     for (int k = 0; k < 4; k++)
-      if (sel_last[k] && !sel[k] && !ret)
-        v_int = integrate(v_int, lane_current[k] * window_extra) + select_pedestal;
-    if (v_int > v_clamp) v_int = v_clamp;
+      if (sel_last[k] && !sel[k] && !ret && !parked[k]) begin
+        connected = window_extra;
+        if (latched[k] && open_at[k] - (now - STEP_S) < connected) connected = open_at[k] - (now - STEP_S);
+        v_int = integrate(v_int, lane_current[k] * connected) + select_pedestal;
+        latched[k] = 1'b0;
+      end
 
     // read bus and buffer
     for (int k = 0; k < 4; k++)

@@ -120,9 +120,6 @@ def slot(log, cint, csum, gain_table):
         raise FitError(f"one-slot runs lack {missing} A")
     dark = rows[min(rows, key=lambda key: abs(key))]
     full = rows[min(rows, key=lambda key: abs(key - FIT_CURRENT))]
-    overload = rows[max(rows)]
-    if overload["current"] <= FIT_CURRENT:
-        raise FitError("no overload run")
 
     # the window is what makes the full-scale run's rise, less the pedestal seen in the dark
     select_pedestal = dark["end_v"] - dark["deselect_v"]
@@ -131,8 +128,8 @@ def slot(log, cint, csum, gain_table):
     slope = FIT_CURRENT / (cint * (1.0 + (1.0 + csum / cint) / gain_at(gain_table, full["end_v"])))
     window_extra = (rise - ideal) / slope
 
-    # pedestal against level, and droop while read
-    lit = [row for key, row in sorted(rows.items()) if key < overload["current"]]
+    # pedestal against level, and droop while read, within full scale
+    lit = [row for key, row in sorted(rows.items()) if key < FIT_CURRENT + 1e-12]
     levels = np.array([row["end_v"] for row in lit])
     pedestals = np.array([row["held_start_v"] - row["end_v"] for row in lit])
     if len(lit) >= 2:
@@ -146,7 +143,6 @@ def slot(log, cint, csum, gain_table):
         "v_start": dark["start_v"],
         "window_extra": float(window_extra),
         "select_pedestal": float(select_pedestal),
-        "v_clamp": overload["peak_v"],
         "hold_pedestal": float(pedestal_dark),
         "hold_pedestal_slope": float(pedestal_slope),
         "droop": droop,
@@ -154,13 +150,22 @@ def slot(log, cint, csum, gain_table):
     }
 
 
-def parameters(ota_log, capacitor_log, slot_log, buffer_log):
+def overrange(log):
+    """Trip level of the over-range comparator and the delay from crossing to the lane's switch opening."""
+    trip_v, trip_delay = figure(log, "trip_v"), figure(log, "trip_delay_s")
+    if trip_delay < 0:
+        raise FitError(f"negative trip delay {trip_delay:.3e} s")
+    return {"trip_v": trip_v, "trip_delay": trip_delay}
+
+
+def parameters(ota_log, capacitor_log, slot_log, buffer_log, overrange_log):
     gain_table = ota_gain(ota_log)
     cint, ctest = capacitors(capacitor_log)
     csum = PHOTODIODE + ctest + SUM_WIRE
     values = {"cint": cint, "ctest": ctest, "csum": csum}
     values.update(slot(slot_log, cint, csum, gain_table))
     values.update(buffer(buffer_log))
+    values.update(overrange(overrange_log))
     return values, gain_table
 
 

@@ -9,7 +9,7 @@ module model_tb;
   logic       clk = 1'b0;
   logic       rst_n = 1'b0;
   logic       test_mode = 1'b0;
-  logic       ret, tstep, valid, test;
+  logic       ret, tstep, valid, test, trip, over;
   logic [3:0] sel, sh, rd;
   logic [1:0] lane;
   real        i0 = 0.0, i1 = 0.0, i2 = 0.0, i3 = 0.0;
@@ -18,7 +18,7 @@ module model_tb;
 
   sequencer sequencer (.*);
 
-  channel_model model (.ret, .sel, .sh, .rd, .tstep, .i0, .i1, .i2, .i3, .vtest, .out);
+  channel_model model (.ret, .sel, .sh, .rd, .tstep, .i0, .i1, .i2, .i3, .vtest, .out, .trip);
 
   // bench clock as in the transistor fixture, rising 0.5 ns after zero
   initial begin

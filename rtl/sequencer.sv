@@ -4,6 +4,7 @@ module sequencer (
   input  logic       clk,
   input  logic       rst_n,
   input  logic       test_mode,
+  input  logic       trip,
   output logic       ret,
   output logic [3:0] sel,
   output logic [3:0] sh,
@@ -11,7 +12,8 @@ module sequencer (
   output logic       tstep,
   output logic       valid,
   output logic [1:0] lane,
-  output logic       test
+  output logic       test,
+  output logic       over
 );
 
   localparam int SLOT_CYCLES = 16;
@@ -20,6 +22,7 @@ module sequencer (
   localparam int VALID_START = 3;
   // valid ends one cycle before the read starts, so both move with this value
   localparam int READ_START = 13;
+  localparam int OVER_TAKE = 1;
 
   // reset release
   logic reset_meta, reset_sync_n;
@@ -35,11 +38,19 @@ module sequencer (
     if (!reset_sync_n) {test_sync, test_meta} <= 2'b00;
     else               {test_sync, test_meta} <= {test_meta, test_mode};
 
+  // over-range synchroniser
+  logic trip_meta, trip_sync;
+
+  always_ff @(posedge clk or negedge reset_sync_n)
+    if (!reset_sync_n) {trip_sync, trip_meta} <= 2'b00;
+    else               {trip_sync, trip_meta} <= {trip_meta, trip};
+
   // slot counters
   logic       running;
   logic [3:0] cycle;
   logic [1:0] slot;
   logic       slot_test, last_test;
+  logic       last_over;
   logic [3:0] sampled;
 
   // the reset state stands in for the last cycle of slot 3, so the first edge after release opens slot 0
@@ -58,6 +69,7 @@ module sequencer (
       slot      <= 2'd3;
       slot_test <= 1'b0;
       last_test <= 1'b0;
+      last_over <= 1'b0;
       sampled   <= 4'b0000;
     end else begin
       running   <= 1'b1;
@@ -65,6 +77,10 @@ module sequencer (
       slot      <= slot_next;
       slot_test <= test_next;
       if (slot_end) last_test <= slot_test;
+      // The flag is trip as sampled at the edge that drops sel. It reaches trip_sync at the edge
+      // that opens cycle 0 and is taken at the next one, because from the edge that opens cycle 2
+      // trip_sync shows the latch already cleared by ret.
+      if (cycle_next == OVER_TAKE) last_over <= trip_sync;
       sampled   <= sampled_next;
     end
 
@@ -83,6 +99,7 @@ module sequencer (
       valid <= 1'b0;
       lane  <= 2'd0;
       test  <= 1'b0;
+      over  <= 1'b0;
     end else begin
       ret   <= (cycle_next == 0);
       sel   <= (cycle_next <= SELECT_END) ? lane_next : 4'b0000;
@@ -93,6 +110,7 @@ module sequencer (
       if (valid_next && !valid) begin
         lane <= lane_read;
         test <= slot_end ? slot_test : last_test;
+        over <= last_over;
       end
     end
 

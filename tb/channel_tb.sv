@@ -16,19 +16,30 @@ module channel_tb;
   localparam real GAIN = 10.0 ** (70.0 / 20.0);
   localparam real INTEGRATION = 7.0e-6;
   localparam real FULL_SCALE = 400e-9;
+  localparam real TRIP_V = 1.58;
+  localparam real TRIP_DELAY = 20e-9;
+  localparam real LOSS = 1.0 - (1.0 + CSUM / CINT) / GAIN;
 
   // the nominal model settles to a few nanovolts, so this only absorbs rounding
   localparam real TOLERANCE = 10e-6;
 
   // lanes closer than this could hide a reading of the wrong lane
   localparam real SEPARATION = 5e-9;
+  localparam real LEVEL_SEPARATION = 50e-6;
+
+  // A lane that would cross the trip level this close to the fall of sel is drawn again,
+  // because the 5 ns model step and the trip delay then decide whether it is flagged.
+  localparam real TRIP_GUARD = 100e-9;
+
+  // some lanes cross during cycle 14, so a flag taken one edge early misses them
+  localparam real LATE_TRIP = (TRIP_V - DARK) * CINT / INTEGRATION;
 
   localparam int READ_START = 13;
 
   logic       clk = 1'b0;
   logic       rst_n = 1'b1;
   logic       test_mode = 1'b0;
-  logic       ret, tstep, valid, test;
+  logic       ret, tstep, valid, test, trip, over;
   logic [3:0] sel, sh, rd;
   logic [1:0] lane;
   real        i0 = 0.0, i1 = 0.0, i2 = 0.0, i3 = 0.0;
@@ -37,7 +48,7 @@ module channel_tb;
 
   sequencer dut (.*);
 
-  channel_model model (.ret, .sel, .sh, .rd, .tstep, .i0, .i1, .i2, .i3, .vtest, .out);
+  channel_model model (.ret, .sel, .sh, .rd, .tstep, .i0, .i1, .i2, .i3, .vtest, .out, .trip);
 
   // the model steps every 5 ns from zero, so the edges fall 0.5 ns after its steps
   initial begin
@@ -58,17 +69,21 @@ module channel_tb;
   bit   slot_test = 0;
   real  slot_value = DARK;
   real  slot_current = 0.0;
+  bit   slot_over = 0;
   real  read_value = DARK;
   real  read_current = 0.0;
   bit   read_test = 0;
+  bit   read_over = 0;
   logic [1:0] held_lane = 2'd0;
   bit   held_test = 0;
+  bit   held_over = 0;
 
   int test_slots = 0;
   int normal_slots = 0;
   int readings = 0;
   int dark_readings = 0;
   int full_scale_readings = 0;
+  int over_readings = 0;
   int checks = 0;
   int failures = 0;
 
@@ -77,6 +92,7 @@ module channel_tb;
     cycles = -1;
     held_lane = 2'd0;
     held_test = 0;
+    held_over = 0;
   end
 
   always @(posedge clk) begin
@@ -92,6 +108,7 @@ module channel_tb;
         read_value = slot_value;
         read_current = slot_current;
         read_test = slot_test;
+        read_over = slot_over;
 
         // test mode is taken through the synchroniser two edges before the slot opens
         slot_test = (cycles == 0) ? 1'b0 : mode_at_edge[(edge_count + 2) % 4];
@@ -107,31 +124,59 @@ module channel_tb;
   real lane_current [4] = '{0.0, 0.0, 0.0, 0.0};
   int unsigned current_seed = SEED + 2;
 
+  real lane_value [4] = '{DARK, DARK, DARK, DARK};
+
   function automatic real draw_current();
     int unsigned pick;
     pick = $urandom(current_seed) % 10;
     if (pick < 2) return 0.0;
     if (pick < 4) return FULL_SCALE;
-    return FULL_SCALE * ($urandom(current_seed) % 10000) / 10000.0;
+    if (pick < 7) return FULL_SCALE * ($urandom(current_seed) % 10000) / 10000.0;
+    if (pick < 9) return 10.0 * FULL_SCALE * ($urandom(current_seed) % 10000) / 10000.0;
+    return LATE_TRIP * (1.0 + ($urandom(current_seed) % 10000) / 60000.0);
   endfunction
 
-  function automatic bit crowded(input int k, input real value);
+  // the output at the fall of sel without the over-range latch
+  function automatic real free_level(input real current, input real test_charge);
+    return DARK + (current * INTEGRATION + test_charge) / CINT * LOSS;
+  endfunction
+
+  // a parked lane keeps the trip level and the charge of the trip delay
+  function automatic real held_level(input real current, input real test_charge);
+    real level;
+    level = free_level(current, test_charge);
+    return (level > TRIP_V) ? TRIP_V + current * TRIP_DELAY / CINT * LOSS : level;
+  endfunction
+
+  function automatic bit crowded(input int k, input real value, input real level);
     for (int n = 0; n < 4; n++)
-      if (n != k && value > lane_current[n] - SEPARATION && value < lane_current[n] + SEPARATION)
+      if (n != k && ((value > lane_current[n] - SEPARATION && value < lane_current[n] + SEPARATION)
+                     || (level > lane_value[n] - LEVEL_SEPARATION && level < lane_value[n] + LEVEL_SEPARATION)))
         return 1'b1;
     return 1'b0;
+  endfunction
+
+  function automatic bit near_trip(input real current, input real test_charge);
+    real level;
+    level = free_level(current, test_charge);
+    return level > TRIP_V - current * TRIP_GUARD / CINT && level < TRIP_V + current * TRIP_GUARD / CINT;
   endfunction
 
   // a lane's current and VTEST change only in cycle 0 of its own slot, while the integrator is in reset
   always @(posedge clk) begin
     int k;
-    real value;
+    real value, volts, test_charge;
 
     #(PERIOD / 2);
     if (cycles >= 0 && cycles % 16 == 0) begin
       k = (cycles / 16) % 4;
-      do value = draw_current(); while (crowded(k, value));
+      do begin
+        value = draw_current();
+        volts = 0.5 + 1.3 * ($urandom(current_seed) % 1000) / 1000.0;
+        test_charge = slot_test ? CTEST * volts : 0.0;
+      end while (crowded(k, value, held_level(value, test_charge)) || near_trip(value, test_charge));
       lane_current[k] = value;
+      lane_value[k] = held_level(value, test_charge);
       slot_current = value;
       case (k)
         0: i0 = value;
@@ -139,9 +184,9 @@ module channel_tb;
         2: i2 = value;
         default: i3 = value;
       endcase
-      vtest = 0.5 + 1.3 * ($urandom(current_seed) % 1000) / 1000.0;
-      slot_value = DARK + (value * INTEGRATION + (slot_test ? CTEST * vtest : 0.0)) / CINT
-                   * (1.0 - (1.0 + CSUM / CINT) / GAIN);
+      vtest = volts;
+      slot_value = lane_value[k];
+      slot_over = free_level(value, test_charge) > TRIP_V;
     end
   end
 
@@ -163,6 +208,45 @@ module channel_tb;
       report($sformatf("out = %.6f V, expected %.6f V", out, wanted));
   endtask
 
+  // every reading so far, to hold an over-range lane against dimmer lanes in either order
+  real seen_current [$];
+  real seen_value [$];
+  real over_current [$];
+  real over_value [$];
+
+  task automatic compare_reading(input real current, input real value, input bit flagged);
+    bit compared, lower;
+    compared = 0;
+    lower = 0;
+    if (flagged) begin
+      checks++;
+      if (value < TRIP_V - TOLERANCE)
+        report($sformatf("over-range reading %.6f V below the trip level %.6f V", value, TRIP_V));
+      foreach (seen_current[n])
+        if (seen_current[n] < current) begin
+          compared = 1;
+          if (value < seen_value[n] - TOLERANCE) lower = 1;
+        end
+    end else begin
+      foreach (over_current[n])
+        if (over_current[n] > current) begin
+          compared = 1;
+          if (over_value[n] < value - TOLERANCE) lower = 1;
+        end
+    end
+    if (compared) begin
+      checks++;
+      if (lower)
+        report($sformatf("reading %.6f V at %.1f nA and an over-range lane out of order", value, current * 1e9));
+    end
+    seen_current.push_back(current);
+    seen_value.push_back(value);
+    if (flagged) begin
+      over_current.push_back(current);
+      over_value.push_back(value);
+    end
+  endtask
+
   task automatic check_outputs;
     logic [3:0] want_sel, want_sh, want_rd;
     logic       want_ret, want_tstep, want_valid;
@@ -175,6 +259,7 @@ module channel_tb;
       {want_sel, want_rd, want_tstep, want_valid} = '0;
       expect_bits("lane", {2'b00, lane}, 4'd0);
       expect_bits("test", {3'b000, test}, 4'd0);
+      expect_bits("over", {3'b000, over}, 4'd0);
     end else begin
       c = cycles % 16;
       j = cycles / 16;
@@ -190,15 +275,19 @@ module channel_tb;
       if (want_valid) begin
         held_lane = 2'((k + 3) % 4);
         held_test = read_test;
+        held_over = read_over;
         expect_level(read_value);
         if (c == 3) begin
           readings++;
           if (read_current == 0.0) dark_readings++;
           if (read_current == FULL_SCALE) full_scale_readings++;
+          if (read_over) over_readings++;
         end
+        if (c == READ_START - 1) compare_reading(read_current, out, read_over);
       end
       expect_bits("lane", {2'b00, lane}, {2'b00, held_lane});
       expect_bits("test", {3'b000, test}, {3'b000, held_test});
+      expect_bits("over", {3'b000, over}, {3'b000, held_over});
     end
 
     expect_bits("ret", {3'b000, ret}, {3'b000, want_ret});
@@ -273,13 +362,15 @@ module channel_tb;
     #(PERIOD);
     if (test_slots < 10 || normal_slots < 10)
       report($sformatf("too few slots of one mode: %0d test, %0d normal", test_slots, normal_slots));
-    if (dark_readings < 10 || full_scale_readings < 10)
-      report($sformatf("too few readings at the ends: %0d dark, %0d full scale", dark_readings, full_scale_readings));
+    if (dark_readings < 10 || full_scale_readings < 10 || over_readings < 10)
+      report($sformatf("too few readings at the ends: %0d dark, %0d full scale, %0d over range",
+                       dark_readings, full_scale_readings, over_readings));
     $display("test_slots = %0d", test_slots);
     $display("normal_slots = %0d", normal_slots);
     $display("readings = %0d", readings);
     $display("dark_readings = %0d", dark_readings);
     $display("full_scale_readings = %0d", full_scale_readings);
+    $display("over_readings = %0d", over_readings);
     $display("checks = %0d", checks);
     $display("failures = %0d", failures);
     $finish;

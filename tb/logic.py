@@ -10,11 +10,11 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 # bench, sources, and the figures that its log must carry
 BENCHES = (
     ("channel_tb", ("rtl/sequencer.sv", "model/channel_model.sv", "tb/channel_tb.sv"),
-     ("failures", "checks")),
+     ("failures", "checks", "over_readings")),
     ("reset_tb", ("rtl/sequencer.sv", "tb/reset_tb.sv"), ("unknown_outputs",)),
 )
 
-ORDER = ("failures", "checks", "unknown_outputs")
+ORDER = ("failures", "checks", "over_readings", "unknown_outputs")
 
 
 class LogicError(Exception):

@@ -11,7 +11,8 @@ module reset_tb;
   logic       clk = 1'b0;
   logic       rst_n;
   logic       test_mode;
-  logic       ret, tstep, valid, test;
+  logic       trip;
+  logic       ret, tstep, valid, test, over;
   logic [3:0] sel, sh, rd;
   logic [1:0] lane;
 
@@ -32,7 +33,8 @@ module reset_tb;
     if ($isunknown(value)) begin
       unknown_outputs++;
       if (unknown_outputs <= SHOWN_UNKNOWNS)
-        $display("%.1f ns: %s = %b, rst_n = %b, test_mode = %b", $realtime, name, value, rst_n, test_mode);
+        $display("%.1f ns: %s = %b, rst_n = %b, test_mode = %b, trip = %b", $realtime, name, value, rst_n,
+                 test_mode, trip);
     end
   endtask
 
@@ -45,6 +47,7 @@ module reset_tb;
     sample("valid", {3'b000, valid});
     sample("lane", {2'b00, lane});
     sample("test", {3'b000, test});
+    sample("over", {3'b000, over});
   endtask
 
   // from the first clock edge under reset on, every output must be known
@@ -60,58 +63,68 @@ module reset_tb;
     if (clocked) sample_outputs();
   end
 
-  // test mode is unknown or toggling while reset is low
+  // test mode and trip are unknown or toggling while reset is low
   int unsigned mode_seed = SEED;
   int unsigned reset_seed = SEED + 1;
+  int unsigned trip_seed = SEED + 2;
 
-  task automatic stir_test_mode(input int steps);
+  function automatic logic stirred(input int unsigned pick);
+    case (pick % 4)
+      0: return 1'bx;
+      1: return 1'bz;
+      2: return 1'b0;
+      default: return 1'b1;
+    endcase
+  endfunction
+
+  task automatic stir_inputs(input int steps);
     for (int n = 0; n < steps; n++) begin
       #(20 + $urandom(mode_seed) % 300);
-      case ($urandom(mode_seed) % 4)
-        0: test_mode = 1'bx;
-        1: test_mode = 1'bz;
-        2: test_mode = 1'b0;
-        default: test_mode = 1'b1;
-      endcase
+      test_mode = stirred($urandom(mode_seed));
+      trip = stirred($urandom(trip_seed));
     end
   endtask
 
-  task automatic toggle_test_mode(input int cycles);
+  task automatic toggle_inputs(input int cycles);
     repeat (cycles) begin
       @(posedge clk);
       #(50 + $urandom(mode_seed) % 400);
       if ($urandom(mode_seed) % 8 == 0) test_mode = ~test_mode;
+      if ($urandom(trip_seed) % 4 == 0) trip = ~trip;
     end
   endtask
 
-  // The synchroniser leaves reset two edges after rst_n and takes its first sample on the
-  // third, so test mode stays unknown until just after the second.
+  // The synchronisers leave reset two edges after rst_n and take their first sample on the
+  // third, so both inputs stay unknown until just after the second.
   task automatic release_reset;
     test_mode = 1'bx;
+    trip = 1'bx;
     #(20 + $urandom(reset_seed) % 460);
     rst_n = 1'b1;
     repeat (2) @(posedge clk);
     #(1 + $urandom(mode_seed) % 240);
     test_mode = $urandom(mode_seed) % 2;
+    trip = $urandom(trip_seed) % 2;
   endtask
 
   initial begin
     rst_n = 1'b0;
     test_mode = 1'bx;
+    trip = 1'bx;
 
     // power-up reset with the clock running
-    stir_test_mode(12);
+    stir_inputs(12);
     release_reset();
-    toggle_test_mode(64 * 3);
+    toggle_inputs(64 * 3);
 
     // resets in the middle of a run, released at different phases
     for (int trial = 0; trial < 12; trial++) begin
       #(20 + $urandom(reset_seed) % 460);
       rst_n = 1'b0;
-      stir_test_mode(2 + $urandom(reset_seed) % 6);
+      stir_inputs(2 + $urandom(reset_seed) % 6);
       @(posedge clk);
       release_reset();
-      toggle_test_mode(64 + 16 * trial + $urandom(reset_seed) % 16);
+      toggle_inputs(64 + 16 * trial + $urandom(reset_seed) % 16);
     end
 
     if (samples < MIN_SAMPLES) $fatal(1, "reset bench took only %0d samples", samples);

@@ -11,7 +11,8 @@ CHANNEL_LOG = """\
 12200.5 ns: out = 0.400000 V, expected 1.098583 V (cycle 19 since release)
 test_slots = 189
 normal_slots = 190
-readings = 3416
+readings = 349
+over_readings = 121
 checks = 51456
 failures = 3
 tb/channel_tb.sv:271: $finish called at 2990000500 (1ps)
@@ -26,6 +27,7 @@ tb/reset_tb.sv:120: $finish called at 1071947500 (1ps)
 
 def test_figures_known_answer():
     assert logic.figures(CHANNEL_LOG, ("failures", "checks")) == {"failures": 3, "checks": 51456}
+    assert logic.figures(CHANNEL_LOG, ("over_readings",)) == {"over_readings": 121}
     assert logic.figures(RESET_LOG, ("unknown_outputs",)) == {"unknown_outputs": 2}
 
 
@@ -69,9 +71,15 @@ def run_main(monkeypatch, tmp_path, path):
     return logic.main()
 
 
-def test_main_prints_three_figures(monkeypatch, tmp_path, capsys):
+def test_main_prints_four_figures(monkeypatch, tmp_path, capsys):
     assert run_main(monkeypatch, tmp_path, fake_tools(tmp_path)) == 0
-    assert capsys.readouterr().out == "failures = 3\nchecks = 51456\nunknown_outputs = 2\n"
+    assert capsys.readouterr().out == "failures = 3\nchecks = 51456\nover_readings = 121\nunknown_outputs = 2\n"
+
+
+def test_channel_log_without_over_range_readings_fails(monkeypatch, tmp_path, capsys):
+    channel = CHANNEL_LOG.replace("over_readings = 121\n", "")
+    assert run_main(monkeypatch, tmp_path, fake_tools(tmp_path, channel=channel)) == 1
+    assert capsys.readouterr().out == ""
 
 
 @pytest.mark.parametrize("status", [{"compile_status": 1}, {"run_status": 1}])
