@@ -17,8 +17,8 @@ Block diagram
                                  read bus (joined at cycle 13) --> buffer --> OUT --> ADC (2 pF)
 
    bias (constant-gm with start-up) --> OTA, buffer
-   sequencer (CLK, RST_N, TEST_MODE) --> ret, sel, sh, rd, tstep --> switches
-                                     --> VALID, LANE[1:0], TEST --> ADC controller
+   sequencer (CLK, RST_N, TEST_MODE, trip) --> ret, sel, sh, rd, tstep --> switches
+                                           --> VALID, LANE[1:0], TEST, OVER --> ADC controller
 
 The integrator core (OTA, capacitor array, reset switch and lane switches) is drawn and is simulated from its extracted layout. The bias, buffer, sample-and-holds and test injector are simulated from their schematics. The blocks are described in the architecture document.
 
@@ -67,11 +67,14 @@ Pins
    * - TEST
      - digital out
      - the reading was integrated in test mode
+   * - OVER
+     - digital out
+     - the lane of the reading passed the over-range trip level, so OUT holds that level or more
 
 Timing
 ------
 
-A slot is 16 cycles of 500 ns and belongs to one lane. Lane k is reset and selected at cycle 0, integrates from the fall of ret at the end of cycle 0 to the fall of sel[k] at the end of cycle 14 (7 us), and is sampled when sh[k] opens at the end of cycle 15. Its read starts at cycle 13 of its own slot, while the hold still tracks the integrator, and VALID is high for lane k during cycles 3 to 12 of the next slot, with LANE = k. A reading is therefore valid 2 us after the sample is taken, and the ADC should sample OUT late in the VALID window. Four slots make a 32 us frame, and each lane's reading is renewed once a frame.
+A slot is 16 cycles of 500 ns and belongs to one lane. Lane k is reset and selected at cycle 0, integrates from the fall of ret at the end of cycle 0 to the fall of sel[k] at the end of cycle 14 (7 us), and is sampled when sh[k] opens at the end of cycle 15. Its read starts at cycle 13 of its own slot, while the hold still tracks the integrator, and VALID is high for lane k during cycles 3 to 12 of the next slot, with LANE = k. A reading is therefore valid 2 us after the sample is taken, and the ADC should sample OUT late in the VALID window. Four slots make a 32 us frame, and each lane's reading is renewed once a frame. OVER changes with LANE and TEST when VALID rises, and it is high for a lane whose integrator output reached the trip level (about 0.88 VDD) before sel[k] fell.
 
 .. list-table::
    :header-rows: 1
@@ -340,7 +343,7 @@ At 1.62 V and 95 C, which the three corners never visit, the slow and fast proce
 Sequencer
 ---------
 
-The sequencer (``rtl/sequencer.sv``) is synthesisable SystemVerilog. Its self-checking testbench runs it around the real-number model in Icarus and checks every output at every cycle against its own slot table, and the held value (within 10 uV of the nominal model's transfer) and the lane and test tags of every reading. Lanes change current between frames from dark to 400 nA, test mode is entered and left at each of the 16 cycles of a slot, and reset is asserted 24 times in mid-frame. A second testbench holds RST_N low from time zero with the clock running and TEST_MODE unknown, and counts unknown outputs after each reset.
+The sequencer (``rtl/sequencer.sv``) is synthesisable SystemVerilog. Its self-checking testbench runs it around the real-number model in Icarus and checks every output at every cycle against its own slot table, and the held value (within 10 uV of the nominal model's transfer) and the lane, test and over tags of every reading. Lanes change current between frames from dark to ten times full scale, test mode is entered and left at each of the 16 cycles of a slot, and reset is asserted 24 times in mid-frame. The testbench expects OVER for exactly the readings whose rise reaches the model's trip level, and it checks that such a reading is at least the trip level and never below the reading of a dimmer lane. A second testbench holds RST_N low from time zero with the clock running and TEST_MODE and trip unknown, and counts unknown outputs after each reset.
 
 .. list-table::
    :header-rows: 1

@@ -12,7 +12,7 @@ nevctia is a four-lane received-power monitor front end for a quad optical trans
                                read bus (joined at cycle 13) --> buffer --> OUT --> ADC (2 pF)
 
  bias (constant-gm with start-up) --> OTA, buffer
- sequencer (clk, rst_n, test_mode) --> ret, sel, sh, rd, tstep, valid, lane, test
+ sequencer (clk, rst_n, test_mode, trip) --> ret, sel, sh, rd, tstep, valid, lane, test, over
 ```
 
 ## Results

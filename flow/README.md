@@ -3,8 +3,8 @@
 `run.sh` takes the sequencer (`rtl/sequencer.sv`) through the stock OpenROAD-flow-scripts flow on sky130hd: synthesis in Yosys with its slang front end, floorplan, placement, clock tree, global and detailed routing, and the final report, which extracts the routed layout with OpenRCX and streams out `6_final.gds`. The flow repairs timing at the slow and fast corners together. The routed block is then timed again in OpenROAD's OpenSTA, one corner a session, on `6_final.odb` with its extracted parasitics and a 5% derate (0.95 early, 1.05 late). `metrics.py` reads those reports and the detailed router's violation report and prints the three figures that the sign-off rows judge:
 
 ```
-setup_slack_ns = 3.7726
-hold_slack_ns = 0.1165
+setup_slack_ns = 3.7812
+hold_slack_ns = 0.1382
 violations = 0
 ```
 
@@ -49,7 +49,7 @@ The port budgets count from the mean clock arrival at the registers (`at_mean_ar
 | Item | Constraint |
 |---|---|
 | clk | 500 ns (2 MHz), uncertainty 0.2 ns for setup and 0.05 ns for hold |
-| rst_n, test_mode | asynchronous, synchronised inside; 5 ns from the port to the first flop, no hold check |
+| rst_n, test_mode, trip | asynchronous, synchronised inside; 5 ns from the port to the first flop, no hold check |
 | outputs | settled within 100 ns of the clock, 0 ns hold, 20 fF load |
 | inputs | driven by sky130_fd_sc_hd__buf_4 |
 | derate | 0.95 early and 1.05 late on cells and nets |
@@ -58,23 +58,23 @@ The derate is set in the SDC as well as in the timing step, so that the flow rep
 
 ## Results
 
-Routed layout with parasitics extracted by OpenRCX, from `flow/run.sh` with the default `WORK_HOME`. Two runs gave the same databases from synthesis on.
+Routed layout with parasitics extracted by OpenRCX, from one `make flow` (`flow/run.sh` with the default `WORK_HOME`, then `plot.py`) on the sources of commit 44d15da, which adds the trip input and the over output.
 
 | Corner | Worst setup slack (ns) | Worst hold slack (ns) |
 |---|---|---|
-| slow | 3.773 | 0.382 |
-| fast | 4.623 | 0.117 |
+| slow | 3.781 | 0.236 |
+| fast | 4.624 | 0.138 |
 
-The worst setup path at both corners is the 5 ns bound from test_mode to its first synchroniser flop. The worst hold path is the removal check of the synchronised reset on the registers that it sets or clears (0.117 ns at fast). Register-to-register hold is 0.172 ns at fast.
+The worst setup path is the 5 ns bound from an asynchronous input to its first synchroniser flop (trip at slow, test_mode at fast). The worst hold path is the removal check of the synchronised reset on the registers that it sets or clears (0.138 ns at fast). Register-to-register hold is 0.171 ns at fast.
 
 | Figure | Value |
 |---|---|
-| standard cells (without 52 taps and 432 fillers) | 131, of which 35 flops |
-| cell area, taps included | 1728 um², 39% of the core |
-| die | 70.13 x 70.13 um |
+| standard cells (without 67 taps and 468 fillers) | 139, of which 39 flops |
+| cell area, taps included | 1832 um², 39% of the core |
+| die | 72.69 x 72.69 um |
 | detailed router violations | 0 |
 | unrouted nets | 0 |
-| run time | 101 s wall, 132 s CPU (flow stages 67 s) |
+| run time | 68 s wall, 87 s CPU for `make flow` (flow stages 39 s) |
 
 ## Tools
 
