@@ -3,7 +3,7 @@ set -uo pipefail
 
 out=${CROSSINGS_OUT:-build/crossings}
 cores=${CORES:-2}
-benches=${BENCHES:-ota ctia_loop buffer_loop buffer_dc startup droop readout testmode overload}
+benches=${BENCHES:-ota ctia_loop buffer_loop buffer_dc startup droop readout testmode overload overrange}
 
 mkdir -p "$out"
 cat signoff/channel.toml benches/crossings.toml > "$out/crossings.toml"
