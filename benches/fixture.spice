@@ -29,8 +29,8 @@ rreset reset_src rst_n 1k
 vtestmode testmode_src 0 pwl(0 0 {test_start} 0 {test_start+1n} {vdd*test_on} {test_stop} {vdd*test_on} {test_stop+1n} 0)
 rtestmode testmode_src test_mode 1k
 
-xsequencer vdd clk rst_n test_mode ret sel0 sel1 sel2 sel3 sh0 sh1 sh2 sh3 rd0 rd1 rd2 rd3
-+ tstep valid lane0 lane1 test sequencer_cosim
+xsequencer vdd clk rst_n test_mode trip ret sel0 sel1 sel2 sel3 sh0 sh1 sh2 sh3 rd0 rd1 rd2 rd3
++ tstep valid lane0 lane1 test over sequencer_cosim
 
 xchannel vdd 0 in0 in1 in2 in3 vref vpark vtest out
 + ret sel0 sel1 sel2 sel3 sh0 sh1 sh2 sh3 rd0 rd1 rd2 rd3 tstep trip channel

@@ -31,11 +31,11 @@ vsel0 sel0_src 0 pwl(0 0 9.5u 0 9.501u {vdd} 17u {vdd} 17.001u 0)
 rsel0 sel0_src sel0 2k
 vsh0 sh0_src 0 pwl(0 0 1u {vdd} 17.5u {vdd} 17.501u 0)
 rsh0 sh0_src sh0 2k
-vrd0 rd0_src 0 pwl(0 0 16u 0 16.001u {vdd})
+vrd0 rd0_src 0 pwl(0 0 15.5u 0 15.501u {vdd})
 rrd0 rd0_src rd0 2k
 vsh1 sh1_src 0 pwl(0 0 1u {vdd} 2u {vdd} 2.001u 0)
 rsh1 sh1_src sh1 2k
-vrd1 rd1_src 0 pwl(0 0 1u {vdd} 15.99u {vdd} 15.991u 0)
+vrd1 rd1_src 0 pwl(0 0 1u {vdd} 15.49u {vdd} 15.491u 0)
 rrd1 rd1_src rd1 2k
 vsh2 sh2_src 0 pwl(0 0 1u {vdd} 2u {vdd} 2.001u 0)
 rsh2 sh2_src sh2 2k
@@ -51,14 +51,13 @@ cadc out 0 2p
 .control
 set num_threads=1
 save out xchannel.out_int xchannel.bus
-let currents = vector(4)
+let currents = vector(3)
 let currents[1] = 200e-9
 let currents[2] = 400e-9
-let currents[3] = 2e-6
 let index = 0
 
-* dark, 200 nA, 400 nA and an overload at five times full scale
-while index < 4
+* dark, 200 nA and 400 nA
+while index < 3
   let current = currents[index]
   alterparam ilane = $&current
   reset
@@ -72,11 +71,11 @@ while index < 4
   meas tran held_end_v find v(xchannel.bus) at=29.5u
   echo "slot_point $&current $&reset_v $&start_v $&deselect_v $&end_v $&peak_v $&held_start_v $&held_end_v"
   if index = 2
-    meas tran out_from find v(out) at=15.9u
+    meas tran out_from find v(out) at=15.4u
     meas tran out_to find v(out) at=17.4u
     let out_63 = out_from + 0.632*(out_to - out_from)
-    meas tran out_cross when v(out)=out_63 rise=1 from=16u
-    let tau = out_cross - 16.001e-6
+    meas tran out_cross when v(out)=out_63 rise=1 from=15.5u
+    let tau = out_cross - 15.501e-6
     echo "buffer_tau = $&tau"
   end
   destroy

@@ -21,7 +21,7 @@ module sequencer (
   localparam int STEP_END = 1;
   localparam int VALID_START = 3;
   // valid ends one cycle before the read starts, so both move with this value
-  localparam int READ_START = 13;
+  localparam int READ_START = 12;
   localparam int OVER_TAKE = 1;
 
   // reset release

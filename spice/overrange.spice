@@ -1,10 +1,10 @@
 .subckt overrange vdd vss out sum vref ret ibias run trip
 
-* trip level, 15/17 of vdd
-* A ratio of like resistors, so the level follows the supply and not the process or
-* temperature. 0.88 VDD lies above the full-scale output at the low capacitor corner
-* (1.31 V) plus the 0.1 V that an over-range reading must clear, and still leaves the
-* OTA's output stack room to reach it with a lane at ten times full scale.
+* trip level, 16/20 of vdd plus the bias copy below
+* A full-scale lane reads 1.31 V at the low capacitor corner, so a lane at twice full
+* scale must be stopped near 1.42 V even with a 1.62 V supply. Hot, that is also where
+* the open low-Vt switches begin to leak from the integrator output and from a stopped
+* hold, so the level is no higher than it must be.
 
 xrt1 vdd rt1 vss sky130_fd_pr__res_high_po_0p35 l=50
 xrt2 rt1 rt2 vss sky130_fd_pr__res_high_po_0p35 l=50
@@ -28,6 +28,9 @@ xrb15 rb14 rb15 vss sky130_fd_pr__res_high_po_0p35 l=50
 xrb16 rb15 vss vss sky130_fd_pr__res_high_po_0p35 l=50
 
 * bias current into the tap
+* A copy of the constant-gm current through the tap's 170 kOhm lifts the level by about
+* 0.09 V cold and 0.13 V hot. Cold and slow, the OTA needs most of the reset to bring a
+* stopped hold back to vref, so the level there is kept near 1.39 V.
 xmx vtrip ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=1.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * bias, about 2 uA from the ota's reference
@@ -35,11 +38,17 @@ xmb1 nb ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.5
 xmb2 nb nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * output pair, out against the trip level
+* Its gate is the only load on out, so the OTA keeps its gain up to the trip level.
 xmta ta nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xma1 cm out ta vss sky130_fd_pr__nfet_01v8 w=0.42 l=5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xma2 md vtrip ta vss sky130_fd_pr__nfet_01v8 w=0.42 l=5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * summing-node pair, vref against sum
+* A bright lane pulls sum below vref by the OTA's output current over its gm, up to
+* 0.12 V at 4 uA when cold, and once the lane is parked the OTA lifts out by that much
+* again. This pair adds vref - sum to out, so the comparator trips on the level that
+* the output will settle at, and a bright lane is stopped little higher than a dim one.
+* Its tail is below the output pair's, so a dip of sum alone never trips it.
 xmtb tb ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.2 l=1 ad=0.348 as=0.348 pd=2.98 ps=2.98
 xmb3 d3 sum tb vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmb4 d4 vref tb vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -34,7 +34,7 @@ module channel_tb;
   // some lanes cross during cycle 14, so a flag taken one edge early misses them
   localparam real LATE_TRIP = (TRIP_V - DARK) * CINT / INTEGRATION;
 
-  localparam int READ_START = 13;
+  localparam int READ_START = 12;
 
   logic       clk = 1'b0;
   logic       rst_n = 1'b1;
