@@ -4,7 +4,7 @@ CTIA loop gain opened at the OTA output in reset, integrate, read and sample
 * integrator's netlist with a break between the OTA output and the rest of the
 * loop, where a series voltage source and a shunt current source inject in turn.
 * tests/test_ctia_loop.py keeps the copy in step with spice/integrator.spice.
-.subckt ctia_open vdd ret sel sh rd_own rd_last out vinj_ac=0 iinj_ac=0 shift=0.4 ipd=200n rservo=1m
+.subckt ctia_open vdd ret sel sh rd_own rd_last out vinj_ac=0 iinj_ac=0 shift=0.4
 xbias vdd 0 ib_ota ib_buf bias
 
 vref_source vref_src 0 0.4
@@ -18,10 +18,12 @@ rtest vtest_src vtest 1k
 xota vdd 0 vref sum ota_out ib_ota ota
 xarray sum out tbot cap_array
 xreset vdd 0 sum out ret_gate reset_switch
-xlane0 vdd 0 in0 sum vpark sel_gate lane_switch
-xlane1 vdd 0 in1 sum vpark 0 lane_switch
-xlane2 vdd 0 in2 sum vpark 0 lane_switch
-xlane3 vdd 0 in3 sum vpark 0 lane_switch
+* the over-range latch is held cleared, so run stays high as in a slot before a trip
+xover vdd 0 out sum vref vdd ib_ota run trip overrange
+xlane0 vdd 0 in0 sum vpark sel_gate run lane_switch
+xlane1 vdd 0 in1 sum vpark 0 run lane_switch
+xlane2 vdd 0 in2 sum vpark 0 run lane_switch
+xlane3 vdd 0 in3 sum vpark 0 run lane_switch
 csum_wire sum 0 26f
 cout_wire out 0 8f
 xinjector vdd 0 vtest tbot 0 test_injector
@@ -35,7 +37,7 @@ rrd_own rd_own rd_own_gate 2k
 rrd_last rd_last rd_last_gate 2k
 
 * photodiodes
-ipd0 in0 0 dc {ipd}
+ipd0 in0 0 dc 200n
 cpd0 in0 0 1p
 cpd1 in1 0 1p
 cpd2 in2 0 1p
@@ -65,7 +67,7 @@ iinj 0 ota_out dc 0 ac {iinj_ac}
 * The 1 MH inductor closes the loop at DC only and puts the output at
 * shift above the summing node, so the integrating states have a defined bias.
 lservo out servo_l 1e6
-rservo servo_l servo {rservo}
+rservo servo_l servo 1m
 vshift servo sum dc {shift}
 .ends ctia_open
 
@@ -94,20 +96,8 @@ xsample_upper vdd 0 0 high high 0 out_sample_upper ctia_open shift=0.5
 xsample_top vdd 0 0 high high 0 out_sample_top ctia_open shift=0.55
 xsample_high vdd 0 0 high high 0 out_sample_high ctia_open shift=0.8
 
-* integrating a lane at ten times full scale, out held by the reset switch's clamp
-* The servo is opened by its 1e13 Ohm series resistor, so the clamp sets the operating point.
-xoverload vdd 0 high high 0 high out_overload ctia_open ipd=4u rservo=1e13
-
 .control
 set num_threads=1
-
-* overload operating point, set by the clamp alone
-op
-let overload_out_v = v(out_overload)
-let overload_sum_v = v(xoverload.sum)
-echo overload_out_v = $&overload_out_v
-echo overload_sum_v = $&overload_sum_v
-destroy
 
 * voltage injection
 alterparam ctia_open vinj_ac = 1
@@ -123,7 +113,6 @@ let tv_sample_mid = -v(xsample_mid.ota_out)/v(out_sample_mid)
 let tv_sample_upper = -v(xsample_upper.ota_out)/v(out_sample_upper)
 let tv_sample_top = -v(xsample_top.ota_out)/v(out_sample_top)
 let tv_sample_high = -v(xsample_high.ota_out)/v(out_sample_high)
-let tv_overload = -v(xoverload.ota_out)/v(out_overload)
 
 * current injection
 alterparam ctia_open vinj_ac = 0
@@ -139,7 +128,6 @@ let ti_sample_mid = (1 + i(v.xsample_mid.vinj))/(-i(v.xsample_mid.vinj))
 let ti_sample_upper = (1 + i(v.xsample_upper.vinj))/(-i(v.xsample_upper.vinj))
 let ti_sample_top = (1 + i(v.xsample_top.vinj))/(-i(v.xsample_top.vinj))
 let ti_sample_high = (1 + i(v.xsample_high.vinj))/(-i(v.xsample_high.vinj))
-let ti_overload = (1 + i(v.xoverload.vinj))/(-i(v.xoverload.vinj))
 
 * loop gain from both injections
 let tv_reset = ac1.tv_reset
@@ -151,16 +139,6 @@ let tv_sample_mid = ac1.tv_sample_mid
 let tv_sample_upper = ac1.tv_sample_upper
 let tv_sample_top = ac1.tv_sample_top
 let tv_sample_high = ac1.tv_sample_high
-let tv_overload = ac1.tv_overload
-let t_overload = (tv_overload*ti_overload - 1)/(tv_overload + ti_overload + 2)
-let db_overload = db(t_overload)
-let ph_overload = 180/pi*cph(t_overload)
-meas ac f_overload when db_overload=0 fall=1
-meas ac phase_overload find ph_overload at=f_overload
-let pm_overload_deg = 180 + phase_overload
-echo pm_overload_deg = $&pm_overload_deg
-let fo = f_overload/1e6
-echo ugf_overload_mhz = $&fo
 let t_reset = (tv_reset*ti_reset - 1)/(tv_reset + ti_reset + 2)
 let t_integrate = (tv_integrate*ti_integrate - 1)/(tv_integrate + ti_integrate + 2)
 let t_read = (tv_read*ti_read - 1)/(tv_read + ti_read + 2)

@@ -41,7 +41,9 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save out valid lane0 lane1 test rd0 rd1 rd2 rd3 i(vsupply)
-tran 5n 147.5u 0 20n uic
+* a 4 ns step, because the instant at which the comparator trips sets a stopped lane's
+* level, and a 20 ns step moved the readings by several millivolts
+tran 2n 147.5u 0 4n uic
 wrdata channel.txt out valid lane0 lane1 test rd0 rd1 rd2 rd3 i(vsupply)
 .endc
 .end

@@ -8,10 +8,11 @@ nevctia steps: a dark frame, then 100, 200, 300 and 400 nA on lanes 0 to 3
 .param t_release=10.25u t0=11.5u frame=32u slot=8u
 .param tint=7u cint=3.5p vtest_v=1.0
 .param test_on=0 test_start=1u test_stop=2u
-.param ilane0=100n ilane1=200n ilane2=300n ilane3=400n
+.param ilane0=100n ilane1=200n ilane2=300n ilane3=400n iover=800n
 
 * each lane's current steps in the middle of the slot before its own
-ipd0 in0 0 pwl(0 0 {t0+frame-4u} 0 {t0+frame-4u+10n} {ilane0})
+* Lane 0 goes to twice full scale in the third frame, for the model's over-range level.
+ipd0 in0 0 pwl(0 0 {t0+frame-4u} 0 {t0+frame-4u+10n} {ilane0} {t0+2*frame-4u} {ilane0} {t0+2*frame-4u+10n} {iover})
 ipd1 in1 0 pwl(0 0 {t0+frame+4u} 0 {t0+frame+4u+10n} {ilane1})
 ipd2 in2 0 pwl(0 0 {t0+frame+12u} 0 {t0+frame+12u+10n} {ilane2})
 ipd3 in3 0 pwl(0 0 {t0+frame+20u} 0 {t0+frame+20u+10n} {ilane3})
@@ -21,7 +22,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save out valid lane0 lane1 test rd0 rd1 rd2 rd3 i(vsupply)
-tran 5n 84u 0 20n uic
+tran 5n 116u 0 20n uic
 wrdata channel.txt out valid lane0 lane1 test rd0 rd1 rd2 rd3 i(vsupply)
 .endc
 .end

@@ -23,6 +23,8 @@ BLOCK_DECKS = {
     "overrange": "benches/overrange_dc.sp",
 }
 CHANNEL_DECK = "benches/steps.sp"
+CHANNEL_FRAMES = 3
+CHANNEL_STOP = 116e-6
 MODEL_SOURCES = ("rtl/sequencer.sv", "model/channel_model.sv", "model/model_tb.sv")
 FRAME = 32e-6
 SLOT = 8e-6
@@ -79,9 +81,10 @@ def ngspice(deck, workdir):
 
 def lane_steps(params):
     """Times and currents of the channel deck's lane steps, at the middle of each 10 ns ramp."""
-    t0, frame = need(params, "t0", "frame")
+    t0, frame, over = need(params, "t0", "frame", "iover")
     currents = need(params, "ilane0", "ilane1", "ilane2", "ilane3")
-    return [(t0 + frame - 4e-6 + lane * SLOT + 5e-9, lane, current) for lane, current in enumerate(currents)]
+    steps = [(t0 + frame - 4e-6 + lane * SLOT + 5e-9, lane, current) for lane, current in enumerate(currents)]
+    return steps + [(t0 + 2 * frame - 4e-6 + 5e-9, 0, over)]
 
 
 def schedule(t0, currents_by_frame):
@@ -164,11 +167,11 @@ def main():
         params_path = os.path.join(workdir, "model.params")
         fit.write(params_path, values, gain_table)
 
-        # transistor channel, five currents
+        # transistor channel, five currents and twice full scale
         channel_deck = os.path.join(workdir, "channel.sp")
         compose(CHANNEL_DECK, header, netlist, channel_deck)
         ngspice(channel_deck, workdir)
-        channel = frames(held_readings(read_table(os.path.join(workdir, "channel.txt")), vdd), 2)
+        channel = frames(held_readings(read_table(os.path.join(workdir, "channel.txt")), vdd), CHANNEL_FRAMES)
 
         # model under the sequencer, same stimulus
         deck = deck_params(os.path.join(ROOT, CHANNEL_DECK))
@@ -177,8 +180,8 @@ def main():
         compile_model(vvp)
         stimulus = os.path.join(workdir, "channel.stimulus")
         write_stimulus(stimulus, lane_steps(deck))
-        table, _ = run_model(workdir, vvp, params_path, stimulus, "model", 84e-6, release)
-        modelled = frames(held_readings(read_table(table), 1.0), 2)
+        table, _ = run_model(workdir, vvp, params_path, stimulus, "model", CHANNEL_STOP, release)
+        modelled = frames(held_readings(read_table(table), 1.0), CHANNEL_FRAMES)
         worst = agreement([r for group in modelled for r in group], [r for group in channel for r in group])
 
         # linear swing on the model, for the dynamic range

@@ -85,6 +85,8 @@ module sequencer (
     end
 
   // registered outputs
+  logic [3:0] read_select;
+
   wire valid_next = (cycle_next >= VALID_START) && (cycle_next <= READ_START - 1) && sampled_next[lane_read];
 
   always_ff @(posedge clk or negedge reset_sync_n)
@@ -94,7 +96,7 @@ module sequencer (
       ret   <= 1'b1;
       sel   <= 4'b0000;
       sh    <= 4'b1111;
-      rd    <= 4'b0000;
+      read_select <= 4'b0000;
       tstep <= 1'b0;
       valid <= 1'b0;
       lane  <= 2'd0;
@@ -104,7 +106,7 @@ module sequencer (
       ret   <= (cycle_next == 0);
       sel   <= (cycle_next <= SELECT_END) ? lane_next : 4'b0000;
       sh    <= lane_next;
-      if (cycle_next == READ_START) rd <= lane_next;
+      if (cycle_next == READ_START) read_select <= lane_next;
       tstep <= test_next && (cycle_next <= STEP_END);
       valid <= valid_next;
       if (valid_next && !valid) begin
@@ -113,5 +115,12 @@ module sequencer (
         over <= last_over;
       end
     end
+
+  // The read moves on the falling edge, into the middle of cycle READ_START. The bus then
+  // has 1.75 us to follow a bright hold down before the sample, while the settling time,
+  // which counts from the start of the read, still ends within 2 us of it.
+  always_ff @(negedge clk or negedge reset_sync_n)
+    if (!reset_sync_n) rd <= 4'b0000;
+    else               rd <= read_select;
 
 endmodule

@@ -23,6 +23,10 @@ xsd3n sh_p sh_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.
 xsn in sh_n hold vss sky130_fd_pr__nfet_01v8_lvt w=1.25 l=0.35 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
 xsp in sh_p hold vdd sky130_fd_pr__pfet_01v8_lvt w=11 l=0.75 ad=3.19 as=3.19 pd=22.58 ps=22.58
 
+* half-size dummies on the hold side
+xsdn hold sh_p hold vss sky130_fd_pr__nfet_01v8_lvt w=0.625 l=0.35 ad=0.18 as=0.18 pd=1.83 ps=1.83
+xsdp hold sh_n hold vdd sky130_fd_pr__pfet_01v8_lvt w=5.5 l=0.75 ad=1.595 as=1.595 pd=11.58 ps=11.58
+
 * hold capacitor
 * the bottom plate sits on vss, so its substrate parasitic is shorted and only the small
 * top-plate parasitic stays on the hold node

@@ -8,8 +8,11 @@ PORT_NETS = {
     "vss": "0", "in0": "in0", "in1": "in1", "in2": "in2", "in3": "in3",
     "vref": "vref", "vpark": "vpark", "tbot": "tbot", "out": "out",
     "sel0": "sel_gate", "sel1": "0", "sel2": "0", "sel3": "0",
-    "ret": "ret_gate", "ibias": "ib_ota", "vdd": "vdd",
+    "ret": "ret_gate", "ibias": "ib_ota", "vdd": "vdd", "trip": "trip",
 }
+
+# the over-range latch is held cleared in the loop bench
+INSTANCE_NETS = {"xover": {"ret": "vdd"}}
 
 
 def subcircuit(path, name):
@@ -38,7 +41,8 @@ def subcircuit(path, name):
 
 def as_bench_line(line, ota_out="ota_out"):
     words = line.split()
-    nets = [PORT_NETS.get(word, word) if "=" not in word else word for word in words[1:]]
+    ports = {**PORT_NETS, **INSTANCE_NETS.get(words[0].lower(), {})}
+    nets = [ports.get(word, word) if "=" not in word else word for word in words[1:]]
     if words[0].lower() == "xota":
         nets[4] = ota_out
     return " ".join([words[0]] + nets)
@@ -77,6 +81,12 @@ def test_a_changed_or_added_element_is_found():
     copy = loop_copy()
     integrator = ["csum_wire sum vss 60f", "cout_wire out vss 8f", "xclamp vdd vss sum out clamp"]
     assert differences(integrator, copy) == ["csum_wire", "xclamp"]
+
+
+def test_the_over_range_latch_is_held_cleared():
+    line = as_bench_line("xover vdd vss out sum vref ret ibias run trip overrange")
+    assert line.split()[6] == "vdd"
+    assert as_bench_line("xreset vdd vss sum out ret reset_switch").split()[5] == "ret_gate"
 
 
 def test_the_ota_output_is_broken():

@@ -121,7 +121,7 @@ def test_layout_only_name_in_the_netlist_fails():
 
 @pytest.mark.parametrize("cell, count", [
     ("cap_array", 11), ("lane_switch", 16), ("reset_switch", 32), ("ota", 38),
-    ("sample_hold", 19), ("bias", 15), ("test_injector", 15),
+    ("sample_hold", 21), ("bias", 15), ("test_injector", 15),
 ])
 def test_project_leaves_read(cell, count):
     assert len(netlist.read_cell(ROOT / "spice" / f"{cell}.spice", cell)) == count

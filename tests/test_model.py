@@ -179,10 +179,16 @@ def test_sweep_events_start_dark_on_lane_zero():
 
 
 def test_lane_steps_follow_the_deck():
-    params = {"t0": 11.5e-6, "frame": 32e-6, "ilane0": 1e-7, "ilane1": 2e-7, "ilane2": 3e-7, "ilane3": 4e-7}
+    params = {"t0": 11.5e-6, "frame": 32e-6, "ilane0": 1e-7, "ilane1": 2e-7, "ilane2": 3e-7, "ilane3": 4e-7,
+              "iover": 8e-7}
     steps = bench.lane_steps(params)
     assert steps[3] == (pytest.approx(63.505e-6), 3, 4e-7)
+    assert steps[4] == (pytest.approx(71.505e-6), 0, 8e-7)
     del params["ilane2"]
+    with pytest.raises(MeasurementError):
+        bench.lane_steps(params)
+    params["ilane2"] = 3e-7
+    del params["iover"]
     with pytest.raises(MeasurementError):
         bench.lane_steps(params)
 
