@@ -11,6 +11,7 @@ LAYERS = {
     "lvtn": (125, 44), "hvtp": (78, 44), "li": (67, 20), "mcon": (67, 44),
     "met1": (68, 20), "via1": (68, 44), "met2": (69, 20), "via2": (69, 44),
     "met3": (70, 20), "via3": (70, 44), "met4": (71, 20), "capm": (89, 44),
+    "polyres": (66, 13), "rpm": (86, 20),
 }
 LABELS = {"met2": (69, 5), "met3": (70, 5), "met4": (71, 5)}
 
@@ -70,7 +71,7 @@ def cell_devices(cell, order, dummies=None):
                 raise netlist.NetlistError(f"{cell}: {name} copies {original}, which is not in the netlist")
             device = devices[original]
             width = device.w / fingers(device.w)
-            extra[name] = device._replace(name=name, w=width, nets=(device.nets[-1],) * 4)
+            extra[name] = device._replace(name=name, w=width, nets=(device.nets[-1],) * len(device.nets))
         return netlist.placed(devices, order, cell, extra)
     except netlist.NetlistError as error:
         fail(error)
@@ -240,8 +241,9 @@ def contact_column(cell, x, y1, y2):
 
 def strap(cell, x, y_from, y_track, reach_x=None):
     if reach_x is not None:
-        reach_x[y_track] = min(reach_x.get(y_track, x), x)
-    box(cell, "met1", x - 0.13, y_from, x + 0.13, y_track + 0.16)
+        left, right = reach_x.get(y_track, (x, x))
+        reach_x[y_track] = (min(left, x), max(right, x))
+    box(cell, "met1", x - 0.13, y_from, x + 0.13, y_track + (0.16 if y_track >= y_from else -0.16))
     box(cell, "via1", x - 0.075, y_track - 0.075, x + 0.075, y_track + 0.075)
 
 
@@ -260,14 +262,19 @@ def kind_of(model):
     return "n" if model.startswith("nfet") else "p"
 
 
-def draw_mos_cell(name, devices, tracks, port_names, trimmed=False):
+def draw_mos_cell(name, devices, tracks, port_names, sides=None):
     """One row of devices between tap columns, every terminal strapped up to a met2 track.
 
-    A trimmed cell's tracks start at their leftmost strap and are labelled at the right end.
+    Without sides every track crosses the cell and is labelled at the left end. With sides
+    (port name to "left" or "right") a port's track runs from its straps to that end of the
+    cell, where it is labelled, and any other track only spans its own straps. Resistors
+    among the devices are drawn as a bank left of the row.
     """
     cell = layout.create_cell(name)
     reach_x = {}
     uses = {}
+    strips = [device for device in devices if device.type.startswith("res")]
+    devices = [device for device in devices if not device.type.startswith("res")]
     for _, _, _, _, (drain, gate, source, _) in devices:
         for net in (drain, gate, source):
             uses[net] = uses.get(net, 0) + 1
@@ -395,39 +402,192 @@ def draw_mos_cell(name, devices, tracks, port_names, trimmed=False):
         if kind == "p":
             box(cell, "nwell", x1 - 0.3, STRIP[0] - 0.3, x2 + 0.3, height + 0.3)
 
-    # tracks across the cell, ports labelled at one end
+    if strips:
+        draw_bank(cell, strips, track_y, reach_x)
+
+    # tracks, ports labelled at one end
     for net, y in track_y.items():
-        start = reach_x[y] - 0.3 if trimmed else -1.0
-        box(cell, "met2", start, y - 0.15, x + 1.0, y + 0.15)
+        if y not in reach_x:
+            fail(f"{name}: nothing on the {net} track")
+        if sides is None:
+            start, end, side = -1.0, x + 1.0, "left"
+        else:
+            side = sides.get(net)
+            start = -1.0 if side == "left" else reach_x[y][0] - 0.3
+            end = x + 1.0 if side == "right" else reach_x[y][1] + 0.3
+        box(cell, "met2", start, y - 0.15, end, y + 0.15)
         if net in port_names:
-            label(cell, "met2", net, x + 0.8 if trimmed else -0.8, y)
+            label(cell, "met2", net, end - 0.2 if side == "right" else -0.8, y)
     TRACK_ENDS[name] = (track_y, x + 1.0)
     return cell
 
 
+# resistor bank
+
+RES_HEAD = 2.08
+RES_CONTACT = 2.0
+RES_SPACE = 0.48
+RING_GAP = 0.7
+BANK_RIGHT = -0.5
+# strap positions along a head, from the body
+STRAP_SLOTS = (0.5, 1.1, 1.7)
+
+
+def tap_ring(cell, x1, y1, x2, y2):
+    # p+ tap ring on li, its bottom side level with the row's tap strip
+    sides = [(x1, y1, x2, y1 + TAP), (x1, y2 - TAP, x2, y2), (x1, y1, x1 + TAP, y2), (x2 - TAP, y1, x2, y2)]
+    for left, bottom, right, top in sides:
+        box(cell, "tap", left, bottom, right, top)
+        box(cell, "psdm", left - 0.125, bottom - 0.125, right + 0.125, top + 0.125)
+        box(cell, "li", left + 0.04, bottom + 0.04, right - 0.04, top - 0.04)
+    for y in (y1, y2 - TAP):
+        for x in contact_rows(x1, x2, 0.17, 0.5):
+            box(cell, "licon", x, y + 0.12, x + 0.17, y + 0.29)
+    for x in (x1, x2 - TAP):
+        for y in contact_rows(y1 + TAP, y2 - TAP, 0.17, 0.5):
+            box(cell, "licon", x + 0.12, y, x + 0.29, y + 0.17)
+
+
+def draw_bank(cell, strips, track_y, reach_x):
+    """High-resistance poly strips stacked left of the row, joined end to end on li.
+
+    Each strip is the kit's res_high_po: a body of the netlist's w and l under the poly
+    resistor marker, and at each end a 2.08 um head with a 0.19 by 2.0 um licon slot.
+    """
+    bulk = strips[0].nets[-1]
+    if len({(strip.type, strip.w, strip.l) for strip in strips}) != 1 or not strips[0].type.startswith("res_high_po"):
+        fail(f"{cell.name}: the bank is drawn for res_high_po strips of one size")
+    if any(strip.nets[-1] != bulk for strip in strips):
+        fail(f"{cell.name}: the bank's strips are not all on one body net")
+    width, length = strips[0].w, strips[0].l
+    pitch = width + RES_SPACE
+
+    # left and right nets of each strip, joins alternating between the two ends
+    ends = [tuple(strip.nets[:2]) for strip in strips]
+    chain = [k for k, strip in enumerate(strips) if set(strip.nets[:2]) != {bulk}]
+    for position, k in enumerate(chain):
+        first, second = ends[k]
+        if position == 0:
+            following = strips[chain[1]].nets[:2] if len(chain) > 1 else ()
+            ends[k] = (second, first) if second in following else (first, second)
+            continue
+        join = (position - 1) % 2
+        shared = ends[chain[position - 1]][join]
+        if shared not in (first, second):
+            fail(f"{cell.name}: {strips[chain[position - 1]].name} and {strips[k].name} share no net")
+        other = second if shared == first else first
+        ends[k] = (shared, other) if join == 0 else (other, shared)
+
+    body_right = BANK_RIGHT - TAP - RING_GAP - RES_HEAD
+    body_left = body_right - length
+    head_x = {0: (body_left - RES_HEAD, body_left + 0.08), 1: (body_right - 0.08, body_right + RES_HEAD)}
+    y0 = STRIP[1] + RING_GAP
+    strip_y = [round(y0 + k * pitch, 3) for k in range(len(strips))]
+    top = strip_y[-1] + width
+
+    # strips
+    for y in strip_y:
+        box(cell, "poly", head_x[0][0], y, head_x[1][1], y + width)
+        box(cell, "polyres", body_left, y, body_right, y + width)
+        for side, (x1, x2) in head_x.items():
+            slot_x = body_left - RES_CONTACT if side == 0 else body_right
+            cuts_y = contact_rows(y - 0.02, y + width + 0.02, 0.19, 0.71)
+            for cut_y in cuts_y:
+                box(cell, "licon", slot_x, cut_y, slot_x + RES_CONTACT, cut_y + 0.19)
+            box(cell, "li", x1, y, x2, y + width)
+    box(cell, "rpm", head_x[0][0] - 0.2, y0 - 0.2, head_x[1][1] + 0.2, top + 0.2)
+    box(cell, "psdm", head_x[0][0] - 0.11, y0 - 0.11, head_x[1][1] + 0.11, top + 0.11)
+    box(cell, "npc", head_x[0][0] - 0.095, y0 - 0.095, head_x[1][1] + 0.095, top + 0.095)
+    ring = (head_x[0][0] - RING_GAP - TAP, STRIP[0], BANK_RIGHT, top + RING_GAP + TAP)
+    tap_ring(cell, *ring)
+    box(cell, "tap", BANK_RIGHT - TAP, STRIP[0], 0.2, STRIP[1])
+    box(cell, "psdm", BANK_RIGHT - TAP, STRIP[0] - 0.125, 0.0, ring[3] + 0.125)
+    box(cell, "li", BANK_RIGHT - TAP, STRIP[0] + 0.04, 0.2, STRIP[1] - 0.04)
+
+    # ends: body runs at the bottom and top go to the ring, equal neighbours are joined, the rest strap up
+    straps = []
+    for side, (x1, x2) in head_x.items():
+        nets = [pair[side] for pair in ends]
+        low = next((k for k, net in enumerate(nets) if net != bulk), len(nets))
+        high = next((k for k, net in enumerate(reversed(nets)) if net != bulk), len(nets))
+        if low:
+            box(cell, "li", x1, STRIP[0] + 0.04, x2, strip_y[low - 1] + width)
+        if high:
+            box(cell, "li", x1, strip_y[len(nets) - high], x2, ring[3] - 0.04)
+        k = low
+        while k < len(nets) - high:
+            group = k
+            while group + 1 < len(nets) and nets[group + 1] == nets[k]:
+                group += 1
+            box(cell, "li", x1, strip_y[k], x2, strip_y[group] + width)
+            if nets[k] in track_y:
+                straps.append((side, strip_y[k] + width / 2, nets[k]))
+            elif group == k:
+                fail(f"{cell.name}: bank net {nets[k]} has no neighbour to join and no track")
+            k = group + 1
+
+    # straps on their own slot along the head, one mcon each
+    used = {}
+    for side, y, net in straps:
+        y_track = track_y[net]
+        span = (min(y, y_track) - 0.3, max(y, y_track) + 0.3)
+        slot = next((slot for slot in STRAP_SLOTS
+                     if all(span[1] < other[0] or span[0] > other[1] for other in used.get((side, slot), []))), None)
+        if slot is None:
+            fail(f"{cell.name}: no free strap slot for bank net {net}")
+        used.setdefault((side, slot), []).append(span)
+        x = head_x[side][1] - slot if side == 0 else head_x[side][0] + slot
+        box(cell, "mcon", x - 0.085, y - 0.085, x + 0.085, y + 0.085)
+        strap(cell, x, y + (0.145 if y_track < y else -0.145), y_track, reach_x)
+
+
 # lane switch
 
+# select switch first, so the sum track is short
 LANE_SWITCH = cell_devices("lane_switch", [
-    "xmi1n", "xmsg1n", "xcsn", "xmsg2n", "xmsn", "xmpn", "xmpg2n", "xcpn", "xmpg1n",
-    "xmpg1p", "xmpg2p", "xmpp", "xmsp", "xmsg2p", "xmsg1p", "xmi1p",
+    "xmsn",
+    "xmsp", "xmpp", "xmsg2p", "xmsg1p", "xmpg2p", "xmpg1p", "xmep", "xmi2p", "xmi1p",
+    "xmpn", "xmsg2n", "xcsn", "xmsg1n", "xmpg2n", "xcpn", "xmpg1n", "xmen", "xmi2n", "xmi1n",
 ])
-LANE_SWITCH_PORTS = ["vdd", "vss", "in", "sum", "vpark", "sel"]
+LANE_SWITCH_PORTS = ["vdd", "vss", "in", "sum", "vpark", "sel", "run"]
+LANE_SWITCH_SIDES = {net: "left" for net in LANE_SWITCH_PORTS}
 # sum on the top track, so no other strap crosses it
-LANE_SWITCH_TRACKS = ["vdd", "sel", "selb", "sn", "pn", "sp", "pp", "in", "vpark", "vss", "sum"]
+LANE_SWITCH_TRACKS = ["vdd", "sel", "run", "ni", "selb", "en", "sn", "pn", "sp", "pp", "in", "vpark", "vss", "sum"]
 
 
 # reset switch
 
-# each series stack from its supply end: replica, then threshold and dead band
+# the switch pair last, so sum and out stay short
 RESET_SWITCH = cell_devices("reset_switch", [
-    "xmcr3", "xmcr2", "xmcr1", "xmi1n", "xmg1n", "xcgn", "xmg2n", "xmtd", "xmts", "xmcd", "xmcm", "xmsn",
-    "xmco", "xmcp", "xmcs", "xmcr",
-] + [f"xmct{k}" for k in range(8, 0, -1)] + [f"xmcu{k}" for k in range(4, 0, -1)] + [
-    "xmsp", "xmg2p", "xmg1p", "xmi1p",
+    "xmi1n", "xmg1n", "xcgn", "xmg2n",
+    "xmi1p", "xmg1p", "xmg2p", "xmsp",
+    "xmsn",
 ])
 RESET_SWITCH_PORTS = ["vdd", "vss", "sum", "out", "ret"]
+RESET_SWITCH_SIDES = {net: "right" for net in RESET_SWITCH_PORTS}
 # vss lies between out and sum, so the long tracks add little to Cint
-RESET_SWITCH_TRACKS = ["vdd", "ret", "retb", "gn", "gp", "vb", "nt", "cx", "px", "out", "vss", "sum"]
+RESET_SWITCH_TRACKS = ["vdd", "ret", "retb", "gn", "gp", "out", "vss", "sum"]
+
+
+# over-range comparator
+
+# the divider is a bank from vss up to vdd between two dummies, the pair on sum and vref last
+OVERRANGE = cell_devices("overrange", [
+    "xmo_tn", "xmo_rn", "xml_b2n", "xml_b1n", "xml_q2n", "xml_q1n", "xmss", "xmb2", "xmm4", "xmd4", "xmd3", "xmm3",
+    "xml_b2p", "xml_b1p", "xml_q2p", "xml_q1p", "xmo_tp", "xmo_rp", "xms", "xml2", "xml1", "xmx", "xmb1", "xmtb",
+    "xmta", "xma2", "xma1",
+    "xmb4", "xmb3",
+    "dummy1",
+] + [f"xrb{k}" for k in range(16, 0, -1)] + [f"xrt{k}" for k in range(4, 0, -1)] + [
+    "dummy2",
+], dummies={"dummy1": "xrb16", "dummy2": "xrt1"})
+OVERRANGE_PORTS = ["vdd", "vss", "out", "sum", "vref", "ret", "ibias", "run", "trip"]
+OVERRANGE_SIDES = {net: "right" for net in OVERRANGE_PORTS}
+# vdd between out and sum, and sum on the top track
+OVERRANGE_TRACKS = [
+    "vss", "q1", "qb1", "q", "qb", "set", "run", "trip", "ret", "nb", "ta", "cm", "md", "d3", "d4", "tb",
+    "ibias", "vref", "out", "vtrip", "vdd", "sum",
+]
 
 
 # ota
@@ -472,77 +632,101 @@ def place(core, cell, x, y):
     core.insert(db.CellInstArray(cell.cell_index(), db.Trans(db.Point(nm(x), nm(y)))))
 
 
+# the left blocks' tracks end at BLOCK_END, risers stand between there and the array
+BLOCK_END = -16.0
+RISERS = {
+    "sum": -15.0, "out": -13.5, "vref": -12.0, "ibias": -10.5, "vdd": -9.0, "vss": -7.5,
+    "ret": -6.0, "run": -4.5, "vpark": -3.0, "lane_sum": -1.5,
+}
+
+
 def draw_core(cells):
     core = layout.create_cell("core")
     ota_tracks, ota_end = TRACK_ENDS["ota"]
     reset_tracks, reset_end = TRACK_ENDS["reset_switch"]
-    lane_tracks, lane_end = TRACK_ENDS["lane_switch"]
+    over_tracks, over_end = TRACK_ENDS["overrange"]
+    lane_tracks, _ = TRACK_ENDS["lane_switch"]
 
-    # ota and reset switch end 30 um left of the array, the lane switches stand above it
-    ota_x = -30.0 - ota_end
-    reset_x = -30.0 - reset_end
+    # ota, reset switch and over-range comparator stacked up to BLOCK_END, the lane switches above the array
+    bus_y = 84.0
+    ota_x, reset_x, over_x = BLOCK_END - ota_end, BLOCK_END - reset_end, BLOCK_END - over_end
     reset_y = snap(cells["ota"].dbbox().top + 6.0 - cells["reset_switch"].dbbox().bottom)
-    lane_y = [92.0 + 14.0 * k for k in range(4)]
+    over_y = snap(reset_y + cells["reset_switch"].dbbox().top + 3.0 - cells["overrange"].dbbox().bottom)
+    if over_y + over_tracks["sum"] > bus_y - 1.0:
+        fail("core: the over-range comparator reaches the sum bus")
+    lane_box = cells["lane_switch"].dbbox()
+    lane_y = [snap(bus_y + 2.0 - lane_box.bottom + k * (lane_box.height() + 1.0)) for k in range(4)]
     place(core, cells["ota"], ota_x, 0)
     place(core, cells["cap_array"], 0, 0)
     place(core, cells["reset_switch"], reset_x, reset_y)
+    place(core, cells["overrange"], over_x, over_y)
     for y in lane_y:
         place(core, cells["lane_switch"], 0, y)
 
-    sum_x, out_x, lane_sum_x, bus_y = -14.0, -10.0, 72.0, 90.0
+    # right-hand track ends of the three blocks, by net
+    ends = {}
+    for tracks, y0 in ((ota_tracks, 0.0), (reset_tracks, reset_y), (over_tracks, over_y)):
+        for net in ("sum", "out", "vdd", "vss", "ret", "run", "trip", "ibias"):
+            if net in tracks:
+                ends.setdefault(net, []).append(tracks[net] + y0)
+    ends["sum"].append(ota_tracks["inn"])
+    ends["vref"] = [ota_tracks["inp"], over_tracks["vref"] + over_y]
+    lane_ends = {net: [lane_tracks[net] + y for y in lane_y] for net in ("sum", "vdd", "vss", "run", "vpark")}
 
-    # sum: ota and reset switch up a met4 riser, a met4 bus over to the array and the lane switches
-    for y, start in ((ota_tracks["inn"], ota_x + ota_end), (reset_tracks["sum"] + reset_y, reset_x + reset_end)):
-        wire(core, "sum", "met2", start - 0.5, y - 0.15, sum_x + 0.4, y + 0.15)
+    # sum: a met4 riser past the three blocks, a met4 bus to the array and up the lanes' left ends
+    sum_x, lane_sum_x = RISERS["sum"], RISERS["lane_sum"]
+    for y in ends["sum"]:
+        wire(core, "sum", "met2", BLOCK_END - 0.5, y - 0.15, sum_x + 0.4, y + 0.15)
         via_stack(core, sum_x, y, "met4")
-    wire(core, "sum", "met4", sum_x - 0.4, ota_tracks["inn"], sum_x + 0.4, bus_y + 0.4)
-    wire(core, "sum", "met4", sum_x - 0.4, bus_y - 0.4, lane_sum_x + 0.4, bus_y + 0.4)
+    wire(core, "sum", "met4", sum_x - 0.4, min(ends["sum"]) - 0.4, sum_x + 0.4, bus_y + 0.4)
     array_sum_x = PITCH + PLATE + CHANNEL / 2
+    wire(core, "sum", "met4", sum_x - 0.4, bus_y - 0.4, array_sum_x + 0.3, bus_y + 0.4)
     wire(core, "sum", "met4", array_sum_x - 0.3, 4 * PITCH + PLATE, array_sum_x + 0.3, bus_y)
-    for y in lane_y:
-        track = lane_tracks["sum"] + y
-        wire(core, "sum", "met2", lane_end - 0.5, track - 0.15, lane_sum_x + 0.4, track + 0.15)
-        via_stack(core, lane_sum_x, track, "met4")
-    wire(core, "sum", "met4", lane_sum_x - 0.4, bus_y, lane_sum_x + 0.4, lane_tracks["sum"] + lane_y[-1] + 0.4)
+    for y in lane_ends["sum"]:
+        wire(core, "sum", "met2", lane_sum_x - 0.4, y - 0.15, -0.5, y + 0.15)
+        via_stack(core, lane_sum_x, y, "met4")
+    wire(core, "sum", "met4", lane_sum_x - 0.4, bus_y, lane_sum_x + 0.4, max(lane_ends["sum"]) + 0.4)
     label(core, "met4", "sum", lane_sum_x, bus_y)
 
-    # out: ota and reset switch down a met3 riser to the array's bottom plates
+    # out: a met3 riser past the three blocks, met2 under the other risers to the array's bottom plates
+    out_x = RISERS["out"]
     array_out_y = 2 * PITCH + 2.0
-    ends = [array_out_y]
-    for y, start in ((ota_tracks["out"], ota_x + ota_end), (reset_tracks["out"] + reset_y, reset_x + reset_end)):
-        wire(core, "out", "met2", start - 0.5, y - 0.15, out_x + 0.4, y + 0.15)
+    if any(abs(y - array_out_y) < 1.0 for net in ends.values() for y in net):
+        fail("core: a block's track meets the out wire to the array")
+    for y in ends["out"]:
+        wire(core, "out", "met2", BLOCK_END - 0.5, y - 0.15, out_x + 0.4, y + 0.15)
         via_stack(core, out_x, y, "met3")
-        ends.append(y)
-    wire(core, "out", "met3", out_x - 0.4, min(ends) - 0.4, out_x + 0.4, max(ends) + 0.4)
-    wire(core, "out", "met3", out_x - 0.4, array_out_y - 0.4, -1.0, array_out_y + 0.4)
+    wire(core, "out", "met3", out_x - 0.4, min(ends["out"] + [array_out_y]) - 0.4, out_x + 0.4, max(ends["out"]) + 0.4)
+    wire(core, "out", "met2", out_x - 0.4, array_out_y - 0.15, -0.6, array_out_y + 0.15)
+    for x in (out_x, -1.0):
+        via_stack(core, x, array_out_y, "met3")
     label(core, "met3", "out", out_x, array_out_y)
 
-    # supplies and vpark up met3 risers, met2 out to each block
-    risers = {"vdd": -26.0, "vss": -24.0, "vpark": -22.0}
-    top = {net: lane_tracks[net] + lane_y[-1] for net in risers}
-    bottom = {"vdd": ota_tracks["vdd"], "vss": ota_tracks["vss"], "vpark": lane_tracks["vpark"] + lane_y[0]}
-    for net, x in risers.items():
-        box(core, "met3", x - 0.4, bottom[net] - 0.4, x + 0.4, top[net] + 0.4)
-        taps = [lane_tracks[net] + y for y in lane_y]
-        for y in taps:
+    # the other shared nets on met3 risers, met2 out to each block
+    for net in ("vref", "ibias", "vdd", "vss", "ret", "run", "vpark"):
+        x = RISERS[net]
+        left = ends.get(net, [])
+        right = lane_ends.get(net, [])
+        for y in left:
+            box(core, "met2", BLOCK_END - 0.5, y - 0.15, x + 0.4, y + 0.15)
+            via_stack(core, x, y, "met3")
+        for y in right:
             box(core, "met2", x - 0.4, y - 0.15, -0.5, y + 0.15)
             via_stack(core, x, y, "met3")
-        if net != "vpark":
-            for y, start in ((ota_tracks[net], ota_x + ota_end), (reset_tracks[net] + reset_y, reset_x + reset_end)):
-                box(core, "met2", start - 0.5, y - 0.15, x + 0.4, y + 0.15)
-                via_stack(core, x, y, "met3")
-        label(core, "met3", net, x, top[net])
+        box(core, "met3", x - 0.4, min(left + right) - 0.4, x + 0.4, max(left + right) + 0.4)
+        if net in ("vdd", "vss", "ret", "run", "vpark"):
+            label(core, "met3", net, x, max(left + right))
 
     # ports that stay on one block
     ports = [("vref", ota_x, ota_tracks["inp"]), ("ibias", ota_x, ota_tracks["ibias"])]
-    ret_y = reset_tracks["ret"] + reset_y
-    box(core, "met2", reset_x + reset_end - 0.6, ret_y - 0.15, reset_x + reset_end, ret_y + 0.15)
-    label(core, "met2", "ret", reset_x + reset_end - 0.3, ret_y)
     for lane, y in enumerate(lane_y):
         ports += [(f"in{lane}", 0, lane_tracks["in"] + y), (f"sel{lane}", 0, lane_tracks["sel"] + y)]
     for net, x, y in ports:
         box(core, "met2", x - 1.0, y - 0.15, x - 0.4, y + 0.15)
         label(core, "met2", net, x - 0.7, y)
+    trip_y = ends["trip"][0]
+    box(core, "met2", BLOCK_END - 0.6, trip_y - 0.15, BLOCK_END, trip_y + 0.15)
+    label(core, "met2", "trip", BLOCK_END - 0.3, trip_y)
     tbot_x = 2 * PITCH + PLATE + 1.2 + TBOT_WIDTH / 2
     box(core, "met3", tbot_x - 0.3, -2.0, tbot_x + 0.3, -1.4)
     label(core, "met3", "tbot", tbot_x, -1.7)
@@ -561,8 +745,9 @@ def main():
     os.makedirs(folder, exist_ok=True)
     cells = [
         draw_cap_array(),
-        draw_mos_cell("lane_switch", LANE_SWITCH, LANE_SWITCH_TRACKS, LANE_SWITCH_PORTS),
-        draw_mos_cell("reset_switch", RESET_SWITCH, RESET_SWITCH_TRACKS, RESET_SWITCH_PORTS, trimmed=True),
+        draw_mos_cell("lane_switch", LANE_SWITCH, LANE_SWITCH_TRACKS, LANE_SWITCH_PORTS, LANE_SWITCH_SIDES),
+        draw_mos_cell("reset_switch", RESET_SWITCH, RESET_SWITCH_TRACKS, RESET_SWITCH_PORTS, RESET_SWITCH_SIDES),
+        draw_mos_cell("overrange", OVERRANGE, OVERRANGE_TRACKS, OVERRANGE_PORTS, OVERRANGE_SIDES),
         draw_mos_cell("ota", OTA, OTA_TRACKS, OTA_PORTS),
     ]
     core = draw_core({cell.name: cell for cell in cells})

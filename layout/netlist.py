@@ -5,9 +5,12 @@ PREFIX = "sky130_fd_pr__"
 
 # terminal count of each kind of kit device, in netlist order
 TERMINALS = {"nfet": 4, "pfet": 4, "cap_mim": 2, "res": 3}
-NEEDS = {"nfet": ("w", "l"), "pfet": ("w", "l"), "cap_mim": ("w", "l"), "res": ("l",)}
+NEEDS = {"nfet": ("w", "l"), "pfet": ("w", "l"), "cap_mim": ("w", "l"), "res": ("w", "l")}
 
 Device = namedtuple("Device", "name type w l nets")
+
+# kit resistors drawn at one width, which the model name carries (0p35 is 0.35 um)
+FIXED_WIDTH = re.compile(r"res_x?high_po_(\d+)p(\d+)$")
 
 
 class NetlistError(Exception):
@@ -57,6 +60,11 @@ def parse_device(line):
     # copies made with m= share one mismatch draw, and ngspice can drop m= on a subcircuit
     if "m" in parameters:
         raise NetlistError(f"{name}: m= is not allowed, repeat the instance instead")
+    fixed = FIXED_WIDTH.match(short)
+    if fixed:
+        width = float(f"{fixed.group(1)}.{fixed.group(2)}")
+        if abs(parameters.setdefault("w", width) - width) > 1e-9:
+            raise NetlistError(f"{name}: w={parameters['w']:g}, {model} is {width:g} um wide")
     missing = [key for key in NEEDS[kind] if key not in parameters]
     if missing:
         raise NetlistError(f"{name}: no {' or '.join(missing)}")

@@ -23,7 +23,7 @@ def test_known_answer():
     assert devices["xmn"] == Device("xmn", "nfet_01v8", 0.42, 0.15, ("out", "in", "vss", "vss"))
     assert devices["xmp"] == Device("xmp", "pfet_01v8_lvt", 3.5, 0.5, ("out", "in", "vdd", "vdd"))
     assert devices["xcload"] == Device("xcload", "cap_mim_m3_1", 13.08, 6.5, ("out", "vss"))
-    assert devices["xrbias"] == Device("xrbias", "res_high_po_0p35", None, 17.0, ("in", "mid", "vss"))
+    assert devices["xrbias"] == Device("xrbias", "res_high_po_0p35", 0.35, 17.0, ("in", "mid", "vss"))
 
 
 def test_only_the_named_subcircuit_is_read():
@@ -53,6 +53,23 @@ def test_garbled_line_fails(old, new):
     assert old in text
     with pytest.raises(NetlistError, match="leaf.spice line"):
         read_leaf(text.replace(old, new, 1))
+
+
+def test_resistor_width_comes_from_the_model_name():
+    text = leaf_text().replace("res_high_po_0p35 l=17", "res_high_po_1p41 l=17")
+    assert read_leaf(text)["xrbias"].w == 1.41
+    text = leaf_text().replace("res_high_po_0p35 l=17", "res_high_po_0p35 w=0.35 l=17")
+    assert read_leaf(text)["xrbias"].w == 0.35
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("res_high_po_0p35 l=17", "res_high_po_0p35 w=0.69 l=17", "xrbias: w=0.69"),
+    ("res_high_po_0p35 l=17", "res_high_po l=17", "xrbias: no w"),
+    ("res_high_po_0p35 l=17", "res_high_po_0p35 w=0.35", "xrbias: no l"),
+])
+def test_resistor_without_a_usable_width_or_length_fails(old, new, message):
+    with pytest.raises(NetlistError, match=message):
+        read_leaf(leaf_text().replace(old, new, 1))
 
 
 def test_continuation_before_any_statement_fails():
@@ -120,7 +137,7 @@ def test_layout_only_name_in_the_netlist_fails():
 
 
 @pytest.mark.parametrize("cell, count", [
-    ("cap_array", 11), ("lane_switch", 16), ("reset_switch", 32), ("ota", 38),
+    ("cap_array", 11), ("lane_switch", 20), ("reset_switch", 9), ("ota", 38), ("overrange", 49),
     ("sample_hold", 19), ("bias", 15), ("test_injector", 15),
 ])
 def test_project_leaves_read(cell, count):
@@ -132,3 +149,6 @@ def test_project_device_sizes():
     assert ota["xmcpa"] == Device("xmcpa", "pfet_01v8_lvt", 100.0, 2.0, ("out", "vcp", "topa", "vdd"))
     cap_array = netlist.read_cell(ROOT / "spice" / "cap_array.spice", "cap_array")
     assert cap_array["xctest"] == Device("xctest", "cap_mim_m3_1", 13.08, 13.08, ("sum", "tbot"))
+    overrange = netlist.read_cell(ROOT / "spice" / "overrange.spice", "overrange")
+    assert overrange["xrt4"] == Device("xrt4", "res_high_po_0p35", 0.35, 50.0, ("rt3", "vtrip", "vss"))
+    assert overrange["xma1"] == Device("xma1", "nfet_01v8", 0.42, 5.0, ("cm", "out", "ta", "vss"))

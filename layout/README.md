@@ -1,6 +1,6 @@
 # Integrator core layout
 
-`core.py` draws the four leaf blocks of the integrator core from the PDK's layers with the klayout module, places them as the core and writes one GDS a cell to `build/layout/` (`make layout`). The GDS is never committed. `plot.py` writes `doc/core_layout.png` from `build/layout/core.gds`.
+`core.py` draws the five leaf blocks of the integrator core from the PDK's layers with the klayout module, places them as the core and writes one GDS a cell to `build/layout/` (`make layout`). The GDS is never committed. `plot.py` writes `doc/core_layout.png` from `build/layout/core.gds`.
 
 ![integrator core](../doc/core_layout.png)
 
@@ -10,17 +10,18 @@
 |---|---|---|
 | cap_array | 83.6 x 84.4 | 5 by 5 MIM units of 13.08 um, Ctest in the centre, the ten Cint units around it, 14 dummies |
 | ota | 217.3 x 32.6 | one row of 38 devices and two dummies, PMOS in one n-well |
-| reset_switch | 85.9 x 25.4 | one row of 32 devices, the clamp's three series stacks folded |
-| lane_switch | 69.3 x 13.0 | one row of 16 devices |
+| reset_switch | 34.8 x 9.2 | one row of 9 devices, the switch pair at the right end |
+| lane_switch | 81.5 x 14.8 | one row of 20 devices, the select pair at the left end |
+| overrange | 171.4 x 20.4 | a bank of 20 high-resistance poly strips and two dummies, and one row of 29 devices |
 
-Every port is labelled on metal in its own cell with the schematic's name. Device sizes come from the netlists only. `core.py` reads each cell's devices (instance name, model, w, l and nets) from the cell's own subcircuit in `spice/` through `netlist.py`, and the capacitor array takes its unit size from there too, so every unit must be square and of one size. `core.py` itself holds what belongs to the layout alone:
+Every port is labelled on metal in its own cell with the schematic's name. Device sizes come from the netlists only. `core.py` reads each cell's devices (instance name, model, w, l and nets) from the cell's own subcircuit in `spice/` through `netlist.py`, and the capacitor array takes its unit size from there too, so every unit must be square and of one size. A res_high_po resistor carries its width in the model name (0p35 is 0.35 um), and a w= that disagrees with it is refused. `core.py` itself holds what belongs to the layout alone:
 
-- the placement order of the devices, by instance name
-- the OTA's two dummies, each a copy of one finger of the input device beside it
-- the track order and the ports of each cell
+- the placement order of the devices and resistor strips, by instance name
+- the dummies, each a copy of one finger of a device or of one strip, with every terminal on its bulk
+- the track order, the ports of each cell and the end of the cell at which each port leaves
 - the capacitor array's map and the side of each unit's top-plate contact
 
-`make layout` stops with a message when a netlist device is not placed, a placed name is not in the netlist, a line cannot be read, the subcircuit is missing, or an instance carries m=.
+`make layout` stops with a message when a netlist device is not placed, a placed name is not in the netlist, a line cannot be read, the subcircuit is missing, an instance carries m=, or a net of the resistor bank cannot be joined.
 
 ### Capacitor array
 
@@ -38,37 +39,47 @@ The ten Cint units are point-symmetric about Ctest. Each of them takes its top-p
 
 ### Transistor rows
 
-The switches and the OTA share one style. The devices stand in one row, NMOS and PMOS in groups, with a tap column beside every device and a tap strip under each group, so no diffusion lies more than a few um from a tap. Devices wider than 20 um are folded into equal fingers with drain and source alternating. Source, drain, gate and tap columns are strapped on metal 1 up to one metal-2 track a net, which runs to the right edge of the cell. The most sensitive net is on the top track, so no other strap crosses it (sum in both switches, inn in the OTA). Gates shorter than 1 um get 0.6 um of diffusion on each side, to leave room for the gate strap between the source and drain straps, which makes their ad and as about twice the schematic's.
+The switches, the comparator and the OTA share one style. The devices stand in one row, NMOS and PMOS in groups, with a tap column beside every device and a tap strip under each group, so no diffusion lies more than a few um from a tap. Devices wider than 20 um are folded into equal fingers with drain and source alternating. Source, drain, gate and tap columns are strapped on metal 1 up to one metal-2 track a net. The most sensitive net is on the top track, so no other strap crosses it (sum in the switches and the comparator, inn in the OTA). Gates shorter than 1 um get 0.6 um of diffusion on each side, to leave room for the gate strap between the source and drain straps, which makes their ad and as about twice the schematic's.
 
-A series stack on one gate net whose middle nodes go nowhere else (in the reset switch's clamp, the replica stack of three 0.5/8 NMOS, the threshold stack of eight 0.42/15 PMOS and the dead-band stack of four 0.42/15 PMOS) is drawn as vertical diffusion strips under one poly sheet, joined alternately at the top and bottom on li, so a long stack takes a few um of the row instead of its whole length. In the reset switch the tracks start at their leftmost strap and the ports are labelled at the right end, so sum and out stay short. vss lies between out and sum.
+In the OTA every track crosses the cell. In the other cells a port's track runs from its first strap to the end of the cell where the core connects it, and an internal net's track only spans its own straps. The reset switch and the comparator have every port at the right end, and the lane switch at the left end. To keep sum short, the devices on sum stand next to that end: the switch pair in its own NMOS group after the PMOS in the reset switch, the select pair before the other devices in the lane switch, and the summing-node pair (xmb4, xmb3) last in the comparator. In the reset switch vss lies between out and sum, and in the comparator vdd lies under sum.
+
+A series stack on one gate net whose middle nodes go nowhere else is drawn as vertical diffusion strips under one poly sheet, joined alternately at the top and bottom on li, so a long stack takes a few um of the row instead of its whole length. No cell uses one at present.
 
 The OTA's input pair is placed as min1, mip1, mip2, min2 between two dummies of one finger each (a common centroid along the row), the tail units as tail, ref, tail, tail, ref, tail, and the ten folding sinks alternate a and b on each side of the two vbn diode units. The dummies have every terminal on vdd.
 
+### Resistor bank
+
+The comparator's divider stands left of its row as a bank of horizontal strips, each one res_high_po_0p35 of the netlist:
+
+| Part | Drawn as |
+|---|---|
+| body | poly 0.35 um wide and l long, under the poly resistor marker (66/13) |
+| head | 2.08 um of poly beyond each end of the marker, a 0.19 by 2.0 um licon slot starting at the marker's edge, li over the whole head |
+| implants | one rpm (86/20) 0.2 um, one psdm 0.11 um and one npc 0.095 um around all the poly of the bank |
+| spacing | 0.48 um between strips, the spacing of the kit's own cell |
+| ring | p+ tap on li, 0.7 um from the poly, its bottom side joined to the row's first tap strip |
+
+Magic reads each strip as sky130_fd_pr__res_high_po_0p35 with l equal to the marker's length (50 um), and netgen merges the 4 strips above vtrip and the 16 below it in series. The strips are stacked from vss at the bottom to vdd at the top (xrb16 to xrb1, then xrt4 to xrt1) and joined in series on li at alternate ends. The vss end and both dummies tie to the ring on li. The vtrip join and the vdd end each take one mcon and a metal-1 strap up to their tracks, from the right-hand heads. One dummy strip lies at each end of the bank, so every active strip has a neighbour on both sides and the 16:4 ratio is not disturbed by the edges. A dummy has both ends on vss, so LVS drops it.
+
 ## Core
 
-The OTA and the reset switch above it end 30 um left of the array, and the four lane switches are stacked above the array. Sum rises from the OTA's inn track and the reset switch on metal 4 and joins the array and a metal-4 riser to the lane switches on a metal-4 bus above the array. Out drops on metal 3 from the OTA and the reset switch to the array's left edge. vdd, vss and vpark rise on metal 3 between the OTA and the array. `core.py` prints the lengths of the two core routes:
+The OTA, the reset switch and the over-range comparator are stacked at the left, and their tracks end 16 um left of the array. The four lane switches are stacked above the array. One riser a net stands in that gap, from left to right sum, out, vref, ibias, vdd, vss, ret, run, vpark and the lanes' sum, each 1.5 um from the next. Sum runs on metal 4 from the OTA's inn track past the reset switch and the comparator to a bus above the array, which joins the array and a second metal-4 riser along the lane switches' left ends. Out rises on metal 3 from the OTA past the reset switch to the comparator and reaches the array's left edge on metal 2 under the other risers. vref and ibias join the OTA's inp and ibias tracks to the comparator, ret joins the reset switch and the comparator, and run joins the comparator to the four lane switches. trip is labelled at the comparator's right end. `core.py` prints the lengths of the two core routes:
 
 | Net | metal 2 (um) | metal 3 (um) | metal 4 (um) | total (um) |
 |---|---|---|---|---|
-| sum | 52.4 | | 211.6 | 264.0 |
-| out | 41.8 | 41.6 | | 83.4 |
+| sum | 11.3 | | 169.1 | 180.4 |
+| out | 23.5 | 36.0 | | 59.5 |
 
 ## Sign-off
 
-`signoff run signoff/core.toml` judges the four cells: DRC in the PDK's KLayout deck and in Magic's full rules, LVS, extraction of capacitance, and the OTA's lowest DC gain over 0.4 to 1.2 V output in the extracted core with the reset switch's clamp attached (benches/core_ota.sp, with a 10 uA bench bias current in place of the bias block). The figures come from the CI run on commit da72e48.
+`signoff run signoff/core.toml` judges the five cells: DRC in the PDK's KLayout deck and in Magic's full rules, LVS, extraction of capacitance, and the OTA's lowest DC gain over 0.4 to 1.2 V output in the extracted core with the comparator's input on out (benches/core_ota.sp, with a 10 uA bench bias current in place of the bias block). Every cell has zero DRC errors in both decks and matches its schematic (11, 38, 9, 20 and 49 devices). The figures below come from that run on the layout described here.
 
 | Corner | Lowest OTA gain, extracted layout (dB) |
 |---|---|
 | tt | 65.91 |
-| slow | 64.79 |
-| fast | 65.26 |
+| slow | 65.12 |
+| fast | 65.36 |
 
 The planted fault `tests/faults/cint_top_plate_open.patch` leaves out the top-plate contact of one Cint unit and must fail LVS.
 
-The extracted array adds 11.4 fF between its sum and out wiring, 0.33% of Cint, and 1.2 fF between sum and tbot, 0.33% of Ctest (`signoff extract signoff/core.toml cap_array`). The channel was also simulated at tt by `signoff sim` on a copy of its configuration in which the four drawn cells carry their layout and every other block stays schematic:
-
-| Testbench | Figure | Four cells extracted | Every block schematic |
-|---|---|---|---|
-| steps | gain error of four rising steps (%) | -0.36 | +0.04 |
-| testmode | test-mode gain error (%) | -0.07 | |
-| testmode | test-mode gain error, 16 mismatch samples (%) | -0.15 to 0.08 | |
+The extracted array adds 11.4 fF between its sum and out wiring, 0.33% of Cint, and 1.2 fF between sum and tbot, 0.33% of Ctest (`signoff extract signoff/core.toml cap_array`). The other cells' wiring on sum is 3.9 fF in the reset switch, 5.3 fF in each lane switch and 3.2 fF in the comparator.
