@@ -16,7 +16,7 @@ cpd1 in1 0 1p
 cpd2 in2 0 1p
 cpd3 in3 0 1p
 
-* integrating lane 0, reset open, so only the clamp of the reset switch acts on out
+* integrating lane 0 with the reset open, so the comparator gate is the only other load on out
 vhigh high 0 {vdd}
 rret 0 ret 2k
 rsel0 high sel0 2k

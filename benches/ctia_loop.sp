@@ -24,8 +24,8 @@ xlane0 vdd 0 in0 sum vpark sel_gate run lane_switch
 xlane1 vdd 0 in1 sum vpark 0 run lane_switch
 xlane2 vdd 0 in2 sum vpark 0 run lane_switch
 xlane3 vdd 0 in3 sum vpark 0 run lane_switch
-csum_wire sum 0 26f
-cout_wire out 0 8f
+csum_wire sum 0 18f
+cout_wire out 0 6f
 xinjector vdd 0 vtest tbot 0 test_injector
 cwire_tbot tbot 0 10f
 

@@ -111,7 +111,7 @@ def swing(currents, held, cint, tint):
     fraction = (target - deviation[last]) / (deviation[first] - deviation[last])
     edge = y[last] + fraction * (y[first] - y[last])
 
-    # past a clamp the held output can fall while the deviation grows, so the span is
+    # past the top of the range the held output can fall while the deviation grows, so the span is
     # also held to the highest point inside
     top = max(edge, float(np.max(y[:first])))
     return Swing(float(top - y[0]), float(edge), False)

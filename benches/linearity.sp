@@ -11,8 +11,8 @@ nevctia linearity: twenty lane currents over five frames, set from the measured 
 
 * held-output rise of each point above the dark level
 * Eleven points lie in the fitted range 0.4 to 1.2 V, dense at both ends. Nine more run
-* from 1.2 V to 0.15 V below VDD, past the OTA's linear range and the output clamp at
-* every corner, so the swing edge lies inside the sweep.
+* from 1.2 V to 0.15 V below VDD, past the OTA's linear range and the over-range trip level
+* at every corner, so the swing edge lies inside the sweep.
 .param rise0=0 rise1=0.02 rise2=0.05 rise3=0.08 rise4=0.2 rise5=0.35
 .param rise6=0.5 rise7=0.65 rise8=0.7 rise9=0.75 rise10=0.8
 .param above={(vdd-0.15-1.2)/9}

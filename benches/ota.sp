@@ -3,10 +3,10 @@ OTA open-loop DC gain over the output range, in the channel in the integrate sta
 .include spice/integrator.spice
 .include spice/channel.spice
 
-* The whole channel sits in cycles 3 to 12 of lane 0's slot: reset open, lane 0
+* The whole channel sits in cycles 3 to 11 of lane 0's slot: reset open, lane 0
 * selected, its hold tracking the integrator output, lane 3's hold on the bus. The
 * servo drives the summing node inside the integrator, so the OTA sees the reset
-* switch with its clamp, the array, the lane switches, the holds, the bus and the
+* switch, the over-range comparator's gates, the array, the lane switches, the holds, the bus and the
 * wire loads as it does in the channel.
 vsupply vdd 0 {vdd}
 vref_source vref_src 0 0.4

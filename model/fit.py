@@ -8,7 +8,7 @@ import numpy as np
 DARK = 0.4
 TINT = 7e-6
 PHOTODIODE = 1e-12
-SUM_WIRE = 26e-15
+SUM_WIRE = 18e-15
 FIT_CURRENT = 400e-9
 SLOT_COLUMNS = ("current", "reset_v", "start_v", "deselect_v", "end_v", "peak_v", "held_start_v", "held_end_v")
 DROOP_SECONDS = 11e-6
