@@ -16,6 +16,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
 import linearity  # noqa: E402
+import overrange  # noqa: E402
 import testmode  # noqa: E402
 from readings import MeasurementError, deck_params, frames, held_readings, need, read_table  # noqa: E402
 
@@ -243,6 +244,62 @@ def load_noise(run):
     return values
 
 
+def load_overrange(run):
+    """Readings of the linearity and over-range benches at each corner, in order of current."""
+    corners = {}
+    for corner in CORNERS:
+        folder = bench_folder(run, "overrange", corner)
+        deck = os.path.join(folder, "run.sp")
+        params = deck_params(deck)
+        (vdd,) = need(params, "vdd")
+        currents = overrange.point_currents(params)
+        held = overrange.point_readings(read_table(os.path.join(folder, "channel.txt")), vdd, len(currents))
+        computed = overrange.figures(currents, held)
+        post = os.path.join(folder, "post.log")
+        logged = log_figures(post, ["fall_mv", "margin_v"])
+        for name, value in zip(("fall_mv", "margin_v"), logged):
+            agree(post, name, value, computed[name])
+        inner = bench_folder(run, "linearity", corner)
+        (inner_vdd,) = need(deck_params(os.path.join(inner, "run.sp")), "vdd")
+        points = linearity.load(inner, inner_vdd)
+        below = [(current, value) for current, value in zip(points.currents, points.held)
+                 if current < min(currents)]
+        pairs = sorted(below + list(zip(currents, held)))
+        corners[corner] = {
+            "condition": condition(deck, corner),
+            "currents": np.array([current for current, _ in pairs]),
+            "held": np.array([value for _, value in pairs]),
+            "fall_mv": computed["fall_mv"],
+            "margin_v": computed["margin_v"],
+            "full_scale_v": computed["full_scale_v"],
+        }
+    source = same_source([bench_folder(run, bench, corner) for bench in ("linearity", "overrange")
+                          for corner in CORNERS])
+    return corners, source
+
+
+def draw_overrange(corners, source, name, path):
+    figure, axes = plt.subplots(figsize=(WIDTH, HEIGHT), dpi=DPI)
+    for corner, values in corners.items():
+        axes.plot(values["currents"] / overrange.FULL_SCALE, values["held"], marker="o", markersize=3,
+                  linewidth=1, color=COLORS[corner],
+                  label=f"{values['condition']}, margin {values['margin_v']:.3f} V, "
+                        f"largest fall {values['fall_mv']:.2f} mV")
+        axes.axhline(values["full_scale_v"] + 0.1, color=COLORS[corner], linewidth=0.8, linestyle=":")
+    axes.axvline(2, color="0.5", linewidth=0.8, linestyle="--")
+    axes.text(2.1, 0.45, "twice full scale", fontsize=7, color="0.35")
+    axes.set_xlim(0, 10.5)
+    axes.set_xlabel("lane current (multiples of 400 nA full scale)")
+    axes.set_ylabel("held output (V)")
+    axes.legend(fontsize=7, loc="lower right", frameon=False)
+    axes.grid(alpha=0.3)
+    axes.set_title(f"signoff run {name}, linearity and over-range benches at tt, slow and fast\n{source}"
+                   "\ndotted: full-scale reading plus 0.1 V", fontsize=8)
+    figure.tight_layout()
+    figure.savefig(path)
+    plt.close(figure)
+
+
 def draw_transfer(corners, source, name, path):
     figure, (upper, lower) = plt.subplots(2, 1, figsize=(WIDTH, 2 * HEIGHT), dpi=DPI, sharex=True)
 
@@ -351,6 +408,7 @@ def main(argv=None):
     try:
         name = run_name(args.run)
         transfer, source = load_transfer(args.run)
+        over, over_source = load_overrange(args.run)
         test = load_testmode(args.run)
         noise = load_noise(args.run)
     except MeasurementError as error:
@@ -359,6 +417,7 @@ def main(argv=None):
 
     os.makedirs(args.doc, exist_ok=True)
     draw_transfer(transfer, source, name, os.path.join(args.doc, "transfer.png"))
+    draw_overrange(over, over_source, name, os.path.join(args.doc, "overrange.png"))
     draw_testmode(test, name, os.path.join(args.doc, "testmode.png"))
     draw_noise(noise, name, os.path.join(args.doc, "noise.png"))
 
@@ -366,6 +425,8 @@ def main(argv=None):
         held = ", ".join(f"{value:.4f}" for value in values["held"])
         print(f"linearity {corner}: inl {values['inl']:.4f} % FS, slope {1e-6 * values['slope']:.4f} mV/nA, "
               f"held {held} V")
+    for corner, values in over.items():
+        print(f"overrange {corner}: margin {values['margin_v']:.4f} V, largest fall {values['fall_mv']:.3f} mV")
     steps = ", ".join(f"{step:.2f}" for step in test["steps"])
     print(f"testmode tt: steps {steps} mV against {1e3 * test['ideal']:.1f} mV, worst {test['error']:+.3f} %")
     terms = ", ".join(f"{term} {value:.1f}" for term, value in noise["terms"].items())

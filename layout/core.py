@@ -578,9 +578,9 @@ OVERRANGE = cell_devices("overrange", [
     "xmta", "xma2", "xma1",
     "xmb4", "xmb3",
     "dummy1",
-] + [f"xrb{k}" for k in range(16, 0, -1)] + [f"xrt{k}" for k in range(4, 0, -1)] + [
+] + [f"xrb{k}" for k in range(14, 0, -1)] + [f"xrt{k}" for k in range(11, 0, -1)] + [
     "dummy2",
-], dummies={"dummy1": "xrb16", "dummy2": "xrt1"})
+], dummies={"dummy1": "xrb14", "dummy2": "xrt1"})
 OVERRANGE_PORTS = ["vdd", "vss", "out", "sum", "vref", "ret", "ibias", "run", "trip"]
 OVERRANGE_SIDES = {net: "right" for net in OVERRANGE_PORTS}
 # vdd between out and sum, and sum on the top track

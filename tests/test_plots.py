@@ -6,6 +6,7 @@ import numpy as np
 import pytest
 
 import linearity
+import overrange
 import testmode
 from readings import COLUMNS, MeasurementError, deck_params, read_table
 from synthetic import channel_run, linearity_run, write_table
@@ -209,6 +210,13 @@ def run(tmp_path):
         levels = [min(0.4 + gain * current, 1.3) for current in currents]
         bench(folder, "linearity", corner, levels, {"tint": TINT}, post=linearity, currents=currents,
               cint=TINT / gain)
+    points = [0.36e-6, 0.40e-6, 0.44e-6, 0.48e-6, 0.52e-6, 0.60e-6, 0.80e-6, 1.0e-6, 1.6e-6, 2.4e-6,
+              3.2e-6, 4.0e-6]
+    deck = {f"ipoint{index}": current for index, current in enumerate(points)}
+    for corner, gain in gains.items():
+        # held output rises by gain*I and stops near 1.45 V, a little higher for a brighter lane
+        levels = [min(0.4 + gain * current, 1.45 + 2e3 * current) for current in [points[0]] * 4 + points]
+        bench(folder, "overrange", corner, levels, deck, post=overrange)
     bench(folder, "testmode", "tt", [0.4] * 4 + [0.5] * 4, {"cint": 3.5e-12, "vtest_v": 1.0},
           tests=[False] * 4 + [True] * 4, post=testmode)
     noise = bench(folder, "noise", "tt", [0.4] * 4, {"cpd": 1e-12})
@@ -216,15 +224,17 @@ def run(tmp_path):
     return folder
 
 
-def test_whole_run_draws_three_small_images(run, tmp_path, capsys):
+def test_whole_run_draws_four_small_images(run, tmp_path, capsys):
     doc = tmp_path / "doc"
     assert plots.main([str(run), str(doc)]) == 0
-    for name in ("transfer", "testmode", "noise"):
+    for name in ("transfer", "overrange", "testmode", "noise"):
         size = os.path.getsize(doc / f"{name}.png")
         assert 5_000 < size < 100_000
     printed = capsys.readouterr().out
     assert "slope 2.0000 mV/nA" in printed
     assert "slope 1.7500 mV/nA" in printed
+    # full scale reads 1.2 V at tt and twice full scale stops at 1.4516 V
+    assert "overrange tt: margin 0.2516 V" in printed
     assert "steps 100.00, 100.00, 100.00, 100.00 mV against 100.0 mV" in printed
 
 
@@ -234,6 +244,7 @@ def test_whole_run_draws_three_small_images(run, tmp_path, capsys):
     ("column", "missing columns valid"),
     ("report", "report.json: no such file"),
     ("noise", "no ktc_diode_uv"),
+    ("overrange", "fall_mv = -5, but the run gives"),
 ])
 def test_damaged_run_draws_nothing(run, tmp_path, damage, message, capsys):
     slow = run / "spec" / "linearity" / "slow"
@@ -248,6 +259,12 @@ def test_damaged_run_draws_nothing(run, tmp_path, damage, message, capsys):
         write(slow / "channel.txt", "".join(lines))
     elif damage == "report":
         os.remove(run / "report.json")
+    elif damage == "overrange":
+        post = run / "spec" / "overrange" / "fast" / "post.log"
+        with open(post) as handle:
+            text = handle.read()
+        write(post, "".join(line if not line.startswith("fall_mv") else "fall_mv = -5\n"
+                            for line in text.splitlines(keepends=True)))
     elif damage == "noise":
         write(run / "spec" / "noise" / "tt" / "run.log", NOISE_LOG.replace("ktc_diode_uv = 0\n", ""))
     doc = tmp_path / "doc"
