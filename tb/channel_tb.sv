@@ -267,7 +267,8 @@ module channel_tb;
       want_ret = (c == 0);
       want_sel = (c <= 14) ? 4'b0001 << k : 4'b0000;
       want_sh = 4'b0001 << k;
-      if (c >= READ_START) want_rd = 4'b0001 << k;
+      // the read moves on the falling edge, half a cycle into READ_START
+      if (c > READ_START) want_rd = 4'b0001 << k;
       else if (j == 0) want_rd = 4'b0000;
       else want_rd = 4'b0001 << ((k + 3) % 4);
       want_tstep = slot_test && (c <= 1);
@@ -301,6 +302,16 @@ module channel_tb;
   always @(posedge clk) begin
     #(CHECK_DELAY);
     check_outputs();
+  end
+
+  // second half of the read's first cycle, after the falling edge
+  always @(negedge clk) begin
+    logic [3:0] want_rd;
+    #(CHECK_DELAY);
+    if (cycles >= 0 && cycles % 16 == READ_START) begin
+      want_rd = 4'b0001 << ((cycles / 16) % 4);
+      expect_bits("rd after the falling edge", rd, want_rd);
+    end
   end
 
   // reset must act at once, without a clock
