@@ -96,6 +96,11 @@ xsample_upper vdd 0 0 high high 0 out_sample_upper ctia_open shift=0.5
 xsample_top vdd 0 0 high high 0 out_sample_top ctia_open shift=0.55
 xsample_high vdd 0 0 high high 0 out_sample_high ctia_open shift=0.8
 
+* a lane stopped at the over-range level: parked, its hold tracking, the last lane read
+* The output sits 0.25 V below VDD, near where a stopped lane's output settles, with the
+* OTA's output stack near triode.
+xstopped vdd 0 0 high 0 high out_stopped ctia_open shift={vdd-0.65}
+
 .control
 set num_threads=1
 
@@ -113,6 +118,7 @@ let tv_sample_mid = -v(xsample_mid.ota_out)/v(out_sample_mid)
 let tv_sample_upper = -v(xsample_upper.ota_out)/v(out_sample_upper)
 let tv_sample_top = -v(xsample_top.ota_out)/v(out_sample_top)
 let tv_sample_high = -v(xsample_high.ota_out)/v(out_sample_high)
+let tv_stopped = -v(xstopped.ota_out)/v(out_stopped)
 
 * current injection
 alterparam ctia_open vinj_ac = 0
@@ -128,6 +134,7 @@ let ti_sample_mid = (1 + i(v.xsample_mid.vinj))/(-i(v.xsample_mid.vinj))
 let ti_sample_upper = (1 + i(v.xsample_upper.vinj))/(-i(v.xsample_upper.vinj))
 let ti_sample_top = (1 + i(v.xsample_top.vinj))/(-i(v.xsample_top.vinj))
 let ti_sample_high = (1 + i(v.xsample_high.vinj))/(-i(v.xsample_high.vinj))
+let ti_stopped = (1 + i(v.xstopped.vinj))/(-i(v.xstopped.vinj))
 
 * loop gain from both injections
 let tv_reset = ac1.tv_reset
@@ -139,6 +146,7 @@ let tv_sample_mid = ac1.tv_sample_mid
 let tv_sample_upper = ac1.tv_sample_upper
 let tv_sample_top = ac1.tv_sample_top
 let tv_sample_high = ac1.tv_sample_high
+let tv_stopped = ac1.tv_stopped
 let t_reset = (tv_reset*ti_reset - 1)/(tv_reset + ti_reset + 2)
 let t_integrate = (tv_integrate*ti_integrate - 1)/(tv_integrate + ti_integrate + 2)
 let t_read = (tv_read*ti_read - 1)/(tv_read + ti_read + 2)
@@ -148,6 +156,7 @@ let t_sample_mid = (tv_sample_mid*ti_sample_mid - 1)/(tv_sample_mid + ti_sample_
 let t_sample_upper = (tv_sample_upper*ti_sample_upper - 1)/(tv_sample_upper + ti_sample_upper + 2)
 let t_sample_top = (tv_sample_top*ti_sample_top - 1)/(tv_sample_top + ti_sample_top + 2)
 let t_sample_high = (tv_sample_high*ti_sample_high - 1)/(tv_sample_high + ti_sample_high + 2)
+let t_stopped = (tv_stopped*ti_stopped - 1)/(tv_stopped + ti_stopped + 2)
 let db_reset = db(t_reset)
 let db_integrate = db(t_integrate)
 let db_read = db(t_read)
@@ -157,6 +166,7 @@ let db_sample_mid = db(t_sample_mid)
 let db_sample_upper = db(t_sample_upper)
 let db_sample_top = db(t_sample_top)
 let db_sample_high = db(t_sample_high)
+let db_stopped = db(t_stopped)
 let ph_reset = 180/pi*cph(t_reset)
 let ph_integrate = 180/pi*cph(t_integrate)
 let ph_read = 180/pi*cph(t_read)
@@ -166,6 +176,7 @@ let ph_sample_mid = 180/pi*cph(t_sample_mid)
 let ph_sample_upper = 180/pi*cph(t_sample_upper)
 let ph_sample_top = 180/pi*cph(t_sample_top)
 let ph_sample_high = 180/pi*cph(t_sample_high)
+let ph_stopped = 180/pi*cph(t_stopped)
 
 meas ac f_reset when db_reset=0 fall=1
 meas ac f_integrate when db_integrate=0 fall=1
@@ -176,6 +187,7 @@ meas ac f_sample_mid when db_sample_mid=0 fall=1
 meas ac f_sample_upper when db_sample_upper=0 fall=1
 meas ac f_sample_top when db_sample_top=0 fall=1
 meas ac f_sample_high when db_sample_high=0 fall=1
+meas ac f_stopped when db_stopped=0 fall=1
 meas ac phase_reset find ph_reset at=f_reset
 meas ac phase_integrate find ph_integrate at=f_integrate
 meas ac phase_read find ph_read at=f_read
@@ -185,6 +197,7 @@ meas ac phase_sample_mid find ph_sample_mid at=f_sample_mid
 meas ac phase_sample_upper find ph_sample_upper at=f_sample_upper
 meas ac phase_sample_top find ph_sample_top at=f_sample_top
 meas ac phase_sample_high find ph_sample_high at=f_sample_high
+meas ac phase_stopped find ph_stopped at=f_stopped
 
 let pm_reset_deg = 180 + phase_reset
 let pm_integrate_deg = 180 + phase_integrate
@@ -196,7 +209,8 @@ let pm_sample_1p2_deg = 180 + phase_sample_high
 let pm_sample_0p9_deg = 180 + phase_sample_upper
 let pm_sample_0p95_deg = 180 + phase_sample_top
 let pm_sample_deg = min(min(min(pm_sample_0p8_deg, pm_sample_0p5_deg), min(pm_sample_0p85_deg, pm_sample_1p2_deg)), min(pm_sample_0p9_deg, pm_sample_0p95_deg))
-let pm_deg = min(min(pm_reset_deg, pm_integrate_deg), min(pm_read_deg, pm_sample_deg))
+let pm_stopped_deg = 180 + phase_stopped
+let pm_deg = min(min(min(pm_reset_deg, pm_integrate_deg), min(pm_read_deg, pm_sample_deg)), pm_stopped_deg)
 let ugf_reset_mhz = f_reset/1e6
 let ugf_integrate_mhz = f_integrate/1e6
 let ugf_read_mhz = f_read/1e6
@@ -213,6 +227,7 @@ echo pm_sample_0p85_deg = $&pm_sample_0p85_deg
 echo pm_sample_0p9_deg = $&pm_sample_0p9_deg
 echo pm_sample_0p95_deg = $&pm_sample_0p95_deg
 echo pm_sample_1p2_deg = $&pm_sample_1p2_deg
+echo pm_stopped_deg = $&pm_stopped_deg
 echo ugf_reset_mhz = $&ugf_reset_mhz
 echo ugf_integrate_mhz = $&ugf_integrate_mhz
 echo ugf_read_mhz = $&ugf_read_mhz
