@@ -14,13 +14,13 @@ Block diagram
                                                                                                  |
                                  sample-and-hold x4 (2 pF, tracks OUT_INT in its own slot) <-----+
                                            |
-                                 read bus (joined at cycle 13) --> buffer --> OUT --> ADC (2 pF)
+                                 read bus (joined in cycle 12) --> buffer --> OUT --> ADC (2 pF)
 
    bias (constant-gm with start-up) --> OTA, buffer
    sequencer (CLK, RST_N, TEST_MODE, trip) --> ret, sel, sh, rd, tstep --> switches
                                            --> VALID, LANE[1:0], TEST, OVER --> ADC controller
 
-The integrator core (OTA, capacitor array, reset switch and lane switches) is drawn and is simulated from its extracted layout. The bias, buffer, sample-and-holds and test injector are simulated from their schematics. The blocks are described in the architecture document.
+The integrator core (OTA, capacitor array, reset switch, over-range comparator and lane switches) is drawn and is simulated from its extracted layout. The bias, buffer, sample-and-holds and test injector are simulated from their schematics. The blocks are described in the architecture document.
 
 Pins
 ----
@@ -74,7 +74,7 @@ Pins
 Timing
 ------
 
-A slot is 16 cycles of 500 ns and belongs to one lane. Lane k is reset and selected at cycle 0, integrates from the fall of ret at the end of cycle 0 to the fall of sel[k] at the end of cycle 14 (7 us), and is sampled when sh[k] opens at the end of cycle 15. Its read starts at cycle 13 of its own slot, while the hold still tracks the integrator, and VALID is high for lane k during cycles 3 to 12 of the next slot, with LANE = k. A reading is therefore valid 2 us after the sample is taken, and the ADC should sample OUT late in the VALID window. Four slots make a 32 us frame, and each lane's reading is renewed once a frame. OVER changes with LANE and TEST when VALID rises, and it is high for a lane whose integrator output reached the trip level (about 0.88 VDD) before sel[k] fell.
+A slot is 16 cycles of 500 ns and belongs to one lane. Lane k is reset and selected at cycle 0, integrates from the fall of ret at the end of cycle 0 to the fall of sel[k] at the end of cycle 14 (7 us), and is sampled when sh[k] opens at the end of cycle 15. Its read starts in the middle of cycle 12 of its own slot, on the falling edge of CLK, while the hold still tracks the integrator, and VALID is high for lane k during cycles 3 to 11 of the next slot, with LANE = k. A reading is therefore valid 2 us after the sample is taken, and the ADC should sample OUT late in the VALID window. The half-cycle read assumes a clock of 50% duty cycle. Four slots make a 32 us frame, and each lane's reading is renewed once a frame. OVER changes with LANE and TEST when VALID rises, and it is high for a lane whose integrator output reached the over-range trip level before sel[k] fell. A lane that crosses the level within the comparator's delay (20 to 40 ns) of the fall of sel[k] reads at the level with OVER low.
 
 .. list-table::
    :header-rows: 1
@@ -83,7 +83,8 @@ A slot is 16 cycles of 500 ns and belongs to one lane. Lane k is reset and selec
      - 0
      - 1
      - 2
-     - 3 to 12
+     - 3 to 11
+     - 12
      - 13, 14
      - 15
    * - ret
@@ -93,7 +94,9 @@ A slot is 16 cycles of 500 ns and belongs to one lane. Lane k is reset and selec
      - 0
      - 0
      - 0
+     - 0
    * - sel[k]
+     - 1
      - 1
      - 1
      - 1
@@ -107,11 +110,13 @@ A slot is 16 cycles of 500 ns and belongs to one lane. Lane k is reset and selec
      - 1
      - 1
      - 1
+     - 1
    * - rd[k-1] / rd[k]
      - 1 / 0
      - 1 / 0
      - 1 / 0
      - 1 / 0
+     - 1 / 0, then 0 / 1
      - 0 / 1
      - 0 / 1
    * - tstep in test mode
@@ -121,11 +126,13 @@ A slot is 16 cycles of 500 ns and belongs to one lane. Lane k is reset and selec
      - 0
      - 0
      - 0
+     - 0
    * - VALID for lane k-1
      - 0
      - 0
      - 0
      - 1
+     - 0
      - 0
      - 0
 
