@@ -293,3 +293,77 @@ The new output clamp and the buffer's degenerated fold sinks and filtered gates 
      - the reviewer's DC sweep of the lane current (``signoff sim`` of a deck of its own, outside the project).
 
 Cases worked in the same review without a failure: the main CTIA loop at 1.98 V and -40 C on ss, sf, tt and ff and at ss, 1.62 V, 27 C (64.5 to 71.2 degrees), the overload residue at ss, 1.98 V, -40 C (0.668 mV), the clamp level at 4 uA with 1.62 V (1.413 V at slow, 1.391 V at ss, 95 C), and the buffer's loop just above the hand-over at slow (75.1 to 75.8 degrees from 0.80 to 0.95 V), where the NMOS pair's source keeps its tail mirror saturated. The buffer's recovery and noise at the crossings, start-up with the clamp attached and the clamp at fs were not reviewed.
+
+Review of the in-circuit figures
+--------------------------------
+
+The channel with the in-circuit OTA gain, the output clamp and the quieter buffer was run again on a clean clone, the overload testbench was run with the integrator output and summing node saved, and each lane's own reading above full scale was swept at the three corners and ten crossings. The findings and what answers them:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 30 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covering run
+   * - Fold-back above full scale. A brighter lane read lower than a dimmer one by 19 to 118 mV at every corner and crossing run: at tt 0.52 uA read 1.442 V and 0.64 uA 1.389 V, and at ff, 1.62 V, 95 C a lane at 4 uA read 1.212 V, below a lane at 0.36 uA. No row judged a lane's own reading.
+     - serious
+     - The clamp is replaced by an over-range comparator that stops the lane's integration and parks it until ret (design-failure note on the clamp's fold-back). Two project rows judge the largest fall between successive currents (at most 1 mV) and the margin of the readings from twice full scale up over the full-scale reading (at least 0.1 V).
+     - ``overrange`` at tt, slow and fast and at ss and ff with 1.62 V and 95 C (rows overrange_fall, overrange_margin and their hot low-supply rows), and at the twelve crossings in ``make crossings``.
+   * - Clamp relaxation. At slow with a lane at 1 uA the output relaxed between 1.32 and 1.51 V with a period near 1 us, and the clamp's loop had 35 degrees of margin at slow and 0.6 degrees at ss, 1.98 V, -40 C.
+     - serious
+     - Nothing regulates the stopped output, so that loop is gone. The CTIA loop testbench takes the stopped state, with the output 0.25 V below VDD and the OTA's output stack near triode, among its states.
+     - ``ctia_loop`` (figure pm_stopped_deg within the row ctia_stability).
+   * - Overloaded lane pulled down at the bus join: at slow the clamped output fell from 1.413 to 1.21 V when the bus joined, and the hold kept it.
+     - moderate
+     - A stopped lane draws no current from the output, so the OTA restores it after the join.
+     - ``overrange`` at slow (rows above).
+   * - Overload residue at fs, 1.62 V, 95 C, 2.31 mV against 1 mV.
+     - moderate
+     - Not met. The stopped level there is set by the margin that the low capacitor corner needs at ff with the same supply and temperature, and the low-Vt sample and read PMOS switches leak from it. Three attempts are recorded in the design-failure note on the over-range level, and the case stands in ``signoff/pending``.
+     - ``overload`` at fs, 1.62 V, 95 C in ``make crossings``.
+   * - Upward bend of the linearity points at slow above 1.2 V, with the cause not isolated.
+     - moderate
+     - It came from the drawn reset switch's clamp and its extracted wiring capacitance (design-failure note on the clamp's fold-back), and left with the clamp.
+     - ``linearity`` at slow on the old core in five variants of the reset switch (in that note) and on the new core (rows inl and swing).
+
+Review of the over-range comparator
+-----------------------------------
+
+The over-range comparator, the read in the middle of cycle 12 and the sample switch's dummies were reviewed by a reviewer given only the specification and the changed plan, working by hand and with single-device simulations of its own in ngspice on the kit's combined models. Its findings:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 30 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covering run
+   * - A lane at ten times full scale moves the dark lane read during its slot by 2 to 11 mV at fs, 1.62 V, 95 C and by 0.8 to 2.9 mV at ff at the same supply and temperature, for stopped levels of 1.445 to 1.49 V, through the open low-Vt sample PMOS of the read hold and the open read PMOS of the stopped hold. Within 1 mV at fs needs a stopped level of at most about 1.40 V. The stopped lane's own reading drifts by 5 to 10 mV during valid at fs.
+     - serious
+     - Met at ff, 1.62 V, 95 C, where the comparator now stops a lane at 4 uA at 1.461 V and the dark lane moves by 0.92 mV. At fs it is not met (FS_HOT_RESIDUE). A lower level hot would break the margin row at ff with low capacitance, whose full-scale reading is 1.31 V. T-switches for the sample and read PMOS devices, the reviewer's other remedy, were not made. The case stands in ``signoff/pending``, and the datasheet states the drift.
+     - ``overload`` at ff, 1.62 V, 95 C (row overload_residue_hot_low_supply) and at fs, 1.62 V, 95 C in ``make crossings``.
+   * - The plan's trip-level figures disagreed: the lift at fast is 0.156 V rather than the 0.13 V given for hot, and the reviewer took ff and ss at 1.62 V to carry nominal capacitance, under which a level near 1.37 V would meet the margin.
+     - moderate
+     - The plan now gives the level at each corner and at ss and ff with 1.62 V and 95 C from ``benches/overrange_dc.sp``. The project's fast corner, and the hot low-supply rows taken on it, use the low resistor and capacitor corner, where the margin needs about 1.42 V.
+     - ``overrange_dc`` within the model bench at each corner, ``overrange`` at ff, 1.62 V, 95 C (margin 0.119 V).
+   * - At ff, 1.62 V, 95 C the output settles 1.81 us after the read starts, later than the sample at 1.75 us, and the overload case had not been run there with the half-cycle read. The plan did not state the clock's duty cycle.
+     - moderate
+     - The overload testbench was run with the half-cycle read at ss and ff with 1.62 V and 95 C (0.08 and 0.92 mV) and at the crossings. The settling past the sample there is the sample step of the full-scale lane. The datasheet states that the half-cycle read assumes a 50% duty cycle.
+     - ``overload`` and ``readout`` at the hot low-supply rows, ``make crossings``.
+   * - A lane that crosses the level within one trip delay (18 to 29 ns) of the fall of sel is stopped at the level but not flagged.
+     - minor
+     - No change. Such a lane reads at the level, so an alarm set on the code sees it. The datasheet says so.
+     - ``tb/channel_tb.sv``, which draws no lane within 100 ns of that edge.
+   * - The stopped state is a loop through Cint with the OTA's output stack near triode, which the loop testbench did not take, and VREF now also drives the comparator's gate.
+     - minor
+     - The loop testbench takes the stopped state with the output 0.25 V below VDD (65.4, 69.7 and 62.0 degrees at tt, slow and fast, core extracted). The plan's sentence on VREF is corrected.
+     - ``ctia_loop`` (row ctia_stability).
+   * - An over-range reading drifts during valid at fs, 1.62 V, 95 C.
+     - minor
+     - Stated in the datasheet with the first case.
+     - ``overrange`` at fs, 1.62 V, 95 C in ``make crossings``.
+
+Cases worked in the same review without a failure: the latch at power-up and under reset, a trip right after reset and in cycle 15, the synchroniser's capture of trip, the half-cycle read's break-before-make, continuity of the held value between a lane that just trips and one that does not, the 0.1 V margin at the three corners, ss with low R and C at 1.62 V and -40 C, ff with high R and C at 1.98 V and 95 C, the fast corner, sf and tt at 1.62 V and 95 C, test mode and the order in which the dummies switch.
