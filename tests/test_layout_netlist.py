@@ -137,7 +137,7 @@ def test_layout_only_name_in_the_netlist_fails():
 
 
 @pytest.mark.parametrize("cell, count", [
-    ("cap_array", 11), ("lane_switch", 20), ("reset_switch", 9), ("ota", 38), ("overrange", 49),
+    ("cap_array", 11), ("lane_switch", 20), ("reset_switch", 9), ("ota", 38), ("overrange", 54),
     ("sample_hold", 21), ("bias", 15), ("test_injector", 15),
 ])
 def test_project_leaves_read(cell, count):
@@ -150,5 +150,5 @@ def test_project_device_sizes():
     cap_array = netlist.read_cell(ROOT / "spice" / "cap_array.spice", "cap_array")
     assert cap_array["xctest"] == Device("xctest", "cap_mim_m3_1", 13.08, 13.08, ("sum", "tbot"))
     overrange = netlist.read_cell(ROOT / "spice" / "overrange.spice", "overrange")
-    assert overrange["xrt4"] == Device("xrt4", "res_high_po_0p35", 0.35, 50.0, ("rt3", "vtrip", "vss"))
-    assert overrange["xma1"] == Device("xma1", "nfet_01v8", 0.42, 5.0, ("cm", "out", "ta", "vss"))
+    assert overrange["xrt11"] == Device("xrt11", "res_high_po_0p35", 0.35, 50.0, ("rt10", "vtrip", "vss"))
+    assert overrange["xma1"] == Device("xma1", "nfet_01v8", 1.0, 1.0, ("cm", "out", "ta", "vss"))
