@@ -193,7 +193,7 @@ Operating conditions
 Electrical characteristics
 --------------------------
 
-Min and max are taken over the corners tt (1.8 V, 27 C), slow (ss, 1.62 V, -40 C, high R and C) and fast (ff, 1.98 V, 95 C, low R and C), and typical is tt. Offsets are untrimmed. The source column says what each figure simulates: "core extracted, rest schematic" has the four core leaves from their extracted layout and the bias, buffer, sample-and-holds and test injector from their schematics, "schematic" has no drawn block in the circuit, and "model" is the real-number model with parameters from the block runs at that corner. Every figure comes from the ``signoff run signoff/channel.toml`` of the CI run on commit da72e48 that the run record describes (its values.csv and the testbenches' logs).
+Min and max are taken over the corners tt (1.8 V, 27 C), slow (ss, 1.62 V, -40 C, high R and C) and fast (ff, 1.98 V, 95 C, low R and C), and typical is tt. Offsets are untrimmed. The source column says what each figure simulates: "core extracted, rest schematic" has the five core leaves from their extracted layout and the bias, buffer, sample-and-holds and test injector from their schematics, "schematic" has no drawn block in the circuit, and "model" is the real-number model with parameters from the block runs at that corner. Every figure comes from the ``signoff run signoff/channel.toml`` of the CI run on a clean clone of commit 02b4e15 that the run record describes (its values.csv and the testbenches' logs).csv and the testbenches' logs).
 
 .. list-table::
    :header-rows: 1
@@ -205,93 +205,105 @@ Min and max are taken over the corners tt (1.8 V, 27 C), slow (ss, 1.62 V, -40 C
      - Unit
      - Source
    * - Transfer, held output rise per nA (7 us over the Cint that the linearity bench measures, times its fitted gain)
-     - 1.767
-     - 2.001
-     - 2.286
+     - 1.762
+     - 1.992
+     - 2.270
      - mV/nA
      - core extracted, rest schematic
    * - Gain error of four rising steps against I·7us/3.5pF (steps bench)
      - -12.0
-     - -0.40
-     - 14.3
+     - -0.46
+     - 13.5
      - %
      - core extracted, rest schematic
    * - Dark level (steps bench)
-     - 0.4005
-     - 0.4005
-     - 0.4007
+     - 0.4010
+     - 0.4012
+     - 0.4016
      - V
      - core extracted, rest schematic
    * - Integration nonlinearity, 0.4 to 1.2 V
-     - 0.108
-     - 0.120
-     - 0.150
+     - 0.020
+     - 0.020
+     - 0.025
      - % FS
      - core extracted, rest schematic
    * - Linear held-output swing at slow
-     - 0.887
+     - 0.865
      -
      -
      - V
      - core extracted, rest schematic
-   * - OTA DC gain over 0.4 to 1.2 V, in the channel with the reset switch's clamp
-     - 63.3
+   * - OTA DC gain over 0.4 to 1.2 V, in the channel
+     - 63.9
      - 66.0
      -
      - dB
      - core extracted, rest schematic
    * - Residue after a full-scale lane
      -
-     - 0.072
-     - 0.072
+     - 0.035
+     - 0.122
      - mV
      - core extracted, rest schematic
    * - Full-scale reading after a full-scale lane, against after a dark one
      -
-     - 0.053
-     - 0.851
+     - 0.011
+     - 0.022
      - mV
      - core extracted, rest schematic
    * - Dark lanes beside a lane at 10 times full scale
      -
-     - 0.102
-     - 0.661
+     - 0.034
+     - 0.491
      - mV
+     - core extracted, rest schematic
+   * - Largest fall of a reading below the next dimmer one, 0.9 to 10 times full scale
+     -
+     - -1.50
+     - -0.40
+     - mV
+     - core extracted, rest schematic
+   * - Lowest reading from twice full scale up, less the full-scale reading
+     - 0.175
+     - 0.311
+     -
+     - V
      - core extracted, rest schematic
    * - Settling of OUT on 2 pF to 0.5 mV
      -
-     - 1.66
-     - 1.66
+     - 1.48
+     - 1.58
      - us
      - core extracted, rest schematic
    * - Held-output noise, estimate from .noise plus kT/C, worst of 0.4, 0.8 and 1.2 V
      -
-     - 172.7
+     - 164.1
      -
      - uV rms
      - core extracted, rest schematic
    * - Test-mode gain error against Ctest·VTEST/Cint
-     - -0.35
-     - -0.11
-     - 0.17
+     - -0.33
+     - -0.15
+     - -0.13
      - %
      - core extracted, rest schematic
    * - Test-mode gain error, 16 mismatch samples at tt
-     - -0.21
+     - -0.24
      -
-     - 0.16
+     - 0.08
      - %
      - core extracted, rest schematic
    * - Supply current, mean over a frame (the limit of 200 uA applies at tt)
-     - 99.6
-     - 152.1
-     - 231.2
+     -
+     - 174.0
+     -
      - uA
      - core extracted, rest schematic
    * - Hold droop over 32 us at 95 C
-     - 0.036
-     - 0.043
-     - 0.048
+     - 0.065
+     - 0.072
+     - 0.076
      - mV
      - schematic
    * - Buffer hand-over voltage
@@ -306,15 +318,9 @@ Min and max are taken over the corners tt (1.8 V, 27 C), slow (ss, 1.62 V, -40 C
      -
      - mV
      - schematic
-   * - CTIA loop phase margin over reset, integrate and sample
-     - 63.5
-     - 68.2
-     -
-     - deg
-     - core extracted, rest schematic
-   * - Output clamp's loop margin with a lane at 4 uA (not a row, see signoff/pending)
-     - 35
-     - 56
+   * - CTIA loop phase margin over reset, integrate, sample and a stopped lane
+     - 62.0
+     - 65.4
      -
      - deg
      - core extracted, rest schematic
@@ -330,22 +336,24 @@ Min and max are taken over the corners tt (1.8 V, 27 C), slow (ss, 1.62 V, -40 C
      - 0.13
      - us
      - schematic
-   * - Model against transistors, five currents 0 to 400 nA
+   * - Model against transistors, five currents 0 to 400 nA and twice full scale
      -
-     - 1.04
-     - 1.05
+     - 0.84
+     - 1.21
      - mV
      - model against core extracted, rest schematic
    * - Dynamic range, linear swing over held-output noise
-     - 76.1
-     - 76.1
-     - 77.0
+     - 76.3
+     - 76.5
+     - 76.6
      - dB
      - model
 
-The supply current scales with the constant-gm bias, which is why it spans 99.6 uA at slow to 231 uA at fast. The specification limits it at typical only, where it is 152 uA, and the fast figure lies above that limit. The spread of the gain over the corners is that of the MIM capacitance, which moves by up to 13% with the kit's capacitor corners. The INL is a smooth bow within 0.6 mV at tt. At slow the held output bends upward above about 1.15 V (1.2 mV above the line at 1.2 V and 4.3 mV at 1.29 V), which sets the swing there, and the clamp takes hold near 1.45 V.
+The spread of the gain over the corners is that of the MIM capacitance, which moves by up to 13% with the kit's capacitor corners. The supply current is limited at typical only, where it is 174 uA.
 
-At 1.62 V and 95 C, which the three corners never visit, the slow and fast processes give an OTA gain in the channel of 64.6 and 63.2 dB, settling in 1.69 and 1.66 us, residue of 0.168 and 0.028 mV, read history of 0.148 and 0.020 mV, droop of 0.036 and 0.062 mV and overload residue of 0.111 and 0.567 mV (same run).
+At 1.62 V and 95 C, which the three corners never visit, the slow and fast processes give an OTA gain in the channel of 65.1 and 64.9 dB, settling in 1.56 and 1.80 us, residue of 0.066 and 0.011 mV, read history of 0.037 and 0.007 mV, droop of 0.076 and 0.093 mV, overload residue of 0.083 and 0.919 mV, a largest fall of -1.64 and -0.02 mV and an over-range margin of 0.292 and 0.119 V (same run).
+
+A lane above full scale is stopped by the over-range comparator once its output, with the summing node's dip added, reaches the trip level, and it is parked until the next reset. Its reading is the trip level plus what the output gains while the switch opens, and it rises slowly with the current, so a lane at twice full scale or more reads at least 0.1 V above a full-scale lane and never below a dimmer lane. The trip level follows the supply and the bias current: 1.27 V at slow, 1.50 V at tt and 1.72 V at fast, and 1.39 and 1.42 V at ss and ff with 1.62 V and 95 C. OVER is set for such a reading.
 
 Sequencer
 ---------
@@ -385,6 +393,10 @@ The slow and fast corners of the flow are the kit's ss_n40C_1v60 and ff_100C_1v9
 Main curves
 -----------
 
+.. figure:: overrange.png
+
+   Held output from dark to ten times full scale at tt, slow and fast, from the linearity and over-range testbenches of the CI run (core extracted, rest schematic).
+
 .. figure:: transfer.png
 
    Held output and INL against lane current at the three corners (linearity bench, 12 currents over three frames, core extracted).
@@ -412,6 +424,6 @@ Main curves
 Known limits
 ------------
 
-A dark lane read after a lane driven to ten times full scale comes out 0.986 mV low at slow, within the 1 mV limit by 1%, and 1.38 mV low at ss, 1.98 V, -40 C, a crossing that the three corners do not visit (``make crossings``), where it misses the limit. After the clamped lane the buffer slews down at the start of the next read, and its input pulls the summing node below VREF through the bus and hold when the lane is deselected.
+At fs, 1.62 V, 95 C, a crossing that the three corners do not visit (``make crossings``), a lane at ten times full scale moves the dark lane read during its slot by 5.5 mV, through the open low-Vt sample and read switches at the stopped level, and the stopped lane's own reading drifts by several millivolts during VALID. With low capacitance at 1.62 V and -40 C on the ss process, and on sf at 1.62 V and -40 C, a lane at twice full scale reads only 0.004 and 0.080 V above a full-scale lane, though never below a dimmer one.
 
 A second integrating-capacitor range for high-power lanes is not provided.

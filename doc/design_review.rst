@@ -343,7 +343,7 @@ The over-range comparator, the read in the middle of cycle 12 and the sample swi
      - Covering run
    * - A lane at ten times full scale moves the dark lane read during its slot by 2 to 11 mV at fs, 1.62 V, 95 C and by 0.8 to 2.9 mV at ff at the same supply and temperature, for stopped levels of 1.445 to 1.49 V, through the open low-Vt sample PMOS of the read hold and the open read PMOS of the stopped hold. Within 1 mV at fs needs a stopped level of at most about 1.40 V. The stopped lane's own reading drifts by 5 to 10 mV during valid at fs.
      - serious
-     - Met at ff, 1.62 V, 95 C, where the comparator now stops a lane at 4 uA at 1.461 V and the dark lane moves by 0.92 mV. At fs it is not met (FS_HOT_RESIDUE). A lower level hot would break the margin row at ff with low capacitance, whose full-scale reading is 1.31 V. T-switches for the sample and read PMOS devices, the reviewer's other remedy, were not made. The case stands in ``signoff/pending``, and the datasheet states the drift.
+     - Met at ff, 1.62 V, 95 C, where the comparator now stops a lane at 4 uA at 1.461 V and the dark lane moves by 0.92 mV. At fs it is not met (5.48 mV, extracted, make crossings). A lower level hot would break the margin row at ff with low capacitance, whose full-scale reading is 1.31 V. T-switches for the sample and read PMOS devices, the reviewer's other remedy, were not made. The case stands in ``signoff/pending``, and the datasheet states the drift.
      - ``overload`` at ff, 1.62 V, 95 C (row overload_residue_hot_low_supply) and at fs, 1.62 V, 95 C in ``make crossings``.
    * - The plan's trip-level figures disagreed: the lift at fast is 0.156 V rather than the 0.13 V given for hot, and the reviewer took ff and ss at 1.62 V to carry nominal capacitance, under which a level near 1.37 V would meet the margin.
      - moderate

@@ -21,7 +21,7 @@ import testmode  # noqa: E402
 from readings import MeasurementError, deck_params, frames, held_readings, need, read_table  # noqa: E402
 
 CORNERS = ("tt", "slow", "fast")
-CORE = ("ota", "cap_array", "reset_switch", "lane_switch")
+CORE = ("ota", "cap_array", "reset_switch", "overrange", "lane_switch")
 COLORS = {"tt": "tab:blue", "slow": "tab:orange", "fast": "tab:green"}
 
 INL_LIMIT_PCT = 0.5
@@ -136,7 +136,7 @@ def netlist_source(cells):
         return "all blocks extracted"
     if sorted(extracted) == sorted(CORE):
         return "core extracted, other blocks schematic"
-    return f"{', '.join(extracted)} extracted, other blocks schematic"
+    return f"{', '.join(sorted(extracted))} extracted, other blocks schematic"
 
 
 def same_source(folders):

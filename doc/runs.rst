@@ -1,7 +1,20 @@
 Run record
 ==========
 
-The four leaves of the integrator core (ota, cap_array, reset_switch and lane_switch) are simulated from their extracted layout, capacitance only, and every other block (bias, buffer, sample-and-hold and test injector) from its schematic. Every figure below comes from ngspice with the kit's combined models through ``signoff``, and names its run and whether it comes from the schematic alone or from the real-number model. Each run is named by the commit it ran on.
+The leaves of the integrator core (ota, cap_array, reset_switch, lane_switch and, from commit 02b4e15, overrange) are simulated from their extracted layout, capacitance only, and every other block (bias, buffer, sample-and-hold and test injector) from its schematic. Every figure below comes from ngspice with the kit's combined models through ``signoff``, and names its run and whether it comes from the schematic alone or from the real-number model. Each run is named by the commit it ran on.
+
+Over-range comparator
+---------------------
+
+The CI run on a clean clone of commit 02b4e15 (``bash .ci/run`` with an empty HOME, five core leaves extracted, the rest schematic) passed 225 unit tests, the sequencer testbench with 0 failures in 57934 checks and 0 unknown outputs after reset, ``signoff run signoff/channel.toml`` with SIGNOFF PASS (lock 2 of 2, spec 34 of 34, faults 4 of 4) and ``signoff run signoff/core.toml`` with SIGNOFF PASS. It took 20 min 10 s of wall time and 104 CPU-minutes (6130 s user, 113 s system) on 8 cores, with ``make crossings`` paused. The README's results table and the datasheet come from this run, and ``doc/overrange.png`` and the other curves from ``doc/plots.py`` on its folder.
+
+The over-range testbench read, at tt, slow and fast (V): full scale 1.1980, 1.1056 and 1.3097; twice full scale 1.5084, 1.2810 and 1.7264; 4 uA 1.5438, 1.3613 and 1.7538. The slow linearity points above the trip level sit within 1.1 mV of one another (1.2777 to 1.2788 V), with the spread set by the lane read before each.
+
+``make crossings`` on commit 02b4e15 (core extracted, CORES=7, outside CI) ran every block testbench and the over-range testbench at the twelve crossings. The misses, each in ``signoff/pending``: the overload case at fs, 1.62 V, 95 C (5.48 mV), the over-range margin at ss with low R and C at 1.62 V, -40 C (0.004 V) and at sf, 1.62 V, -40 C (0.080 V). The CTIA loop at fs, 1.62 V, 95 C has 59.1 degrees, within the crossing limit of 45. The largest fall lies between -2.21 and +0.32 mV at every crossing run, and the over-range margin between 0.080 and 0.60 V. The ff, 1.62 V, 95 C run of the over-range testbench timed out in this batch because the batch was paused during the CI run, and the same case in the CI run gives a margin of 0.119 V and a largest fall of -0.02 mV. The full figures are in ``build/crossings/figures.txt`` of that run.
+
+Before the change, on the circuits of commit 59e2dba (core extracted, rest schematic), the over-range testbench gave a largest fall of 49.1, 94.7 and 82.6 mV at tt, slow and fast and 71.4 and 123.3 mV at ss and ff with 1.62 V and 95 C, and the margin at ff, 1.62 V, 95 C was -0.104 V.
+
+The sections below record earlier runs, each named by its commit.
 
 Figures by corner
 -----------------

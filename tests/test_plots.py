@@ -50,7 +50,10 @@ CELLS = """* The cells of bench noise
 .subckt reset_switch vdd vss sum out ret
 .ends
 * lane_switch, extracted by Magic
-.subckt lane_switch vdd vss in sum vpark sel
+.subckt lane_switch vdd vss in sum vpark sel run
+.ends
+* overrange, extracted by Magic
+.subckt overrange vdd vss out sum vref ret ibias run trip
 .ends
 * buffer
 .subckt buffer_amp vdd vss inp inn out ibias
@@ -170,7 +173,7 @@ def test_netlist_source_from_the_cells_file(tmp_path):
     schematic = write(tmp_path / "schematic.spice", CELLS.replace(", extracted by Magic", ""))
     assert plots.netlist_source(schematic) == "schematic"
     partial = write(tmp_path / "partial.spice", CELLS.replace("* ota, extracted by Magic", "* ota"))
-    assert plots.netlist_source(partial) == "cap_array, reset_switch, lane_switch extracted, other blocks schematic"
+    assert plots.netlist_source(partial) == "cap_array, lane_switch, overrange, reset_switch extracted, other blocks schematic"
 
 
 def test_cells_file_without_blocks_fails(tmp_path):

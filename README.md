@@ -9,7 +9,7 @@ nevctia is a four-lane received-power monitor front end for a quad optical trans
                                                                                                |
                                sample-and-hold x4 (2 pF, tracks OUT_INT in its own slot) <-----+
                                          |
-                               read bus (joined at cycle 13) --> buffer --> OUT --> ADC (2 pF)
+                               read bus (joined in cycle 12) --> buffer --> OUT --> ADC (2 pF)
 
  bias (constant-gm with start-up) --> OTA, buffer
  sequencer (clk, rst_n, test_mode, trip) --> ret, sel, sh, rd, tstep, valid, lane, test, over
@@ -17,39 +17,43 @@ nevctia is a four-lane received-power monitor front end for a quad optical trans
 
 ## Results
 
-The four leaves of the integrator core (OTA, capacitor array, reset switch and lane switches) are drawn and simulated from their extracted layout (capacitance only). The bias, buffer, sample-and-holds and test injector are still simulated from their schematics. Every figure below comes from one CI run on a clean clone of commit da72e48 (`signoff run signoff/channel.toml` within `bash .ci/run`, SIGNOFF PASS), in ngspice with the kit's combined models, at the three corners of the specification: tt (1.8 V, 27 C), slow (ss, 1.62 V, -40 C, high R and C) and fast (ff, 1.98 V, 95 C, low R and C). The source column says what each testbench simulates: "core extracted, rest schematic" for the whole channel or the integrator with its holds and buffer, "schematic" for a testbench that holds none of the drawn leaves, and "model" for the real-number model. Start-up 0 us means that the bias current had passed half its value before the supply reached 90%.
+The five leaves of the integrator core (OTA, capacitor array, reset switch, over-range comparator and lane switches) are drawn and simulated from their extracted layout (capacitance only). The bias, buffer, sample-and-holds and test injector are still simulated from their schematics. Every figure below comes from one CI run on a clean clone of commit 02b4e15 (`bash .ci/run` with an empty HOME, `signoff run signoff/channel.toml` SIGNOFF PASS with 34 of 34 spec items and 4 of 4 faults, `signoff run signoff/core.toml` SIGNOFF PASS), in ngspice with the kit's combined models, at the three corners of the specification: tt (1.8 V, 27 C), slow (ss, 1.62 V, -40 C, high R and C) and fast (ff, 1.98 V, 95 C, low R and C). The source column says what each testbench simulates: "core extracted, rest schematic" for the whole channel or the integrator with its holds and buffer, "schematic" for a testbench that holds none of the drawn leaves, and "model" for the real-number model.
 
 | Row | Limit | tt | slow | fast | Source | Status |
 |---|---|---|---|---|---|---|
-| Integration nonlinearity, 0.4 to 1.2 V (% FS) | at most 0.5 | 0.120 | 0.150 | 0.108 | core extracted, rest schematic | met |
-| Linear held-output swing (V) | at least 0.8 at slow | | 0.887 | | core extracted, rest schematic | met |
-| OTA DC gain over 0.4 to 1.2 V, in the channel with its clamp (dB) | at least 60 | 66.0 | 63.3 | 64.7 | core extracted, rest schematic | met |
-| Residue after a full-scale lane (mV) | at most 1 | 0.072 | 0.056 | 0.024 | core extracted, rest schematic | met |
-| Settling on 2 pF to 0.5 mV (us) | at most 2 | 1.66 | 1.62 | 1.64 | core extracted, rest schematic | met |
-| Held-output noise, estimate from .noise and kT/C (uV rms) | at most 200 at tt | 172.7 | | | core extracted, rest schematic | met |
-| Test-mode gain error (%) | within 1 | -0.11 | -0.35 | 0.17 | core extracted, rest schematic | met |
-| Test-mode gain error, 16 mismatch samples (%) | within 1 | -0.21 to 0.16 | | | core extracted, rest schematic | met |
-| Supply current (uA) | at most 200 at tt | 152 | | | core extracted, rest schematic | met |
-| Hold droop over 32 us at 95 C (mV), stretch | at most 0.5 | 0.043 | 0.036 | 0.048 | schematic | met |
-| Gain error of four rising steps (%) | within 3 at tt, 20 at every corner | -0.40 | -12.0 | 14.3 | core extracted, rest schematic | met |
-| CTIA loop phase margin (deg) | at least 60 | 68.2 | 71.2 | 63.5 | core extracted, rest schematic | met |
+| Integration nonlinearity, 0.4 to 1.2 V (% FS) | at most 0.5 | 0.020 | 0.025 | 0.024 | core extracted, rest schematic | met |
+| Linear held-output swing (V) | at least 0.8 at slow | | 0.865 | | core extracted, rest schematic | met |
+| OTA DC gain over 0.4 to 1.2 V, in the channel (dB) | at least 60 | 66.0 | 63.9 | 64.8 | core extracted, rest schematic | met |
+| Residue after a full-scale lane (mV) | at most 1 | 0.035 | 0.122 | 0.008 | core extracted, rest schematic | met |
+| Settling on 2 pF to 0.5 mV (us) | at most 2 | 1.48 | 1.58 | 1.43 | core extracted, rest schematic | met |
+| Held-output noise, estimate from .noise and kT/C (uV rms) | at most 200 at tt | 164.1 | | | core extracted, rest schematic | met |
+| Test-mode gain error (%) | within 1 | -0.15 | -0.33 | -0.13 | core extracted, rest schematic | met |
+| Test-mode gain error, 16 mismatch samples (%) | within 1 | -0.24 to 0.08 | | | core extracted, rest schematic | met |
+| Supply current (uA) | at most 200 at tt | 174 | | | core extracted, rest schematic | met |
+| Hold droop over 32 us at 95 C (mV), stretch | at most 0.5 | 0.072 | 0.076 | 0.065 | schematic | met |
+| Gain error of four rising steps (%) | within 3 at tt, 20 at every corner | -0.46 | -12.0 | 13.5 | core extracted, rest schematic | met |
+| CTIA loop phase margin, with the stopped state (deg) | at least 60 | 65.4 | 69.7 | 62.0 | core extracted, rest schematic | met |
 | Buffer loop phase margin at 0.4, 0.75 and 1.2 V (deg) | at least 60 | 72.8 | 75.3 | 68.6 | schematic | met |
 | Bias start-up (us) | at most 10 | 0 | 0.13 | 0 | schematic | met |
 | Buffer hand-over (V) | 0.6 to 0.8 | 0.751 | 0.764 | 0.755 | schematic | met |
 | Buffer hand-over step, mismatch sigma (mV) | at most 1 | 0.59 | | | schematic | met |
-| Full-scale lane read after a full-scale lane rather than a dark one (mV) | at most 1 | 0.053 | 0.851 | 0.009 | core extracted, rest schematic | met |
-| Dark lanes beside a lane at ten times full scale (mV) | at most 1 | 0.102 | 0.661 | 0.127 | core extracted, rest schematic | met |
-| Model against transistors, five currents (mV) | at most 3 | 1.04 | 0.52 | 1.05 | model against core extracted, rest schematic | met |
-| Dynamic range on the model (dB), stretch | at least 74 | 76.1 | 77.0 | 76.7 | model | met |
-| Sequencer testbench around the model: failures / checks | 0 / at least 1000 | 0 / 51456 | | | RTL in Icarus | met |
+| Full-scale lane read after a full-scale lane rather than a dark one (mV) | at most 1 | 0.011 | 0.022 | 0.001 | core extracted, rest schematic | met |
+| Dark lanes beside a lane at ten times full scale (mV) | at most 1 | 0.034 | 0.491 | 0.143 | core extracted, rest schematic | met |
+| Largest fall of a reading below the next dimmer one, 0.9 to 10 times full scale (mV) | at most 1 | -1.50 | -0.40 | -1.09 | core extracted, rest schematic | met |
+| Lowest reading from twice full scale up, less the full-scale reading (V) | at least 0.1 | 0.311 | 0.175 | 0.417 | core extracted, rest schematic | met |
+| Model against transistors, five currents and twice full scale (mV) | at most 3 | 0.84 | 0.33 | 1.21 | model against core extracted, rest schematic | met |
+| Dynamic range on the model (dB), stretch | at least 74 | 76.5 | 76.3 | 76.6 | model | met |
+| Sequencer testbench around the model: failures / checks | 0 / at least 1000 | 0 / 57934 | | | RTL in Icarus | met |
 | Sequencer outputs unknown after reset | 0 | 0 | | | RTL in Icarus | met |
-| Routed sequencer, worst setup / hold slack over the flow's slow and fast corners (ns) | at least 0 | 3.77 / 0.12 | | | routed sequencer | met, 0 violations |
+| Routed sequencer, worst setup / hold slack over the flow's slow and fast corners (ns) | at least 0 | 3.77 / 0.10 | | | routed sequencer | met, 0 violations |
 
-At 1.62 V and 95 C, which the three corners never visit, project rows hold the slow and fast processes to the same limits (ss / ff): OTA gain in the channel 64.6 / 63.2 dB, settling 1.69 / 1.66 us, residue 0.168 / 0.028 mV, read history 0.148 / 0.020 mV, droop 0.036 / 0.062 mV and overload residue 0.111 / 0.567 mV. The planted faults (a missing unit of the integrating capacitor, an unconnected park switch and a test step during reset) each fail their row in the same run. `signoff run signoff/core.toml` passes on the four drawn leaves: zero DRC errors in KLayout and Magic, LVS match, and an OTA gain of at least 60 dB in the drawn core with its clamp. Two items stand in `signoff/pending` outside every row: the output clamp's own loop has 35 degrees of margin at slow and almost none at ss, 1.98 V, -40 C while it holds a lane far above full scale, and the noise estimate is above the 150 uV that was aimed at.
+A lane above full scale is stopped by the over-range comparator and reads at least 0.1 V above a full-scale lane, and a brighter lane never reads more than 1 mV below a dimmer one. The sequencer's OVER output flags such a reading. At 1.62 V and 95 C, which the three corners never visit, project rows hold the slow and fast processes to the same limits (ss / ff): OTA gain in the channel 65.1 / 64.9 dB, settling 1.56 / 1.80 us, residue 0.066 / 0.011 mV, read history 0.037 / 0.007 mV, droop 0.076 / 0.093 mV, overload residue 0.083 / 0.919 mV, largest fall -1.64 / -0.02 mV and over-range margin 0.292 / 0.119 V. The planted faults (a missing unit of the integrating capacitor, an unconnected park switch, a test step during reset and an over-range latch set from the comparator's first stage) each fail their row in the same run. `signoff run signoff/core.toml` passes on the five drawn leaves: zero DRC errors in KLayout and Magic, LVS match, and an OTA gain of at least 60 dB in the drawn core. The items in `signoff/pending` stand outside every row: the overload case at fs, 1.62 V, 95 C, the over-range margin at ss with low R and C, and the noise aim.
 
 The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives the pins, the timing of a slot, the operating conditions, the electrical characteristics and the main curves. The run record in [doc/runs.rst](doc/runs.rst) holds the crossing tables, the noise terms and CPU times. The design and its timing are described in [doc/architecture.rst](doc/architecture.rst), the review of the plan in [doc/design_review.rst](doc/design_review.rst), the layout in [layout/README.md](layout/README.md), and every design failure met so far in [doc/failures/](doc/failures/). After `make check` the figures of each run are in `build/signoff/channel/spec/table.md`.
 
 ![steps testbench at typical](doc/steps.png)
+
+![over-range transfer at tt, slow and fast](doc/overrange.png)
 
 ![integrator core layout](doc/core_layout.png)
 
