@@ -1,6 +1,6 @@
 .subckt overrange vdd vss out sum vref ret ibias run trip
 
-* trip level, 16/20 of vdd plus the bias copy below
+* trip level, 14/25 of vdd plus the bias copy below
 * A full-scale lane reads 1.31 V at the low capacitor corner, so a lane at twice full
 * scale must be stopped near 1.42 V even with a 1.62 V supply. Hot, that is also where
 * the open low-Vt switches begin to leak from the integrator output and from a stopped
@@ -33,12 +33,12 @@ xrb13 rb12 rb13 vss sky130_fd_pr__res_high_po_0p35 l=50
 xrb14 rb13 vss vss sky130_fd_pr__res_high_po_0p35 l=50
 
 * bias current into the tap
-* A copy of the constant-gm current through the tap's 170 kOhm lifts the level by about
-* 0.09 V cold and 0.13 V hot. Cold and slow, the OTA needs most of the reset to bring a
-* stopped hold back to vref, so the level there is kept near 1.39 V.
+* A copy of the constant-gm current through the tap's 330 kOhm lifts the level by about
+* 0.36 V at slow and 0.51 V at ff, 1.62 V, 95 C. Cold and slow, the OTA needs most of the
+* reset to bring a stopped hold back to vref, so the level there is kept near 1.27 V.
 xmx vtrip ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.3 l=1 ad=0.377 as=0.377 pd=3.18 ps=3.18
 
-* bias, about 2 uA from the ota's reference
+* bias, about 5 uA from the ota's reference
 xmb1 nb ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xmb2 nb nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
