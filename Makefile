@@ -22,11 +22,17 @@ build/sequencer.vvp: rtl/sequencer.sv
 	@mkdir -p build
 	iverilog -g2012 -o $@ $<
 
-# integrator core GDS, drawn with the klayout module
+# channel GDS, drawn with the klayout module, and the channel's LEF from Magic
 LAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
+PDK_ROOT ?= /opt/pdk
+PDK ?= sky130A
+MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 
 layout: build/.klayout
 	$(LAYOUT_PYTHON) layout/core.py build/layout
+	LEF_CELL=integrator LEF_FOLDER=build/layout magic -dnull -noconsole -rcfile $(MAGICRC) layout/lef.tcl \
+		> build/layout/lef.log 2>&1 || { cat build/layout/lef.log; exit 1; }
+	test -s build/layout/integrator.lef
 
 build/.klayout:
 	@mkdir -p build

@@ -641,7 +641,7 @@ RISERS = {
 
 
 def draw_core(cells):
-    core = layout.create_cell("core")
+    core = layout.create_cell("integrator")
     ota_tracks, ota_end = TRACK_ENDS["ota"]
     reset_tracks, reset_end = TRACK_ENDS["reset_switch"]
     over_tracks, over_end = TRACK_ENDS["overrange"]

@@ -39,7 +39,7 @@ def render(source, target, style, width, height, prepare=None):
 
 
 def main():
-    source = sys.argv[1] if len(sys.argv) > 1 else "build/layout/core.gds"
+    source = sys.argv[1] if len(sys.argv) > 1 else "build/layout/integrator.gds"
     target = sys.argv[2] if len(sys.argv) > 2 else "doc/core_layout.png"
     render(source, target, STYLE, 1000, 500)
 

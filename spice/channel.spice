@@ -19,13 +19,4 @@ xhold3 vdd vss out_int bus sh3 rd3 sample_hold
 * readout
 xbuffer vdd vss bus out ib_buf buffer
 
-* estimated wire loads
-* the integrator output runs about 200 um to the four hold switches
-cwire_out_int out_int vss 40f
-* the bus runs about 200 um on metal 2 past four 2 pF holds (about 0.2 fF/um)
-cwire_bus bus vss 40f
-* the output route to the ADC is about 150 um
-cwire_out out vss 30f
-* Ctest bottom plate to the injector, about 50 um
-cwire_tbot tbot vss 10f
 .ends channel

@@ -11,11 +11,4 @@ xlane1 vdd vss in1 sum vpark sel1 run lane_switch
 xlane2 vdd vss in2 sum vpark sel2 run lane_switch
 xlane3 vdd vss in3 sum vpark sel3 run lane_switch
 
-* estimated wire loads
-* The drawn core joins its leaves with 180 um of metal 4 and metal 2 on sum and 60 um
-* of metal 3 and metal 2 on out (layout/core.py), taken at 0.1 fF/um. The leaves'
-* own wiring comes from their extraction.
-csum_wire sum vss 18f
-cout_wire out vss 6f
-
 .ends integrator
