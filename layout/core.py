@@ -262,28 +262,40 @@ def kind_of(model):
     return "n" if model.startswith("nfet") else "p"
 
 
-def draw_mos_cell(name, devices, tracks, port_names, sides=None):
+def draw_mos_cell(name, devices, tracks, port_names, sides=None, folds=None):
     """One row of devices between tap columns, every terminal strapped up to a met2 track.
 
     Without sides every track crosses the cell and is labelled at the left end. With sides
     (port name to "left" or "right") a port's track runs from its straps to that end of the
     cell, where it is labelled, and any other track only spans its own straps. Resistors
-    among the devices are drawn as a bank left of the row.
+    among the devices are drawn as a bank left of the row, and a MIM capacitor stands at
+    the end of the cell away from the ports. folds gives the finger count of a device by
+    instance name, in place of the folding at MAX_FINGER.
     """
     cell = layout.create_cell(name)
     reach_x = {}
     uses = {}
     strips = [device for device in devices if device.type.startswith("res")]
-    devices = [device for device in devices if not device.type.startswith("res")]
+    capacitors = [device for device in devices if device.type.startswith("cap_mim")]
+    devices = [device for device in devices if device.type.startswith(("nfet", "pfet"))]
     for _, _, _, _, (drain, gate, source, _) in devices:
         for net in (drain, gate, source):
             uses[net] = uses.get(net, 0) + 1
+    untracked = sorted({net for device in devices + capacitors for net in device.nets} - set(tracks))
+    if untracked:
+        fail(f"{name}: no track for {', '.join(untracked)}")
+
+    def count_of(device):
+        count = (folds or {}).get(device.name, fingers(device.w))
+        if abs(device.w / count - snap(device.w / count)) > 1e-6:
+            fail(f"{name}: {device.name} does not fold into {count} fingers on the grid")
+        return count
 
     def stacked(first, second):
         # series devices on one gate net, whose middle node goes nowhere else
         _, model_a, w_a, l_a, (drain, gate_a, _, _) = first
         _, model_b, w_b, l_b, (_, gate_b, source, _) = second
-        return model_a == model_b and (w_a, l_a, gate_a) == (w_b, l_b, gate_b) and fingers(w_a) == 1 \
+        return model_a == model_b and (w_a, l_a, gate_a) == (w_b, l_b, gate_b) and count_of(first) == 1 \
             and drain == source and uses[drain] == 2 and drain not in port_names
 
     runs = [[devices[0]]]
@@ -292,7 +304,7 @@ def draw_mos_cell(name, devices, tracks, port_names, sides=None):
             runs[-1].append(device)
         else:
             runs.append([device])
-    heights = [run[0][3] + 2 * STACK_END if len(run) > 1 else run[0][2] / fingers(run[0][2]) for run in runs]
+    heights = [run[0][3] + 2 * STACK_END if len(run) > 1 else run[0][2] / count_of(run[0]) for run in runs]
     top = max(heights) + 0.62
     track_y = {net: round(top + 1.0 + k * TRACK_PITCH, 3) for k, net in enumerate(tracks)}
 
@@ -319,7 +331,7 @@ def draw_mos_cell(name, devices, tracks, port_names, sides=None):
         _, model, w, l, (drain, gate, source, _) = device
         end = 0.29 if l >= 1 else 0.6
         reach = end - 0.145 if l >= 1 else 0.35
-        count = fingers(w)
+        count = count_of(device)
         w = round(w / count, 3)
         gate_x = x + end
         bottom = contact_column(cell, gate_x - reach, 0, w)
@@ -404,6 +416,8 @@ def draw_mos_cell(name, devices, tracks, port_names, sides=None):
 
     if strips:
         draw_bank(cell, strips, track_y, reach_x)
+    if capacitors:
+        draw_row_mim(cell, capacitors, sides, track_y, reach_x)
 
     # tracks, ports labelled at one end
     for net, y in track_y.items():
@@ -608,6 +622,136 @@ OTA_TRACKS = [
 ]
 
 
+# mim capacitor in a row cell
+
+MIM_ENCLOSURE = 0.2
+# the facing side's margin takes two via2 down to the bottom plate's track
+MIM_CONTACT_SIDE = 1.1
+# top-plate pad to capm, above the 1.34 um capm to unrelated met3 rule
+MIM_GAP = 1.6
+MIM_ROW_GAP = 0.6
+
+
+def draw_mim(cell, device, x, y, facing, contact_y):
+    """One MIM of the netlist's w (along x) and l, its met3 bottom plate at lower left x, y.
+
+    The top plate takes a cluster of six via3 under a met4 island at the facing side
+    ("left" or "right"), centred on contact_y. Returns the capm box.
+    """
+    left = MIM_CONTACT_SIDE if facing == "left" else MIM_ENCLOSURE
+    right = MIM_ENCLOSURE if facing == "left" else MIM_CONTACT_SIDE
+    capm = (x + left, y + MIM_ENCLOSURE, x + left + device.w, y + MIM_ENCLOSURE + device.l)
+    box(cell, "met3", x, y, capm[2] + right, capm[3] + MIM_ENCLOSURE)
+    box(cell, "capm", *capm)
+
+    # top-plate contact
+    start = capm[0] + 0.2 if facing == "left" else capm[2] - 1.2
+    for column in range(3):
+        via_x = start + column * 0.4
+        for via_y in (contact_y - 0.3, contact_y + 0.1):
+            box(cell, "via3", via_x, via_y, via_x + 0.2, via_y + 0.2)
+    box(cell, "met4", start - 0.1, contact_y - 0.4, start + 1.1, contact_y + 0.4)
+    return capm
+
+
+def extend(reach_x, y, x):
+    left, right = reach_x.get(y, (x, x))
+    reach_x[y] = (min(left, x), max(right, x))
+
+
+def draw_row_mim(cell, capacitors, sides, track_y, reach_x):
+    """The capacitor beyond the row's end away from the ports, its plates joined straight to their tracks.
+
+    The top plate's met4 runs out to a pad on its track, and the bottom plate drops two via2
+    onto its own track through the margin on the row's side.
+    """
+    ends = set((sides or {}).values())
+    if len(capacitors) != 1 or len(ends) != 1:
+        fail(f"{cell.name}: a row cell takes one MIM capacitor, with every port at one end")
+    device = capacitors[0]
+    top_net, bottom_net = device.nets
+    top_y, bottom_y = track_y[top_net], track_y[bottom_net]
+    row = cell.dbbox()
+    height = device.l + 2 * MIM_ENCLOSURE
+    width = device.w + MIM_ENCLOSURE + MIM_CONTACT_SIDE
+
+    # level with the bottom of the row, unless a contact would then leave the plate
+    y = snap(max(row.bottom, top_y + 0.5 - MIM_ENCLOSURE - device.l, bottom_y + 0.5 - height))
+    if y > min(top_y - 0.5 - MIM_ENCLOSURE, bottom_y - 0.5):
+        fail(f"{cell.name}: the {top_net} and {bottom_net} tracks do not both fit beside {device.name}")
+    if ends == {"left"}:
+        facing = "left"
+        pad_x = snap(row.right + MIM_ROW_GAP + 0.4)
+        x = pad_x + 0.4 + MIM_GAP - MIM_CONTACT_SIDE
+    else:
+        facing = "right"
+        pad_x = snap(row.left - MIM_ROW_GAP - 0.4)
+        x = pad_x - 0.4 - MIM_GAP + MIM_CONTACT_SIDE - width
+    capm = draw_mim(cell, device, x, y, facing, top_y)
+    near, outward = (capm[0], -1) if facing == "left" else (capm[2], 1)
+
+    # top plate out to its track
+    via_stack(cell, pad_x, top_y, "met4")
+    box(cell, "met4", pad_x, top_y - 0.4, near - outward * 0.3, top_y + 0.4)
+    extend(reach_x, top_y, pad_x)
+
+    # bottom plate down to its track
+    for offset in (0.45, 0.85):
+        via_x = near + outward * offset
+        box(cell, "via2", via_x - 0.1, bottom_y - 0.1, via_x + 0.1, bottom_y + 0.1)
+        extend(reach_x, bottom_y, via_x)
+
+
+# sample and hold
+
+# drivers at the port end, the switches and their dummies next to the capacitor, so hold stays short
+SAMPLE_HOLD = cell_devices("sample_hold", [
+    "xsd1n", "xsdc", "xsd2n", "xsd3n", "xrd1n", "xrdc", "xrd2n", "xrd3n",
+    "xsd1p", "xsd2p", "xsd3p", "xrd1p", "xrd2p", "xrd3p", "xsp", "xsdp", "xrp",
+    "xsn", "xsdn", "xrn",
+    "xch",
+])
+SAMPLE_HOLD_PORTS = ["vdd", "vss", "in", "bus", "sh", "rd"]
+SAMPLE_HOLD_SIDES = {net: "left" for net in SAMPLE_HOLD_PORTS}
+# The switches fold into fingers of the dummies' width, so that the gate straps beside the
+# hold straps cancel between each switch and its dummy as the overlaps do. The folds keep the
+# row low too, and hold takes the lowest track, so its straps stay short.
+SAMPLE_HOLD_FOLDS = {"xsp": 4, "xsdp": 2, "xsn": 2}
+# vss between in and bus, the driver tracks below them
+SAMPLE_HOLD_TRACKS = [
+    "hold", "vdd", "sh_n", "sh_p", "rd_n", "rd_p", "sh_slow", "rd_slow", "sh", "rd", "in", "vss", "bus",
+]
+
+
+# bias
+
+# xmn1 in the middle of the four xmn2 units, the output units outside them, the start-up pair next to the bank
+BIAS = cell_devices("bias", [
+    "xms", "xmd", "xmo1a", "xmo2a", "xmn2a", "xmn2b", "xmn1", "xmn2c", "xmn2d", "xmo2b", "xmo1b",
+    "xmp1", "xmp2",
+    "dummy1", "xr1", "dummy2",
+    "xcs",
+], dummies={"dummy1": "xr1", "dummy2": "xr1"})
+BIAS_PORTS = ["vdd", "vss", "ib_ota", "ib_buf"]
+BIAS_SIDES = {net: "right" for net in BIAS_PORTS}
+# start and vdd low, so the capacitor stays level with the row
+BIAS_TRACKS = ["start", "vdd", "vss", "src", "vgp", "ib_ota", "ib_buf", "vgn"]
+
+
+# test injector
+
+# the transmission gate and the vss switch at the port end
+TEST_INJECTOR = cell_devices("test_injector", [
+    "xin_n", "xbuf_n", "xon_test_n", "xcap_test", "xinv_test_n", "xon_gnd_n", "xcap_gnd",
+    "xin_p", "xbuf_p", "xon_test_p", "xinv_test_p", "xon_gnd_p", "xtest_p",
+    "xtest_n", "xgnd_n",
+])
+TEST_INJECTOR_PORTS = ["vdd", "vss", "vtest", "tbot", "tstep"]
+TEST_INJECTOR_SIDES = {net: "right" for net in TEST_INJECTOR_PORTS}
+# tbot on the top track, vss under it
+TEST_INJECTOR_TRACKS = ["tstep", "step_b", "step", "on_test", "on_test_b", "on_gnd", "vdd", "vtest", "vss", "tbot"]
+
+
 # core
 
 ROUTES = {}
@@ -749,6 +893,10 @@ def main():
         draw_mos_cell("reset_switch", RESET_SWITCH, RESET_SWITCH_TRACKS, RESET_SWITCH_PORTS, RESET_SWITCH_SIDES),
         draw_mos_cell("overrange", OVERRANGE, OVERRANGE_TRACKS, OVERRANGE_PORTS, OVERRANGE_SIDES),
         draw_mos_cell("ota", OTA, OTA_TRACKS, OTA_PORTS),
+        draw_mos_cell("sample_hold", SAMPLE_HOLD, SAMPLE_HOLD_TRACKS, SAMPLE_HOLD_PORTS, SAMPLE_HOLD_SIDES,
+                      SAMPLE_HOLD_FOLDS),
+        draw_mos_cell("bias", BIAS, BIAS_TRACKS, BIAS_PORTS, BIAS_SIDES),
+        draw_mos_cell("test_injector", TEST_INJECTOR, TEST_INJECTOR_TRACKS, TEST_INJECTOR_PORTS, TEST_INJECTOR_SIDES),
     ]
     core = draw_core({cell.name: cell for cell in cells})
     for cell in cells + [core]:

@@ -1,6 +1,6 @@
 # Integrator core layout
 
-`core.py` draws the five leaf blocks of the integrator core from the PDK's layers with the klayout module, places them as the core and writes one GDS a cell to `build/layout/` (`make layout`). The GDS is never committed. `plot.py` writes `doc/core_layout.png` from `build/layout/core.gds`.
+`core.py` draws the five leaf blocks of the integrator core and three leaf blocks of the channel (the sample-and-hold, the bias and the test injector) from the PDK's layers with the klayout module, places the first five as the core and writes one GDS a cell to `build/layout/` (`make layout`). The GDS is never committed. `plot.py` writes `doc/core_layout.png` from `build/layout/core.gds`.
 
 ![integrator core](../doc/core_layout.png)
 
@@ -12,16 +12,20 @@
 | ota | 217.3 x 32.6 | one row of 38 devices and two dummies, PMOS in one n-well |
 | reset_switch | 34.8 x 9.2 | one row of 9 devices, the switch pair at the right end |
 | lane_switch | 81.5 x 14.8 | one row of 20 devices, the select pair at the left end |
-| overrange | 171.4 x 20.4 | a bank of 20 high-resistance poly strips and two dummies, and one row of 29 devices |
+| overrange | 148.7 x 24.6 | a bank of 25 high-resistance poly strips and two dummies, and one row of 29 devices |
+| sample_hold | 125.7 x 32.4 | one row of 20 devices, the 32 by 32 um hold MIM at the right end |
+| bias | 106.5 x 11.2 | the 8 by 8 um start-up MIM and a bank of one high-resistance poly strip and two dummies at the left end, and one row of 13 devices |
+| test_injector | 66.0 x 11.4 | one row of 15 devices |
 
-Every port is labelled on metal in its own cell with the schematic's name. Device sizes come from the netlists only. `core.py` reads each cell's devices (instance name, model, w, l and nets) from the cell's own subcircuit in `spice/` through `netlist.py`, and the capacitor array takes its unit size from there too, so every unit must be square and of one size. A res_high_po resistor carries its width in the model name (0p35 is 0.35 um), and a w= that disagrees with it is refused. `core.py` itself holds what belongs to the layout alone:
+Every port is labelled on metal in its own cell with the schematic's name. Device sizes come from the netlists only. `core.py` reads each cell's devices (instance name, model, w, l and nets) from the cell's own subcircuit in `spice/` through `netlist.py`, and the capacitor array takes its unit size from there too, so every unit must be square and of one size. A MIM capacitor in a row cell is drawn with the netlist's w along x and l along y. A res_high_po resistor carries its width in the model name (0p35 is 0.35 um), and a w= that disagrees with it is refused. `core.py` itself holds what belongs to the layout alone:
 
 - the placement order of the devices and resistor strips, by instance name
 - the dummies, each a copy of one finger of a device or of one strip, with every terminal on its bulk
+- the finger count of a device, where it is not the folding at 20 um
 - the track order, the ports of each cell and the end of the cell at which each port leaves
 - the capacitor array's map and the side of each unit's top-plate contact
 
-`make layout` stops with a message when a netlist device is not placed, a placed name is not in the netlist, a line cannot be read, the subcircuit is missing, an instance carries m=, or a net of the resistor bank cannot be joined.
+`make layout` stops with a message when a netlist device is not placed, a placed name is not in the netlist, a line cannot be read, the subcircuit is missing, an instance carries m=, a net of the resistor bank cannot be joined, a device's net has no track, a fold is off the 5 nm grid, or a row cell holds more than one MIM capacitor or has ports at both ends beside one.
 
 ### Capacitor array
 
@@ -39,9 +43,9 @@ The ten Cint units are point-symmetric about Ctest. Each of them takes its top-p
 
 ### Transistor rows
 
-The switches, the comparator and the OTA share one style. The devices stand in one row, NMOS and PMOS in groups, with a tap column beside every device and a tap strip under each group, so no diffusion lies more than a few um from a tap. Devices wider than 20 um are folded into equal fingers with drain and source alternating. Source, drain, gate and tap columns are strapped on metal 1 up to one metal-2 track a net. The most sensitive net is on the top track, so no other strap crosses it (sum in the switches and the comparator, inn in the OTA). Gates shorter than 1 um get 0.6 um of diffusion on each side, to leave room for the gate strap between the source and drain straps, which makes their ad and as about twice the schematic's.
+The switches, the comparator, the OTA and the three channel blocks share one style. The devices stand in one row, NMOS and PMOS in groups, with a tap column beside every device and a tap strip under each group, so no diffusion lies more than a few um from a tap. Devices wider than 20 um are folded into equal fingers with drain and source alternating, and a cell can give a device a finger count of its own. Source, drain, gate and tap columns are strapped on metal 1 up to one metal-2 track a net. The most sensitive net is on the top track, so no other strap crosses it (sum in the switches and the comparator, inn in the OTA). Gates shorter than 1 um get 0.6 um of diffusion on each side, to leave room for the gate strap between the source and drain straps, which makes their ad and as about twice the schematic's.
 
-In the OTA every track crosses the cell. In the other cells a port's track runs from its first strap to the end of the cell where the core connects it, and an internal net's track only spans its own straps. The reset switch and the comparator have every port at the right end, and the lane switch at the left end. To keep sum short, the devices on sum stand next to that end: the switch pair in its own NMOS group after the PMOS in the reset switch, the select pair before the other devices in the lane switch, and the summing-node pair (xmb4, xmb3) last in the comparator. In the reset switch vss lies between out and sum, and in the comparator vdd lies under sum.
+In the OTA every track crosses the cell. In the other cells a port's track runs from its first strap to the end of the cell where the level above connects it, and an internal net's track only spans its own straps. The reset switch, the comparator, the bias and the test injector have every port at the right end, and the lane switch and the sample-and-hold at the left end. To keep sum short, the devices on sum stand next to that end: the switch pair in its own NMOS group after the PMOS in the reset switch, the select pair before the other devices in the lane switch, and the summing-node pair (xmb4, xmb3) last in the comparator. In the reset switch vss lies between out and sum, and in the comparator vdd lies under sum.
 
 A series stack on one gate net whose middle nodes go nowhere else is drawn as vertical diffusion strips under one poly sheet, joined alternately at the top and bottom on li, so a long stack takes a few um of the row instead of its whole length. No cell uses one at present.
 
@@ -49,7 +53,7 @@ The OTA's input pair is placed as min1, mip1, mip2, min2 between two dummies of 
 
 ### Resistor bank
 
-The comparator's divider stands left of its row as a bank of horizontal strips, each one res_high_po_0p35 of the netlist:
+The comparator's divider and the bias resistor stand left of their rows as banks of horizontal strips, each one res_high_po_0p35 of the netlist:
 
 | Part | Drawn as |
 |---|---|
@@ -59,7 +63,57 @@ The comparator's divider stands left of its row as a bank of horizontal strips, 
 | spacing | 0.48 um between strips, the spacing of the kit's own cell |
 | ring | p+ tap on li, 0.7 um from the poly, its bottom side joined to the row's first tap strip |
 
-Magic reads each strip as sky130_fd_pr__res_high_po_0p35 with l equal to the marker's length (50 um), and netgen merges the 4 strips above vtrip and the 16 below it in series. The strips are stacked from vss at the bottom to vdd at the top (xrb16 to xrb1, then xrt4 to xrt1) and joined in series on li at alternate ends. The vss end and both dummies tie to the ring on li. The vtrip join and the vdd end each take one mcon and a metal-1 strap up to their tracks, from the right-hand heads. One dummy strip lies at each end of the bank, so every active strip has a neighbour on both sides and the 16:4 ratio is not disturbed by the edges. A dummy has both ends on vss, so LVS drops it.
+Magic reads each strip as sky130_fd_pr__res_high_po_0p35 with l equal to the marker's length (50 um), and netgen merges the 11 strips above vtrip and the 14 below it in series. The strips are stacked from vss at the bottom to vdd at the top (xrb14 to xrb1, then xrt11 to xrt1) and joined in series on li at alternate ends. The vss end and both dummies tie to the ring on li. The vtrip join and the vdd end each take one mcon and a metal-1 strap up to their tracks, from the right-hand heads. One dummy strip lies at each end of the bank, so every active strip has a neighbour on both sides and the 14:11 ratio is not disturbed by the edges. A dummy has both ends on vss, so LVS drops it.
+
+### MIM capacitor in a row
+
+A row cell can hold one MIM capacitor. It stands beyond the end of the row away from the ports, level with the bottom of the row unless one of its two tracks would then miss the plate, and each plate joins the end of its own net's track with a straight wire.
+
+| Part | Drawn as |
+|---|---|
+| capm | the netlist's w along x and l along y |
+| bottom plate | metal 3, 0.2 um beyond the capm on three sides as in the kit's own cell, 1.1 um on the side facing the row |
+| top-plate contact | six via3 (two rows of three at 0.4 um pitch) 0.2 um inside the capm on the side facing the row, under a 1.2 by 0.8 um metal-4 island centred on the top plate's track |
+| top-plate join | metal 4, 0.8 um wide, out to a via stack (via2, a 0.8 um metal-3 pad, via3) at the end of the top plate's track |
+| bottom-plate join | two via2 in the wide margin, 0.45 and 0.85 um from the capm, on the bottom plate's track, which ends under the margin |
+
+The pad stands 1.6 um from the capm, because Magic asks 1.34 um between a capm and unrelated metal 3, and the KLayout deck 1.2 um from the capm grown by 0.14 um. As in the array, metal 4 covers only the contact, so little metal 4 lies over the bottom plate.
+
+### Sample-and-hold
+
+The sample and read drivers stand in an NMOS and a PMOS group at the left, the PMOS switches (xsp, xsdp, xrp) close the PMOS group, the NMOS switches (xsn, xsdn, xrn) form a last group, and the hold capacitor xch stands at the right end with its top plate on hold and its bottom plate on vss. Every port leaves at the left end, where the channel stacks the four holds and joins in, bus, vdd and vss on risers. The capacitors of stacked holds must stand at least 1.2 um apart, the spacing that the KLayout deck asks between MIM bottom plates.
+
+hold takes the lowest track, so its straps are short, and its track spans only the switches and the capacitor's pad (28.5 um). vdd lies above it, and vss lies between in and bus. xsp is drawn as four fingers of 2.75 um and xsn as two of 0.625 um, the finger widths of their dummies (xsdp, two of 2.75 um, and xsdn, one of 0.625 um). Each switch's gate straps then run beside as much hold strap as its dummy's do, and the wiring coupling from sh_n and sh_p cancels at the end of a sample as the overlap capacitance does. The tallest devices (xsdc, xrdc, xrp) are 4 um high, and the capacitor sets the cell's height.
+
+The extracted hold node carries 15.7 fF of wiring capacitance, 0.8% of xch (`signoff extract` on the cell):
+
+| Net | Coupling to hold (fF) |
+|---|---|
+| vdd, vss | 4.09, 4.66 |
+| sh_n, sh_p | 2.37, 2.33 |
+| rd_n, rd_p | 0.53, 0.41 |
+| in | 0.89 |
+| bus | 0.43 |
+
+Most of the coupling to in and bus lies between the drain and source contacts along the switches' width. A move of in between a sample and its read shifts the held value by about 0.044% of the move. in and bus couple by 0.09 fF.
+
+### Bias
+
+The NMOS group comes first, next to the bank: the start-up pair (xms, xmd), then the nine 4/4 units as xmo1a, xmo2a, xmn2a, xmn2b, xmn1, xmn2c, xmn2d, xmo2b, xmo1b. xmn1 sits at the centroid of the four xmn2 units, and each output mirror's two units lie symmetric about it. The PMOS mirror pair (xmp1, xmp2) stands side by side at the right end, where every port leaves. The bank holds xr1 (l = 17 um) between one dummy strip below and one above, its vss end on the ring and src strapped up from its left head. The start-up capacitor xcs stands left of the bank with its top plate on start, the lowest track, and its bottom plate on vdd, the next one, so start runs only from xms and xmd past the bank.
+
+### Test injector
+
+The input buffer, the two slow-rise gate drivers and the inverter of on_test stand in an NMOS and a PMOS group. The 3/3 gate capacitors xcap_test and xcap_gnd, with drain and source on vss, are ordinary devices of the NMOS group. The transmission gate's PMOS (xtest_p) closes the PMOS group, and xtest_n and xgnd_n form a last NMOS group at the right end, where every port leaves. tbot is the top track with vss under it, and carries 7.0 fF of extracted wiring capacitance.
+
+### Ports of the channel blocks
+
+Track heights are given from the cell's origin, the bottom of the diffusion at the left edge of the first tap column. Each port's track ends at the cell's edge.
+
+| Cell | End (x, um) | Port tracks (y, um) |
+|---|---|---|
+| sample_hold | left (-1.0) | vdd 6.22, sh 10.42, rd 11.02, in 11.62, vss 12.22, bus 12.82 |
+| bias | right (71.31) | vdd 6.22, vss 6.82, ib_ota 8.62, ib_buf 9.22 |
+| test_injector | right (65.75) | tstep 4.62, vdd 8.22, vtest 8.82, vss 9.42, tbot 10.02 |
 
 ## Core
 
@@ -68,7 +122,7 @@ The OTA, the reset switch and the over-range comparator are stacked at the left,
 | Net | metal 2 (um) | metal 3 (um) | metal 4 (um) | total (um) |
 |---|---|---|---|---|
 | sum | 11.3 | | 169.1 | 180.4 |
-| out | 23.5 | 36.0 | | 59.5 |
+| out | 23.5 | 39.0 | | 62.5 |
 
 ## Sign-off
 
@@ -81,5 +135,7 @@ The OTA, the reset switch and the over-range comparator are stacked at the left,
 | fast | 65.36 |
 
 The planted fault `tests/faults/cint_top_plate_open.patch` leaves out the top-plate contact of one Cint unit and must fail LVS.
+
+`signoff/layout.toml` lists the three channel blocks with the buffer. `signoff run` on a configuration of the three drawn here alone shows zero DRC errors in both decks for each of them and an LVS match (21, 15 and 15 devices, the bias's dummy strips dropped). The planted fault `tests/faults/hold_top_plate_open.patch` leaves out the metal-4 join between the hold capacitor's top-plate contact and the hold track and must fail LVS.
 
 The extracted array adds 11.4 fF between its sum and out wiring, 0.33% of Cint, and 1.2 fF between sum and tbot, 0.33% of Ctest (`signoff extract signoff/core.toml cap_array`). The other cells' wiring on sum is 3.9 fF in the reset switch, 5.3 fF in each lane switch and 3.2 fF in the comparator.
