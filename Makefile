@@ -29,10 +29,11 @@ PDK ?= sky130A
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 
 layout: build/.klayout
+	rm -f build/layout/*.lef
 	$(LAYOUT_PYTHON) layout/core.py build/layout
-	LEF_CELL=integrator LEF_FOLDER=build/layout magic -dnull -noconsole -rcfile $(MAGICRC) layout/lef.tcl \
+	LEF_CELL=channel LEF_FOLDER=build/layout magic -dnull -noconsole -rcfile $(MAGICRC) layout/lef.tcl \
 		> build/layout/lef.log 2>&1 || { cat build/layout/lef.log; exit 1; }
-	test -s build/layout/integrator.lef
+	test -s build/layout/channel.lef
 
 build/.klayout:
 	@mkdir -p build

@@ -759,8 +759,8 @@ ROUTES = {}
 
 def wire(cell, net, layer, x1, y1, x2, y2):
     box(cell, layer, x1, y1, x2, y2)
-    ROUTES.setdefault(net, {}).setdefault(layer, 0.0)
-    ROUTES[net][layer] += max(abs(x2 - x1), abs(y2 - y1))
+    lengths = ROUTES.setdefault((cell.name, net), {})
+    lengths[layer] = lengths.get(layer, 0.0) + max(abs(x2 - x1), abs(y2 - y1))
 
 
 def via_stack(cell, x, y, highest):
@@ -877,6 +877,184 @@ def draw_core(cells):
     return core
 
 
+
+# channel
+
+HOLD_X = 102.5
+HOLD_PITCH = 34.0
+ROW_TOP = -8.0
+LEFT_EDGE = -238.0
+TOP_EDGE = 154.5
+# tracks beside the holds, from the array outwards, in between vss and bus
+HOLD_RISERS = {"in": 83.2, "vss": 84.7, "bus": 86.2, "vdd": 87.7}
+SELECT_RISERS = {f"{kind}{lane}": 89.2 + 1.5 * (2 * lane + (kind == "rd")) for lane in range(4) for kind in ("sh", "rd")}
+BUFFER_RISERS = {"out": 89.2, "ibias": 90.7}
+POWER_TOP = {"vdd": 150.5, "vss": 152.3}
+POWER_BOTTOM = {"vdd": -4.0, "vss": -5.8}
+
+
+def cell_ports(cell):
+    """Label positions of a cell's own ports, by name."""
+    ports = {}
+    for layer, layer_index in label_index.items():
+        for shape in cell.shapes(layer_index).each():
+            if shape.is_text():
+                ports[shape.text.string] = (layer, shape.text.x * layout.dbu, shape.text.y * layout.dbu)
+    return ports
+
+
+def placed_ports(cell, x, y):
+    return {net: (layer, round(x + px, 3), round(y + py, 3)) for net, (layer, px, py) in cell_ports(cell).items()}
+
+
+def riser(cell, net, x, y1, y2, layer="met3"):
+    wire(cell, net, layer, x - 0.4, min(y1, y2) - 0.4, x + 0.4, max(y1, y2) + 0.4)
+
+
+def stub(cell, net, port, x):
+    # met2 from a port's track end to a riser at x, and up to met3 there
+    _, port_x, port_y = port
+    wire(cell, net, "met2", min(port_x, x) - 0.4, port_y - 0.15, max(port_x, x) + 0.4, port_y + 0.15)
+    via_stack(cell, x, port_y, "met3")
+
+
+def power_tap(cell, net, x, y):
+    # met3 up to a met4 power line
+    box(cell, "via3", x - 0.1, y - 0.1, x + 0.1, y + 0.1)
+    box(cell, "met4", x - 0.4, y - 0.4, x + 0.4, y + 0.4)
+
+
+def pin(cell, net, layer, x, y):
+    box(cell, layer, x - 0.5, y - 0.5, x + 0.5, y + 0.5)
+    label(cell, layer, net, x, y)
+
+
+def draw_channel(cells):
+    channel = layout.create_cell("channel")
+    core = placed_ports(cells["integrator"], 0, 0)
+    place(channel, cells["integrator"], 0, 0)
+
+    # four holds stacked right of the array, their ports facing it
+    hold_box = cells["sample_hold"].dbbox()
+    holds = []
+    for lane in range(4):
+        y = snap(lane * HOLD_PITCH - hold_box.bottom)
+        place(channel, cells["sample_hold"], HOLD_X, y)
+        holds.append(placed_ports(cells["sample_hold"], HOLD_X, y))
+
+    # bottom row: bias, test injector, buffer
+    bias_box = cells["bias"].dbbox()
+    bias_x, bias_y = snap(-22.0 - bias_box.right), snap(ROW_TOP - bias_box.top)
+    place(channel, cells["bias"], bias_x, bias_y)
+    bias = placed_ports(cells["bias"], bias_x, bias_y)
+    injector_box = cells["test_injector"].dbbox()
+    injector_x, injector_y = snap(51.0 - injector_box.right), snap(ROW_TOP - injector_box.top)
+    place(channel, cells["test_injector"], injector_x, injector_y)
+    injector = placed_ports(cells["test_injector"], injector_x, injector_y)
+    buffer_box = cells["buffer_amp"].dbbox()
+    buffer_x, buffer_y = snap(HOLD_X - buffer_box.left + 0.5), snap(ROW_TOP - buffer_box.top)
+    place(channel, cells["buffer_amp"], buffer_x, buffer_y)
+    buffer = placed_ports(cells["buffer_amp"], buffer_x, buffer_y)
+    bottom = min(bias_y + bias_box.bottom, injector_y + injector_box.bottom, buffer_y + buffer_box.bottom) - 3.0
+    ib_buf_y = bottom + 1.5
+
+    # integrator output: a tab on the array's right column, a riser past the holds' in ports
+    tab_y = 2 * PITCH + PLATE / 2
+    wire(channel, "out_int", "met3", 81.0, tab_y - 0.5, HOLD_RISERS["in"] + 0.4, tab_y + 0.5)
+    for hold in holds:
+        stub(channel, "out_int", hold["in"], HOLD_RISERS["in"])
+    riser(channel, "out_int", HOLD_RISERS["in"], min(tab_y, holds[0]["in"][2]), holds[-1]["in"][2])
+
+    # read bus down past the holds to the buffer's input
+    for hold in holds:
+        stub(channel, "bus", hold["bus"], HOLD_RISERS["bus"])
+    stub(channel, "bus", buffer["inp"], HOLD_RISERS["bus"])
+    riser(channel, "bus", HOLD_RISERS["bus"], buffer["inp"][2], holds[-1]["bus"][2])
+
+    # hold controls up to the top edge
+    for lane, hold in enumerate(holds):
+        for kind in ("sh", "rd"):
+            net = f"{kind}{lane}"
+            x = SELECT_RISERS[net]
+            stub(channel, net, hold[kind], x)
+            riser(channel, net, x, hold[kind][2], TOP_EDGE - 0.4)
+            pin(channel, net, "met3", x, TOP_EDGE - 0.5)
+
+    # buffer output joined to its inverting input, down to the bottom edge
+    stub(channel, "out", buffer["out"], BUFFER_RISERS["out"])
+    stub(channel, "out", buffer["inn"], BUFFER_RISERS["out"])
+    riser(channel, "out", BUFFER_RISERS["out"], bottom + 0.4, max(buffer["out"][2], buffer["inn"][2]))
+    pin(channel, "out", "met3", BUFFER_RISERS["out"], bottom + 0.5)
+
+    # bias currents: the OTA's through the core's ibias riser, the buffer's along the bottom
+    ota_riser = RISERS["ibias"]
+    ib_ota_x, ib_buf_x = -17.4, -18.6
+    stub(channel, "ib_ota", bias["ib_ota"], ib_ota_x)
+    riser(channel, "ib_ota", ib_ota_x, bias["ib_ota"][2], -2.6)
+    wire(channel, "ib_ota", "met3", ib_ota_x - 0.4, -3.0, ota_riser + 0.4, -2.2)
+    riser(channel, "ib_ota", ota_riser, -2.6, TRACK_ENDS["ota"][0]["ibias"])
+    stub(channel, "ib_buf", bias["ib_buf"], ib_buf_x)
+    riser(channel, "ib_buf", ib_buf_x, ib_buf_y, bias["ib_buf"][2])
+    via_stack(channel, ib_buf_x, ib_buf_y, "met3")
+    wire(channel, "ib_buf", "met2", ib_buf_x - 0.4, ib_buf_y - 0.15, BUFFER_RISERS["ibias"] + 0.4, ib_buf_y + 0.15)
+    via_stack(channel, BUFFER_RISERS["ibias"], ib_buf_y, "met3")
+    stub(channel, "ib_buf", buffer["ibias"], BUFFER_RISERS["ibias"])
+    riser(channel, "ib_buf", BUFFER_RISERS["ibias"], ib_buf_y, buffer["ibias"][2])
+
+    # test capacitor's bottom plate to the injector, test pins down to the bottom edge
+    tbot_x = core["tbot"][1]
+    tbot_riser = snap(injector["tbot"][1] + 1.0)
+    wire(channel, "tbot", "met3", tbot_x - 0.3, -2.6, tbot_riser + 0.4, -2.0)
+    stub(channel, "tbot", injector["tbot"], tbot_riser)
+    riser(channel, "tbot", tbot_riser, injector["tbot"][2], -2.3)
+    for net, offset in (("vtest", 4.6), ("tstep", 6.2)):
+        x = snap(injector[net][1] + offset)
+        stub(channel, net, injector[net], x)
+        riser(channel, net, x, bottom + 0.4, injector[net][2])
+        pin(channel, net, "met3", x, bottom + 0.5)
+
+    # supplies: met4 lines above the core and under it, met3 risers to every block
+    top_power = {"vdd": (RISERS["vdd"], HOLD_RISERS["vdd"]), "vss": (RISERS["vss"], HOLD_RISERS["vss"])}
+    for net, (core_x, hold_x) in top_power.items():
+        y_top, y_bottom = POWER_TOP[net], POWER_BOTTOM[net]
+        riser(channel, net, core_x, y_bottom, y_top)
+        power_tap(channel, net, core_x, y_top)
+        power_tap(channel, net, core_x, y_bottom)
+        for hold in holds:
+            stub(channel, net, hold[net], hold_x)
+        stub(channel, net, buffer[net], hold_x)
+        riser(channel, net, hold_x, buffer[net][2], y_top)
+        power_tap(channel, net, hold_x, y_top)
+        power_tap(channel, net, hold_x, y_bottom)
+        box(channel, "met4", core_x - 0.6, y_top - 0.6, hold_x + 0.6, y_top + 0.6)
+    block_power = {"vdd": [(bias, -21.0), (injector, injector["vdd"][1] + 2.2)],
+                   "vss": [(bias, -19.8), (injector, injector["vss"][1] + 3.4)]}
+    for net, taps in block_power.items():
+        y = POWER_BOTTOM[net]
+        for ports, x in taps:
+            x = snap(x)
+            stub(channel, net, ports[net], x)
+            riser(channel, net, x, ports[net][2], y)
+            power_tap(channel, net, x, y)
+        box(channel, "met4", -21.6, y - 0.6, HOLD_RISERS[net] + 0.6, y + 0.6)
+    label(channel, "met4", "vdd", RISERS["vdd"] + 2.0, POWER_TOP["vdd"])
+    label(channel, "met4", "vss", RISERS["vss"] + 2.0, POWER_TOP["vss"])
+
+    # core ports up to the top edge and out to the left edge
+    for net, x in (("ret", RISERS["ret"]), ("vpark", RISERS["vpark"])):
+        riser(channel, net, x, core[net][2], TOP_EDGE - 0.4)
+        pin(channel, net, "met3", x, TOP_EDGE - 0.5)
+    trip_x, trip_y = core["trip"][1], core["trip"][2]
+    via_stack(channel, trip_x, trip_y, "met3")
+    riser(channel, "trip", trip_x, trip_y, TOP_EDGE - 0.4)
+    pin(channel, "trip", "met3", trip_x, TOP_EDGE - 0.5)
+    for net in ["vref"] + [f"{kind}{lane}" for lane in range(4) for kind in ("in", "sel")]:
+        _, x, y = core[net]
+        wire(channel, net, "met2", LEFT_EDGE, y - 0.15, x - 0.3, y + 0.15)
+        label(channel, "met2", net, LEFT_EDGE + 0.3, y)
+    return channel
+
+
 def write(cell, folder):
     options = db.SaveLayoutOptions()
     options.format = "GDS2"
@@ -899,13 +1077,16 @@ def main():
         draw_mos_cell("test_injector", TEST_INJECTOR, TEST_INJECTOR_TRACKS, TEST_INJECTOR_PORTS, TEST_INJECTOR_SIDES),
     ]
     core = draw_core({cell.name: cell for cell in cells})
-    for cell in cells + [core]:
+    channel = draw_channel({cell.name: cell for cell in cells + [core]})
+    for cell in cells + [core, channel]:
         write(cell, folder)
         box_um = cell.dbbox()
         print(f"{cell.name}: {box_um.width():.2f} x {box_um.height():.2f} um")
-    for net in ("sum", "out"):
-        lengths = ", ".join(f"{layer} {length:.1f}" for layer, length in sorted(ROUTES[net].items()))
-        print(f"{net} route: {sum(ROUTES[net].values()):.1f} um ({lengths})")
+    for cell, net in (("integrator", "sum"), ("integrator", "out"), ("channel", "out_int"), ("channel", "bus"),
+                      ("channel", "out"), ("channel", "tbot")):
+        lengths = ROUTES[(cell, net)]
+        text = ", ".join(f"{layer} {length:.1f}" for layer, length in sorted(lengths.items()))
+        print(f"{cell} {net} route: {sum(lengths.values()):.1f} um ({text})")
 
 
 if __name__ == "__main__":
