@@ -1,4 +1,4 @@
-"""Model bench: block runs, fitted parameters, the model under the sequencer, and the channel at five currents."""
+"""Model bench: block runs, model parameters, the model under the sequencer, and the transistor channel."""
 
 import math
 import os
@@ -17,14 +17,16 @@ from readings import MeasurementError, deck_params, frames, held_readings, need,
 BLOCK_DECKS = {
     "ota": "benches/ota.sp",
     "capacitors": "benches/model_capacitors.sp",
+    "core": "benches/model_core.sp",
+    "hold": "benches/model_hold.sp",
+    "droop": "benches/droop.sp",
     "buffer": "benches/buffer_dc.sp",
-    "slot": "benches/model_slot.sp",
-    "noise": "benches/noise.sp",
+    "buffer_step": "benches/model_buffer.sp",
     "overrange": "benches/overrange_dc.sp",
+    "noise": "benches/noise.sp",
 }
-CHANNEL_DECK = "benches/steps.sp"
-CHANNEL_FRAMES = 3
-CHANNEL_STOP = 116e-6
+CHANNEL_DECK = "benches/model_channel.sp"
+CHANNEL_STOP = 148e-6
 MODEL_SOURCES = ("rtl/sequencer.sv", "model/channel_model.sv", "model/model_tb.sv")
 FRAME = 32e-6
 SLOT = 8e-6
@@ -36,8 +38,27 @@ class BenchError(Exception):
     pass
 
 
-def inline(path, seen=()):
-    """Lines of a project file with its project includes inlined and $ROOT filled in."""
+def local_name(path, workdir):
+    """A lower-case name in workdir for path, linked there unless it is there already.
+
+    ngspice lowercases every path in a deck, so a composed deck names its files
+    relative to the run folder.
+    """
+    source = os.path.abspath(path)
+    if not os.path.exists(source):
+        raise BenchError(f"{os.path.relpath(source, ROOT)} not found")
+    name = os.path.basename(source).lower()
+    target = os.path.join(workdir, name)
+    if os.path.exists(target):
+        if os.path.samefile(target, source):
+            return name
+        raise BenchError(f"{name} in the run folder is not {source}")
+    os.symlink(source, target)
+    return name
+
+
+def inline(path, workdir, seen=()):
+    """Lines of a project file with its project includes inlined and $ROOT files linked into workdir."""
     if path in seen:
         raise BenchError(f"{path} includes itself")
     if not os.path.exists(path):
@@ -46,27 +67,35 @@ def inline(path, seen=()):
     with open(path) as handle:
         for line in handle.read().splitlines():
             match = re.match(r"^\s*\.include\s+(\S+)\s*$", line, flags=re.I)
-            if match and not os.path.isabs(match.group(1)):
-                lines.extend(inline(os.path.join(ROOT, match.group(1)), seen + (path,)))
-            else:
-                lines.append(line.replace("$ROOT", ROOT))
+            if match:
+                name = match.group(1).strip("\"'")
+                if name.startswith("$ROOT/"):
+                    name = name[len("$ROOT/"):]
+                if os.path.isabs(name):
+                    raise BenchError(f"{os.path.relpath(path, ROOT)} includes {name} by an absolute path")
+                lines.extend(inline(os.path.join(ROOT, name), workdir, seen + (path,)))
+                continue
+            lines.append(re.sub(r"\$ROOT/([^\s\"'\]]+)",
+                                lambda found: local_name(os.path.join(ROOT, found.group(1)), workdir), line))
     return lines
 
 
 def compose(deck, header, netlist, target):
-    """The deck with the corner's header and netlist in place of models and cells."""
-    lines = inline(os.path.join(ROOT, deck))
+    """The deck with the corner's header and netlist in place of models and cells, every path local."""
+    workdir = os.path.dirname(os.path.abspath(target))
+    lines = inline(os.path.join(ROOT, deck), workdir)
     if not lines:
         raise BenchError(f"{deck} is empty")
+    includes = [f".include {local_name(header, workdir)}", f".include {local_name(netlist, workdir)}"]
     with open(target, "w") as handle:
-        handle.write("\n".join([lines[0], f".include {header}", f".include {netlist}"] + lines[1:]) + "\n")
+        handle.write("\n".join([lines[0]] + includes + lines[1:]) + "\n")
 
 
 def ngspice(deck, workdir):
     """Runs a deck and returns what it printed; notes on stderr are kept apart, so they never split a line."""
     base = os.path.splitext(deck)[0]
     with open(base + ".log", "w") as log, open(base + ".err", "w") as err:
-        result = subprocess.run(["ngspice", "-b", deck], cwd=workdir, stdout=log, stderr=err)
+        result = subprocess.run(["ngspice", "-b", os.path.basename(deck)], cwd=workdir, stdout=log, stderr=err)
     with open(base + ".log") as handle:
         text = handle.read()
     with open(base + ".err") as handle:
@@ -76,15 +105,36 @@ def ngspice(deck, workdir):
     for line in (text + "\n" + notes).splitlines():
         if re.match(r"^\s*(error|fatal)", line, flags=re.I) or "simulation(s) aborted" in line:
             raise BenchError(f"{deck}: {line.strip()}")
+        if "mismatched XSPICE/co-simulator" in line:
+            raise BenchError(f"{deck}: the sequencer did not load: {line.strip()}")
     return text
 
 
-def lane_steps(params):
-    """Times and currents of the channel deck's lane steps, at the middle of each 10 ns ramp."""
-    t0, frame, over = need(params, "t0", "frame", "iover")
+def agreement_frames(params):
+    """Lane currents and test flag of every frame of the channel deck, the dark frame first."""
     currents = need(params, "ilane0", "ilane1", "ilane2", "ilane3")
-    steps = [(t0 + frame - 4e-6 + lane * SLOT + 5e-9, lane, current) for lane, current in enumerate(currents)]
-    return steps + [(t0 + 2 * frame - 4e-6 + 5e-9, 0, over)]
+    (over,) = need(params, "iover")
+    return [
+        ([0.0] * 4, False),
+        (list(currents), False),
+        ([over] + list(currents[1:]), False),
+        ([0.0, currents[1], currents[2], 0.0], True),
+    ]
+
+
+def lane_steps(params):
+    """Stimulus events of the channel deck: VTEST, every change of a lane's current at the middle of its
+    10 ns ramp, and the test-mode request."""
+    t0, frame = need(params, "t0", "frame")
+    vtest, test_start, test_stop = need(params, "vtest_v", "test_start", "test_stop")
+    events = [(0.0, "vtest", vtest)]
+    plan = agreement_frames(params)
+    for number in range(1, len(plan)):
+        for lane in range(4):
+            if plan[number][0][lane] != plan[number - 1][0][lane]:
+                events.append((t0 + number * frame - 4e-6 + lane * SLOT + 5e-9, lane, plan[number][0][lane]))
+    events += [(test_start + 0.5e-9, "test_mode", 1.0), (test_stop + 0.5e-9, "test_mode", 0.0)]
+    return sorted(events, key=lambda event: event[0])
 
 
 def schedule(t0, currents_by_frame):
@@ -102,9 +152,12 @@ def compile_model(vvp):
 
 
 def write_stimulus(path, events):
+    """One 'time name value' line an event; a lane number as name stands for its current."""
     with open(path, "w") as handle:
-        for when, lane, current in sorted(events):
-            handle.write(f"{when:.9e} i{lane} {current:.9e}\n")
+        for when, name, value in sorted(events, key=lambda event: event[0]):
+            if isinstance(name, int):
+                name = f"i{name}"
+            handle.write(f"{when:.9e} {name} {value:.9e}\n")
 
 
 def run_model(workdir, vvp, params_path, stimulus_path, name, stop, release):
@@ -119,16 +172,43 @@ def run_model(workdir, vvp, params_path, stimulus_path, name, stop, release):
     return table, readings
 
 
-def agreement(model_readings, channel_readings):
-    """Worst held-output difference over readings of the same lane and order, in V."""
+def differences(model_readings, channel_readings):
+    """Model less transistors for readings of the same lane and order, in V."""
     if len(model_readings) != len(channel_readings):
         raise MeasurementError(f"model gave {len(model_readings)} readings, transistors {len(channel_readings)}")
-    worst = 0.0
+    if not model_readings:
+        raise MeasurementError("no readings to compare")
+    result = []
     for model, channel in zip(model_readings, channel_readings):
         if (model.lane, model.test) != (channel.lane, channel.test):
-            raise MeasurementError(f"reading tags differ: model lane {model.lane}, transistors lane {channel.lane}")
-        worst = max(worst, abs(model.value - channel.value))
-    return worst
+            raise MeasurementError(f"reading tags differ: model lane {model.lane} test {model.test}, "
+                                   f"transistors lane {channel.lane} test {channel.test}")
+        result.append(model.value - channel.value)
+    return result
+
+
+def agreement(model_readings, channel_readings):
+    """Worst held-output difference over readings of the same lane and order, in V."""
+    return max(abs(difference) for difference in differences(model_readings, channel_readings))
+
+
+def check_plan(plan, grouped, source):
+    """Every frame's readings carry the test flag that the plan gives it."""
+    for number, ((_, test), group) in enumerate(zip(plan, grouped)):
+        flags = [reading.test for reading in group]
+        if flags != [test] * 4:
+            raise MeasurementError(f"{source} frame {number} has test flags {flags}, {test} expected")
+
+
+def point_lines(plan, modelled, channel):
+    lines = []
+    for number, ((currents, test), group_model, group_channel) in enumerate(zip(plan, modelled, channel)):
+        for lane, (model, transistor) in enumerate(zip(group_model, group_channel)):
+            mode = ", test" if test else ""
+            lines.append(f"# frame {number} lane {lane} {1e9 * currents[lane]:.0f} nA{mode}: "
+                         f"model {model.value:.5f} V, transistors {transistor.value:.5f} V, "
+                         f"difference {1e3 * (model.value - transistor.value):+.3f} mV")
+    return lines
 
 
 def sweep_events(t0):
@@ -142,6 +222,25 @@ def dynamic_range_db(swing, noise):
     if not (swing > 0 and noise > 0):
         raise MeasurementError(f"no dynamic range from swing {swing} V and noise {noise} V")
     return 20 * math.log10(swing / noise)
+
+
+def parameter_lines(values, gain_table, pedestal_table):
+    """One comment line a parameter, with the block bench that gave it."""
+    units = {"cint": (1e12, "pF"), "ctest": (1e15, "fF"), "csum": (1e12, "pF"), "v_reset": (1, "V"),
+             "v_start": (1, "V"), "select_pedestal": (1e3, "mV"), "reset_open_delay": (1e9, "ns"),
+             "select_open_delay": (1e9, "ns"), "droop": (1, "V/s"), "droop_slope": (1, "V/s per V"),
+             "buffer_offset": (1e3, "mV"), "buffer_gain": (1, ""), "buffer_handover": (1, "V"),
+             "buffer_width": (1e3, "mV"), "buffer_step": (1e3, "mV"), "buffer_tau": (1e9, "ns"),
+             "trip_v": (1, "V"), "trip_delay": (1e9, "ns")}
+    lines = []
+    for name, (scale, unit) in units.items():
+        lines.append(f"# {name} {scale * values[name]:.6g} {unit}".rstrip() + f" from {fit.SOURCES[name]}")
+    gains = ", ".join(f"{gain:.1f}" for level, gain in gain_table if 0.35 < level < 1.65 and round(level * 20) % 4 == 0)
+    lines.append(f"# gain {gains} dB at 0.4 to 1.6 V in 0.2 V steps, {len(gain_table)} points from {fit.SOURCES['gain']}")
+    pedestals = ", ".join(f"{1e3 * pedestal:.3f}" for _, pedestal in pedestal_table)
+    lines.append(f"# hold_pedestal {pedestals} mV at {pedestal_table[0][0]:.1f} to {pedestal_table[-1][0]:.1f} V "
+                 f"from {fit.SOURCES['hold_pedestal']}")
+    return lines
 
 
 def main():
@@ -161,27 +260,29 @@ def main():
             target = os.path.join(workdir, f"block_{name}.sp")
             compose(deck, header, netlist, target)
             logs[name] = ngspice(target, workdir)
-        values, gain_table = fit.parameters(logs["ota"], logs["capacitors"], logs["slot"], logs["buffer"],
-                                            logs["overrange"])
+        values, gain_table, pedestal_table = fit.parameters(logs)
         noise = fit.figure(logs["noise"], "held_uv") * 1e-6
         params_path = os.path.join(workdir, "model.params")
-        fit.write(params_path, values, gain_table)
+        fit.write(params_path, values, gain_table, pedestal_table)
 
-        # transistor channel, five currents and twice full scale
+        # transistor channel
+        deck = deck_params(os.path.join(ROOT, CHANNEL_DECK))
+        plan = agreement_frames(deck)
         channel_deck = os.path.join(workdir, "channel.sp")
         compose(CHANNEL_DECK, header, netlist, channel_deck)
         ngspice(channel_deck, workdir)
-        channel = frames(held_readings(read_table(os.path.join(workdir, "channel.txt")), vdd), CHANNEL_FRAMES)
+        channel = frames(held_readings(read_table(os.path.join(workdir, "channel.txt")), vdd), len(plan))
+        check_plan(plan, channel, "transistor")
 
         # model under the sequencer, same stimulus
-        deck = deck_params(os.path.join(ROOT, CHANNEL_DECK))
         release, t0 = need(deck, "t_release", "t0")
         vvp = os.path.join(workdir, "model.vvp")
         compile_model(vvp)
         stimulus = os.path.join(workdir, "channel.stimulus")
         write_stimulus(stimulus, lane_steps(deck))
         table, _ = run_model(workdir, vvp, params_path, stimulus, "model", CHANNEL_STOP, release)
-        modelled = frames(held_readings(read_table(table), 1.0), CHANNEL_FRAMES)
+        modelled = frames(held_readings(read_table(table), 1.0), len(plan))
+        check_plan(plan, modelled, "model")
         worst = agreement([r for group in modelled for r in group], [r for group in channel for r in group])
 
         # linear swing on the model, for the dynamic range
@@ -201,9 +302,8 @@ def main():
         print(f"error: {error}", file=sys.stderr)
         return 1
 
-    for group_model, group_channel in zip(modelled, channel):
-        for model, transistor in zip(group_model, group_channel):
-            print(f"# lane {model.lane}: model {model.value:.5f} V, transistors {transistor.value:.5f} V")
+    for line in parameter_lines(values, gain_table, pedestal_table) + point_lines(plan, modelled, channel):
+        print(line)
     print(f"agreement_mv = {1e3 * worst:.4f}")
     print(f"dynamic_range_db = {dynamic_range:.3f}")
     if swing.lower_bound:
@@ -212,8 +312,7 @@ def main():
     print(f"noise_uv = {1e6 * noise:.2f}")
     print(f"cint_pf = {1e12 * values['cint']:.4f}")
     print(f"ctest_ff = {1e15 * values['ctest']:.2f}")
-    print(f"window_extra_ns = {1e9 * values['window_extra']:.2f}")
-    print(f"hold_pedestal_mv = {1e3 * values['hold_pedestal']:.3f}")
+    print(f"hold_pedestal_mv = {1e3 * fit.pedestal_at(pedestal_table, fit.DARK):.3f}")
     print(f"buffer_offset_mv = {1e3 * values['buffer_offset']:.3f}")
     print(f"buffer_step_mv = {1e3 * values['buffer_step']:.3f}")
     return 0

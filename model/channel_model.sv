@@ -18,6 +18,7 @@ module channel_model #(
 );
 
   localparam int GAIN_POINTS = 64;
+  localparam int PEDESTAL_POINTS = 64;
   localparam real DARK = 0.4;
   localparam real STEP_S = STEP_NS * 1e-9;
 
@@ -27,13 +28,13 @@ module channel_model #(
   real csum = 1.2e-12;
   real v_reset = 0.4;
   real v_start = 0.4;
-  real window_extra = 0.0;
+  real reset_open_delay = 0.0;
+  real select_open_delay = 0.0;
   real select_pedestal = 0.0;
   real trip_v = 1.58;
   real trip_delay = 20e-9;
-  real hold_pedestal = 0.0;
-  real hold_pedestal_slope = 0.0;
   real droop = 0.0;
+  real droop_slope = 0.0;
   real buffer_offset = 0.0;
   real buffer_gain = 1.0;
   real buffer_handover = 0.7;
@@ -46,6 +47,11 @@ module channel_model #(
   real gain_db [GAIN_POINTS];
   int  gain_points = 2;
 
+  // hold pedestal over the held level, linear between points
+  real pedestal_v [PEDESTAL_POINTS];
+  real pedestal [PEDESTAL_POINTS];
+  int  pedestal_points = 0;
+
   function automatic real ota_gain(input real v);
     real fraction;
     if (v <= gain_v[0]) return 10.0 ** (gain_db[0] / 20.0);
@@ -55,6 +61,16 @@ module channel_model #(
         return 10.0 ** ((gain_db[n - 1] + fraction * (gain_db[n] - gain_db[n - 1])) / 20.0);
       end
     return 10.0 ** (gain_db[gain_points - 1] / 20.0);
+  endfunction
+
+  function automatic real hold_pedestal(input real v);
+    if (pedestal_points == 0) return 0.0;
+    if (v <= pedestal_v[0]) return pedestal[0];
+    for (int n = 1; n < pedestal_points; n++)
+      if (v <= pedestal_v[n])
+        return pedestal[n - 1] + (v - pedestal_v[n - 1]) / (pedestal_v[n] - pedestal_v[n - 1])
+               * (pedestal[n] - pedestal[n - 1]);
+    return pedestal[pedestal_points - 1];
   endfunction
 
   // charge on the summing node sets the output through Cint, less what the finite
@@ -89,13 +105,13 @@ module channel_model #(
         "csum": csum = value;
         "v_reset": v_reset = value;
         "v_start": v_start = value;
-        "window_extra": window_extra = value;
+        "reset_open_delay": reset_open_delay = value;
+        "select_open_delay": select_open_delay = value;
         "select_pedestal": select_pedestal = value;
         "trip_v": trip_v = value;
         "trip_delay": trip_delay = value;
-        "hold_pedestal": hold_pedestal = value;
-        "hold_pedestal_slope": hold_pedestal_slope = value;
         "droop": droop = value;
+        "droop_slope": droop_slope = value;
         "buffer_offset": buffer_offset = value;
         "buffer_gain": buffer_gain = value;
         "buffer_handover": buffer_handover = value;
@@ -109,6 +125,14 @@ module channel_model #(
         "gain_db": begin
           gain_db[gain_points] = value;
           gain_points++;
+        end
+        "pedestal_v": begin
+          if (pedestal_points >= PEDESTAL_POINTS) $fatal(1, "model parameters %s: too many pedestal points", path);
+          pedestal_v[pedestal_points] = value;
+        end
+        "pedestal": begin
+          pedestal[pedestal_points] = value;
+          pedestal_points++;
         end
         default: $fatal(1, "model parameters %s: unknown name %s", path, name);
       endcase
@@ -155,8 +179,8 @@ module channel_model #(
     // holds, which open before the integrator resets on the same edge
     for (int k = 0; k < 4; k++)
       if (sh[k]) hold[k] = v_int;
-      else if (sh_last[k]) hold[k] = v_int + hold_pedestal + hold_pedestal_slope * (v_int - DARK);
-      else hold[k] += droop * STEP_NS * 1e-9;
+      else if (sh_last[k]) hold[k] = v_int + hold_pedestal(v_int);
+      else hold[k] += (droop + droop_slope * (hold[k] - DARK)) * STEP_S;
 
     // integrator, over the step that ends now
     now = $realtime * 1e-9;
@@ -200,11 +224,12 @@ module channel_model #(
       end
     end
 
-    // The select switch opens a little after sel falls, which window_extra gathers, unless
-    // the over-range latch opens it first or has already parked the lane.
+    // The window runs from the reset switch opening to the select switch opening, each a
+    // driver delay after its line falls, unless the over-range latch opens the lane first or
+    // has already parked it. The difference of the delays may be negative.
     for (int k = 0; k < 4; k++)
       if (sel_last[k] && !sel[k] && !ret && !parked[k]) begin
-        connected = window_extra;
+        connected = select_open_delay - reset_open_delay;
         if (latched[k] && open_at[k] - (now - STEP_S) < connected) connected = open_at[k] - (now - STEP_S);
         v_int = integrate(v_int, lane_current[k] * connected) + select_pedestal;
         latched[k] = 1'b0;

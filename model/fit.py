@@ -7,13 +7,34 @@ import numpy as np
 
 DARK = 0.4
 TINT = 7e-6
-PHOTODIODE = 1e-12
-SUM_WIRE = 18e-15
-FIT_CURRENT = 400e-9
-SLOT_COLUMNS = ("current", "reset_v", "start_v", "deselect_v", "end_v", "peak_v", "held_start_v", "held_end_v")
-DROOP_SECONDS = 11e-6
+DROOP_SECONDS = 32e-6
+HOLD_HEADROOM = 0.15
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+
+# block bench of every parameter, for the echo
+SOURCES = {
+    "cint": "benches/model_capacitors.sp",
+    "ctest": "benches/model_capacitors.sp",
+    "csum": "benches/model_core.sp and benches/model_capacitors.sp",
+    "v_reset": "benches/model_core.sp",
+    "v_start": "benches/model_core.sp",
+    "select_pedestal": "benches/model_core.sp",
+    "reset_open_delay": "benches/model_core.sp",
+    "select_open_delay": "benches/model_core.sp",
+    "droop": "benches/droop.sp",
+    "droop_slope": "benches/droop.sp",
+    "buffer_offset": "benches/buffer_dc.sp",
+    "buffer_gain": "benches/buffer_dc.sp",
+    "buffer_handover": "benches/buffer_dc.sp",
+    "buffer_width": "benches/buffer_dc.sp",
+    "buffer_step": "benches/buffer_dc.sp",
+    "buffer_tau": "benches/model_buffer.sp",
+    "trip_v": "benches/overrange_dc.sp",
+    "trip_delay": "benches/overrange_dc.sp",
+    "gain": "benches/ota.sp",
+    "hold_pedestal": "benches/model_hold.sp",
+}
 
 
 class FitError(Exception):
@@ -42,27 +63,34 @@ def points(log, tag, width):
 
 def figure(log, name):
     """The last 'name = value' that a run printed."""
-    found = re.findall(rf"^\s*{re.escape(name)}\s*=\s*({NUMBER})\s*$", log, flags=re.M)
+    found = re.findall(rf"^\s*{re.escape(name)}\s*=(.*)$", log, flags=re.M)
     if not found:
         raise FitError(f"no figure {name}")
-    value = float(found[-1])
+    text = found[-1].strip()
+    if not re.fullmatch(NUMBER, text):
+        raise FitError(f"{name} is not a number: {text!r}")
+    value = float(text)
     if not math.isfinite(value):
         raise FitError(f"{name} is not finite")
     return value
 
 
-def ota_gain(log):
-    table = sorted(points(log, "ota_point", 2))
-    if len(table) < 5:
-        raise FitError(f"{len(table)} OTA gain points, at least 5 needed")
-    levels = [row[0] for row in table]
+def table(log, tag, minimum):
+    rows = sorted(points(log, tag, 2))
+    if len(rows) < minimum:
+        raise FitError(f"{len(rows)} {tag} lines, at least {minimum} needed")
+    levels = [row[0] for row in rows]
     if len(set(levels)) != len(levels):
-        raise FitError("repeated OTA output levels")
-    return table
+        raise FitError(f"{tag}: repeated levels")
+    return rows
 
 
-def gain_at(table, level):
-    levels, gains = zip(*table)
+def ota_gain(log):
+    return table(log, "ota_point", 5)
+
+
+def gain_at(gain_table, level):
+    levels, gains = zip(*gain_table)
     return 10 ** (float(np.interp(level, levels, gains)) / 20)
 
 
@@ -73,16 +101,55 @@ def capacitors(log):
     return cint, ctest
 
 
+def core(log, cint, gain_table):
+    """Reset and select levels, switch edges and summing-node capacitance of the integrator core."""
+    values = {
+        "v_reset": figure(log, "reset_v"),
+        "v_start": figure(log, "start_v"),
+        "select_pedestal": figure(log, "select_pedestal_v"),
+        "reset_open_delay": figure(log, "reset_open_s"),
+        "select_open_delay": figure(log, "select_open_s"),
+    }
+    for name in ("reset_open_delay", "select_open_delay"):
+        if not 0 <= values[name] < 50e-9:
+            raise FitError(f"{name} of {values[name]:.3e} s is not a switch edge")
+
+    # the step of vref sees the noise gain through the finite OTA gain at the reset level
+    measured = figure(log, "noise_gain")
+    noise_gain = measured / (1.0 - measured / gain_at(gain_table, values["v_start"]))
+    if not 1.0 < noise_gain < 3.0:
+        raise FitError(f"noise gain {measured} is not that of the integrator")
+    values["csum"] = cint * (noise_gain - 1.0)
+    return values
+
+
+def hold(log):
+    """Hold pedestal against the tracked level, up to HOLD_HEADROOM below the supply."""
+    supply = figure(log, "supply_v")
+    rows = [row for row in table(log, "hold_point", 2) if row[0] <= supply - HOLD_HEADROOM]
+    if len(rows) < 5 or rows[0][0] > DARK + 0.05 or rows[-1][0] < 1.2:
+        raise FitError(f"hold pedestals cover {len(rows)} levels, 0.4 to 1.2 V at least needed")
+    return rows
+
+
+def droop(log):
+    """Droop rate at dark and its change with level, from the two held levels of the droop run."""
+    low = (figure(log, "low_end") - figure(log, "low_start")) / DROOP_SECONDS
+    high = (figure(log, "high_end") - figure(log, "high_start")) / DROOP_SECONDS
+    span = figure(log, "high_start") - figure(log, "low_start")
+    if span < 0.4:
+        raise FitError(f"droop levels only {span:.3f} V apart")
+    return {"droop": low, "droop_slope": (high - low) / span}
+
+
 def logistic(level, handover, width):
     return 1.0 / (1.0 + np.exp(-(level - handover) / width))
 
 
 def buffer(log):
     """Offset, gain and hand-over step of the buffer from its transfer table (offset in mV)."""
-    table = np.array(sorted(points(log, "buffer_point", 2)))
-    if len(table) < 10:
-        raise FitError(f"{len(table)} buffer points, at least 10 needed")
-    level, offset = table[:, 0], table[:, 1] * 1e-3
+    rows = np.array(table(log, "buffer_point", 10))
+    level, offset = rows[:, 0], rows[:, 1] * 1e-3
     best = None
     for handover in np.arange(0.5, 0.95, 0.005):
         for width in (0.01, 0.02, 0.03, 0.04, 0.06, 0.08):
@@ -102,52 +169,12 @@ def buffer(log):
     }
 
 
-def integrate(start, charge, cint, csum, gain_table, steps=2000):
-    """Output after a charge reaches the summing node, with the finite-gain loss."""
-    level = start
-    for _ in range(steps):
-        loss = 1.0 + (1.0 + csum / cint) / gain_at(gain_table, level)
-        level += charge / steps / (cint * loss)
-    return level
-
-
-def slot(log, cint, csum, gain_table):
-    """Integrator and hold parameters from the one-slot runs."""
-    rows = {row[0]: dict(zip(SLOT_COLUMNS, row)) for row in points(log, "slot_point", len(SLOT_COLUMNS))}
-    needed = [0.0, FIT_CURRENT]
-    missing = [current for current in needed if not any(abs(current - key) < 1e-12 for key in rows)]
-    if missing:
-        raise FitError(f"one-slot runs lack {missing} A")
-    dark = rows[min(rows, key=lambda key: abs(key))]
-    full = rows[min(rows, key=lambda key: abs(key - FIT_CURRENT))]
-
-    # the window is what makes the full-scale run's rise, less the pedestal seen in the dark
-    select_pedestal = dark["end_v"] - dark["deselect_v"]
-    rise = full["end_v"] - dark["end_v"]
-    ideal = integrate(dark["start_v"], FIT_CURRENT * TINT, cint, csum, gain_table) - dark["start_v"]
-    slope = FIT_CURRENT / (cint * (1.0 + (1.0 + csum / cint) / gain_at(gain_table, full["end_v"])))
-    window_extra = (rise - ideal) / slope
-
-    # pedestal against level, and droop while read, within full scale
-    lit = [row for key, row in sorted(rows.items()) if key < FIT_CURRENT + 1e-12]
-    levels = np.array([row["end_v"] for row in lit])
-    pedestals = np.array([row["held_start_v"] - row["end_v"] for row in lit])
-    if len(lit) >= 2:
-        pedestal_slope, pedestal_dark = np.polyfit(levels - DARK, pedestals, 1)
-    else:
-        pedestal_slope, pedestal_dark = 0.0, pedestals[0]
-    droop = float(np.mean([(row["held_end_v"] - row["held_start_v"]) / DROOP_SECONDS for row in lit]))
-
-    return {
-        "v_reset": dark["reset_v"],
-        "v_start": dark["start_v"],
-        "window_extra": float(window_extra),
-        "select_pedestal": float(select_pedestal),
-        "hold_pedestal": float(pedestal_dark),
-        "hold_pedestal_slope": float(pedestal_slope),
-        "droop": droop,
-        "buffer_tau": figure(log, "buffer_tau"),
-    }
+def buffer_settling(log):
+    """Mean time constant of the rising and falling steps."""
+    rise, fall = figure(log, "buffer_tau_rise_s"), figure(log, "buffer_tau_fall_s")
+    if not (0 < rise < 5e-6 and 0 < fall < 5e-6):
+        raise FitError(f"buffer time constants {rise:.3e} and {fall:.3e} s out of range")
+    return {"buffer_tau": 0.5 * (rise + fall)}
 
 
 def overrange(log):
@@ -158,18 +185,29 @@ def overrange(log):
     return {"trip_v": trip_v, "trip_delay": trip_delay}
 
 
-def parameters(ota_log, capacitor_log, slot_log, buffer_log, overrange_log):
-    gain_table = ota_gain(ota_log)
-    cint, ctest = capacitors(capacitor_log)
-    csum = PHOTODIODE + ctest + SUM_WIRE
-    values = {"cint": cint, "ctest": ctest, "csum": csum}
-    values.update(slot(slot_log, cint, csum, gain_table))
-    values.update(buffer(buffer_log))
-    values.update(overrange(overrange_log))
-    return values, gain_table
+def parameters(logs):
+    """Model parameters, the OTA gain table and the hold pedestal table from the block logs by name."""
+    needed = ("ota", "capacitors", "core", "hold", "droop", "buffer", "buffer_step", "overrange")
+    missing = [name for name in needed if name not in logs]
+    if missing:
+        raise FitError(f"no block log for {', '.join(missing)}")
+    gain_table = ota_gain(logs["ota"])
+    cint, ctest = capacitors(logs["capacitors"])
+    values = {"cint": cint, "ctest": ctest}
+    values.update(core(logs["core"], cint, gain_table))
+    values.update(droop(logs["droop"]))
+    values.update(buffer(logs["buffer"]))
+    values.update(buffer_settling(logs["buffer_step"]))
+    values.update(overrange(logs["overrange"]))
+    return values, gain_table, hold(logs["hold"])
 
 
-def write(path, values, gain_table):
+def pedestal_at(pedestal_table, level):
+    levels, pedestals = zip(*pedestal_table)
+    return float(np.interp(level, levels, pedestals))
+
+
+def write(path, values, gain_table, pedestal_table):
     with open(path, "w") as handle:
         for name, value in values.items():
             if name.endswith("_residual"):
@@ -177,3 +215,5 @@ def write(path, values, gain_table):
             handle.write(f"{name} {value:.9e}\n")
         for level, gain in gain_table:
             handle.write(f"gain_v {level:.6f}\ngain_db {gain:.6f}\n")
+        for level, pedestal in pedestal_table:
+            handle.write(f"pedestal_v {level:.6f}\npedestal {pedestal:.9e}\n")

@@ -70,7 +70,7 @@ Other targets, outside CI:
 
 | Target | Runs |
 |---|---|
-| `make model CORNER=tt` | the model bench at one corner: block runs, fitted parameters, the model against the transistor channel at five currents |
+| `make model CORNER=tt` | the model bench at one corner: block runs, model parameters, the model against the transistor channel at five currents, at twice full scale and in test mode |
 | `make records` | long records on the model at tt, slow and fast: a 161-point linearity sweep on every lane and 300 frames of random lane currents |
 | `make flow` | the sequencer through the stock OpenROAD flow on sky130hd, and `doc/sequencer_layout.png` |
 | `make plots` | the datasheet's curves from the last `signoff run signoff/channel.toml` |
