@@ -1,4 +1,4 @@
-nevctia model agreement: a dark frame, 100 to 400 nA on lanes 0 to 3, lane 0 at twice full scale, then a test-mode frame
+nevctia model agreement: a dark frame, a test-mode frame, 100 to 400 nA on lanes 0 to 3, then lane 0 at twice full scale
 
 .include spice/integrator.spice
 .include spice/channel.spice
@@ -10,15 +10,15 @@ nevctia model agreement: a dark frame, 100 to 400 nA on lanes 0 to 3, lane 0 at 
 .param ilane0=100n ilane1=200n ilane2=300n ilane3=400n iover=800n
 
 * each lane's current steps in the middle of the slot before its own
-* Lane 0 goes to twice full scale in frame 2. Frame 3 is in test mode with lanes 0 and 3
-* dark, and test_start and test_stop fall in the middle of lane 3's slot of frames 2 and 3.
-.param test_on=1 test_start=103.5u test_stop=135.5u
-ipd0 in0 0 pwl(0 0 {t0+frame-4u} 0 {t0+frame-4u+10n} {ilane0} {t0+2*frame-4u} {ilane0}
-+ {t0+2*frame-4u+10n} {iover} {t0+3*frame-4u} {iover} {t0+3*frame-4u+10n} 0)
+* Frame 1 is in test mode with lane 1 at 200 nA and the others dark, and test_start and
+* test_stop fall in the middle of lane 3's slot of frames 0 and 1. Frame 2 holds the five
+* currents, and lane 0 goes to twice full scale in frame 3.
+.param test_on=1 test_start=39.5u test_stop=71.5u
+ipd0 in0 0 pwl(0 0 {t0+2*frame-4u} 0 {t0+2*frame-4u+10n} {ilane0} {t0+3*frame-4u} {ilane0}
++ {t0+3*frame-4u+10n} {iover})
 ipd1 in1 0 pwl(0 0 {t0+frame+4u} 0 {t0+frame+4u+10n} {ilane1})
-ipd2 in2 0 pwl(0 0 {t0+frame+12u} 0 {t0+frame+12u+10n} {ilane2})
-ipd3 in3 0 pwl(0 0 {t0+frame+20u} 0 {t0+frame+20u+10n} {ilane3} {t0+3*frame+20u} {ilane3}
-+ {t0+3*frame+20u+10n} 0)
+ipd2 in2 0 pwl(0 0 {t0+2*frame+12u} 0 {t0+2*frame+12u+10n} {ilane2})
+ipd3 in3 0 pwl(0 0 {t0+2*frame+20u} 0 {t0+2*frame+20u+10n} {ilane3})
 
 .control
 set num_threads=1

@@ -116,9 +116,9 @@ def agreement_frames(params):
     (over,) = need(params, "iover")
     return [
         ([0.0] * 4, False),
+        ([0.0, currents[1], 0.0, 0.0], True),
         (list(currents), False),
         ([over] + list(currents[1:]), False),
-        ([0.0, currents[1], currents[2], 0.0], True),
     ]
 
 

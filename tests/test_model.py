@@ -263,19 +263,19 @@ def test_agreement_rejects_unmatched_readings():
 
 
 DECK = {"t0": 11.5e-6, "frame": 32e-6, "ilane0": 1e-7, "ilane1": 2e-7, "ilane2": 3e-7, "ilane3": 4e-7,
-        "iover": 8e-7, "vtest_v": 1.0, "test_start": 103.5e-6, "test_stop": 135.5e-6}
+        "iover": 8e-7, "vtest_v": 1.0, "test_start": 39.5e-6, "test_stop": 71.5e-6}
 
 
 def test_lane_steps_follow_the_deck():
     steps = bench.lane_steps(dict(DECK))
     assert steps[0] == (0.0, "vtest", 1.0)
-    assert (pytest.approx(63.505e-6), 3, 4e-7) in steps
-    assert (pytest.approx(71.505e-6), 0, 8e-7) in steps
-    assert (pytest.approx(103.505e-6), 0, 0.0) in steps
-    assert (pytest.approx(127.505e-6), 3, 0.0) in steps
-    assert (pytest.approx(103.5005e-6), "test_mode", 1.0) in steps
-    assert (pytest.approx(135.5005e-6), "test_mode", 0.0) in steps
-    assert not any(name in (1, 2) and when > 70e-6 for when, name, _ in steps)
+    assert (pytest.approx(47.505e-6), 1, 2e-7) in steps
+    assert (pytest.approx(71.505e-6), 0, 1e-7) in steps
+    assert (pytest.approx(95.505e-6), 3, 4e-7) in steps
+    assert (pytest.approx(103.505e-6), 0, 8e-7) in steps
+    assert (pytest.approx(39.5005e-6), "test_mode", 1.0) in steps
+    assert (pytest.approx(71.5005e-6), "test_mode", 0.0) in steps
+    assert len(steps) == 8
     assert [when for when, _, _ in steps] == sorted(when for when, _, _ in steps)
 
 
@@ -289,11 +289,11 @@ def test_lane_steps_need_the_deck_parameters(name):
 
 def test_plan_checks_the_test_flags():
     plan = bench.agreement_frames(DECK)
-    assert [test for _, test in plan] == [False, False, False, True]
-    assert plan[2][0] == [8e-7, 2e-7, 3e-7, 4e-7] and plan[3][0] == [0.0, 2e-7, 3e-7, 0.0]
+    assert [test for _, test in plan] == [False, True, False, False]
+    assert plan[1][0] == [0.0, 2e-7, 0.0, 0.0] and plan[3][0] == [8e-7, 2e-7, 3e-7, 4e-7]
     groups = [readings([0.4] * 4, test=test) for _, test in plan]
     bench.check_plan(plan, groups, "model")
-    groups[3] = readings([0.5] * 4)
+    groups[1] = readings([0.5] * 4)
     with pytest.raises(MeasurementError):
         bench.check_plan(plan, groups, "model")
 
@@ -304,8 +304,8 @@ def test_point_lines_name_lane_current_test_and_both_values():
     channel = [readings([0.4, 0.6, 0.8, 1.002], test=test) for _, test in plan]
     lines = bench.point_lines(plan, model, channel)
     assert len(lines) == 16
-    assert lines[7] == "# frame 1 lane 3 400 nA: model 1.00000 V, transistors 1.00200 V, difference -2.000 mV"
-    assert lines[12].startswith("# frame 3 lane 0 0 nA, test: model 0.40000 V")
+    assert lines[11] == "# frame 2 lane 3 400 nA: model 1.00000 V, transistors 1.00200 V, difference -2.000 mV"
+    assert lines[5].startswith("# frame 1 lane 1 200 nA, test: model 0.60000 V")
 
 
 def test_dynamic_range():
