@@ -889,6 +889,8 @@ TOP_EDGE = 154.5
 HOLD_RISERS = {"in": 83.2, "vss": 84.7, "bus": 86.2, "vdd": 87.7}
 SELECT_RISERS = {f"{kind}{lane}": 89.2 + 1.5 * (2 * lane + (kind == "rd")) for lane in range(4) for kind in ("sh", "rd")}
 BUFFER_RISERS = {"out": 89.2, "ibias": 90.7}
+TEST_RISERS = {"vtest": 92.2, "tstep": 93.7}
+BUFFER_END = 82.0
 POWER_TOP = {"vdd": 150.5, "vss": 152.3}
 POWER_BOTTOM = {"vdd": -4.0, "vss": -5.8}
 
@@ -951,12 +953,15 @@ def draw_channel(cells):
     injector_x, injector_y = snap(51.0 - injector_box.right), snap(ROW_TOP - injector_box.top)
     place(channel, cells["test_injector"], injector_x, injector_y)
     injector = placed_ports(cells["test_injector"], injector_x, injector_y)
+    row_bottom = min(bias_y + bias_box.bottom, injector_y + injector_box.bottom)
+    ib_buf_y = snap(row_bottom - 1.5)
+
+    # the buffer under the row, its ports facing the risers beside the holds
     buffer_box = cells["buffer_amp"].dbbox()
-    buffer_x, buffer_y = snap(HOLD_X - buffer_box.left + 0.5), snap(ROW_TOP - buffer_box.top)
+    buffer_x, buffer_y = snap(BUFFER_END - buffer_box.right), snap(row_bottom - 3.0 - buffer_box.top)
     place(channel, cells["buffer_amp"], buffer_x, buffer_y)
     buffer = placed_ports(cells["buffer_amp"], buffer_x, buffer_y)
-    bottom = min(bias_y + bias_box.bottom, injector_y + injector_box.bottom, buffer_y + buffer_box.bottom) - 3.0
-    ib_buf_y = bottom + 1.5
+    bottom = snap(buffer_y + buffer_box.bottom - 2.0)
 
     # integrator output: a tab on the array's right column, a riser past the holds' in ports
     tab_y = 2 * PITCH + PLATE / 2
@@ -986,7 +991,7 @@ def draw_channel(cells):
     riser(channel, "out", BUFFER_RISERS["out"], bottom + 0.4, max(buffer["out"][2], buffer["inn"][2]))
     pin(channel, "out", "met3", BUFFER_RISERS["out"], bottom + 0.5)
 
-    # bias currents: the OTA's through the core's ibias riser, the buffer's along the bottom
+    # bias currents: the OTA's through the core's ibias riser, the buffer's under the row
     ota_riser = RISERS["ibias"]
     ib_ota_x, ib_buf_x = -17.4, -18.6
     stub(channel, "ib_ota", bias["ib_ota"], ib_ota_x)
@@ -1007,8 +1012,7 @@ def draw_channel(cells):
     wire(channel, "tbot", "met3", tbot_x - 0.3, -2.6, tbot_riser + 0.4, -2.0)
     stub(channel, "tbot", injector["tbot"], tbot_riser)
     riser(channel, "tbot", tbot_riser, injector["tbot"][2], -2.3)
-    for net, offset in (("vtest", 4.6), ("tstep", 6.2)):
-        x = snap(injector[net][1] + offset)
+    for net, x in TEST_RISERS.items():
         stub(channel, net, injector[net], x)
         riser(channel, net, x, bottom + 0.4, injector[net][2])
         pin(channel, net, "met3", x, bottom + 0.5)
