@@ -82,12 +82,19 @@ test: deps
 logic:
 	$(PYTHON) tb/logic.py
 
+# every configuration at once, each printed whole when all have ended
 signoff: rtl layout
-	@for config in $(CONFIGS); do \
-		echo "== signoff run $$config"; \
-		signoff run $$config || exit 1; \
-	done
-	@echo "== signoff/pending"; cat signoff/pending
+	@mkdir -p build/logs
+	@pids=""; \
+	for config in $(CONFIGS); do \
+		signoff run $$config > build/logs/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(CONFIGS); do \
+		echo "== signoff run $$config"; cat build/logs/$$(basename $$config .toml).log; \
+	done; \
+	echo "== signoff/pending"; cat signoff/pending; \
+	exit $$status
 
 check: test logic signoff
 
