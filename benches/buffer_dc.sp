@@ -1,5 +1,8 @@
 buffer offset over the input range
 
+* the buffer around buffer_amp, for configurations that list the amplifier as the cell
+.include $ROOT/spice/buffer.spice
+
 vsup vdd 0 {vdd}
 vbuffer_supply vdd vdd_buffer 0
 
@@ -9,20 +12,38 @@ rsource source inp 1k
 xbuf vdd_buffer 0 inp out ib_buf buffer
 cadc out 0 2p
 
+* copy of the nmos tail diode xnd, so that v(nd) can be read as the switch current
+irep 0 rep 0
+xrep rep rep 0 0 sky130_fd_pr__nfet_01v8_lvt w=5 l=4 ad=1.45 as=1.45 pd=10.58 ps=10.58
+
 .control
 set num_threads=1
 dc vin 0.3 1.45 2m
 
-* offset and the pair currents, sensed inside the buffer
+set sweep = $curplot
 let offset = (v(out)-v(inp))*1000
 let offset_mag = abs(offset)
-let pmos_tail = i(v.xbuf.xamp.vpair)
-let nmos_tail = i(v.xbuf.xamp.vswitch)
 let idd = i(vbuffer_supply)*1e6
+
+* switch current from the tail diode's voltage
+* The switch carries the whole tail at the top of the sweep. The copy of xnd gives the
+* current at that diode voltage and the diode voltage at half of it, where the pmos pair
+* and the switch carry equal currents. Only a net name is read, so the extracted cell works
+* too. In a mismatch run the copy draws its own mismatch, which moves the hand-over by a few mV.
+let diode = v(xbuf.xamp.nd)
+let diode_full = vecmax(diode)
+dc irep 0.01u 40u 0.01u
+set replica = $curplot
+let level = {$sweep}.diode_full
+meas dc switch_full when v(rep)=$&level
+let switch_half = switch_full/2
+meas dc diode_half find v(rep) at=$&switch_half
+setplot $sweep
 
 * hand-over where the two tails carry equal current, and the step taken
 * 0.25 V either side, where the other pair carries at most a few percent of the tail
-meas dc handover when pmos_tail=nmos_tail
+let level = {$replica}.diode_half
+meas dc handover when diode=$&level
 let below = handover-0.25
 let above = handover+0.25
 meas dc offset_below find offset at=$&below

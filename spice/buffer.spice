@@ -45,10 +45,8 @@ xpcp vcp vcp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58
 * the pair and the switch share one n-well tied to the tail node, which removes body effect at low input
 * 15 uA, for a first-stage gm that matches the large Miller capacitor
 xptail tail ibf vdd vdd sky130_fd_pr__pfet_01v8_lvt w=72 l=4 ad=20.88 as=20.88 pd=144.6 ps=144.6
-vpair tail psrc 0
 * wide, so that it takes the whole tail with little Vsg once the input passes the hand-over
-xmsw swd vswf tail tail sky130_fd_pr__pfet_01v8_lvt w=100 l=4 ad=29 as=29 pd=200.6 ps=200.6
-vswitch swd nd 0
+xmsw nd vswf tail tail sky130_fd_pr__pfet_01v8_lvt w=100 l=4 ad=29 as=29 pd=200.6 ps=200.6
 * The nmos tail mirror is narrow and long for a low gm. Its noise is common to the nmos
 * pair, but the floating hold follows the pair's source through the input gates.
 xnd nd nd vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=4 ad=1.45 as=1.45 pd=10.58 ps=10.58
@@ -61,8 +59,8 @@ xnbleed2 bleed vcn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.121
 
 * input pairs
 * 600 and 320 um2 hold the hand-over step below 1 mV sigma
-xmp1 foldl inn psrc tail sky130_fd_pr__pfet_01v8_lvt w=150 l=4 ad=43.5 as=43.5 pd=300.6 ps=300.6
-xmp2 foldr inp psrc tail sky130_fd_pr__pfet_01v8_lvt w=150 l=4 ad=43.5 as=43.5 pd=300.6 ps=300.6
+xmp1 foldl inn tail tail sky130_fd_pr__pfet_01v8_lvt w=150 l=4 ad=43.5 as=43.5 pd=300.6 ps=300.6
+xmp2 foldr inp tail tail sky130_fd_pr__pfet_01v8_lvt w=150 l=4 ad=43.5 as=43.5 pd=300.6 ps=300.6
 xmn1 topl inn nsrc vss sky130_fd_pr__nfet_01v8_lvt w=40 l=8 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xmn2 topr inp nsrc vss sky130_fd_pr__nfet_01v8_lvt w=40 l=8 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
