@@ -57,14 +57,16 @@ def fail(message):
     sys.exit(f"layout: {message}")
 
 
-def cell_devices(cell, order, dummies=None):
+def cell_devices(cell, order, dummies=None, parts=None, source=None):
     """Devices of one cell from its subcircuit in spice/, in placement order.
 
     dummies maps a layout-only dummy to the device it copies, one finger of it with
-    every terminal on that device's bulk.
+    every terminal on that device's bulk. parts maps a device to the number of equal
+    parts it is drawn as, placed as NAME_a, NAME_b and so on. source names the file
+    in spice/ when it is not the cell's own.
     """
     try:
-        devices = netlist.read_cell(os.path.join(SPICE, cell + ".spice"), cell)
+        devices = netlist.read_cell(os.path.join(SPICE, (source or cell) + ".spice"), cell)
         extra = {}
         for name, original in (dummies or {}).items():
             if original not in devices:
@@ -72,6 +74,13 @@ def cell_devices(cell, order, dummies=None):
             device = devices[original]
             width = device.w / fingers(device.w)
             extra[name] = device._replace(name=name, w=width, nets=(device.nets[-1],) * len(device.nets))
+        for name, count in (parts or {}).items():
+            if name not in devices:
+                raise netlist.NetlistError(f"{cell}: {name} is drawn in parts but is not in the netlist")
+            device = devices.pop(name)
+            for k in range(count):
+                part = f"{name}_{chr(ord('a') + k)}"
+                devices[part] = device._replace(name=part, w=device.w / count)
         return netlist.placed(devices, order, cell, extra)
     except netlist.NetlistError as error:
         fail(error)
@@ -216,6 +225,7 @@ TRACK_PITCH = 0.6
 TAP = 0.41
 TAP_GAP = 0.5
 GROUP_GAP = 1.5
+WELL_GAP = 2.0
 STACK_PITCH = 0.8
 STACK_END = 0.4
 MAX_FINGER = 20.0
@@ -248,6 +258,7 @@ def strap(cell, x, y_from, y_track, reach_x=None):
 
 
 TRACK_ENDS = {}
+TRACK_SPANS = {}
 
 
 def fingers(w):
@@ -262,13 +273,15 @@ def kind_of(model):
     return "n" if model.startswith("nfet") else "p"
 
 
-def draw_mos_cell(name, devices, tracks, port_names, sides=None):
+def draw_mos_cell(name, devices, tracks, port_names, sides=None, wells=(), slots=None):
     """One row of devices between tap columns, every terminal strapped up to a met2 track.
 
     Without sides every track crosses the cell and is labelled at the left end. With sides
     (port name to "left" or "right") a port's track runs from its straps to that end of the
     cell, where it is labelled, and any other track only spans its own straps. Resistors
-    among the devices are drawn as a bank left of the row.
+    among the devices are drawn as a bank left of the row, with their straps at slots along
+    the heads. A PMOS device may have its bulk on one of wells instead of vdd, and then
+    stands with its neighbours of the same bulk in an n-well of their own.
     """
     cell = layout.create_cell(name)
     reach_x = {}
@@ -296,12 +309,12 @@ def draw_mos_cell(name, devices, tracks, port_names, sides=None):
     top = max(heights) + 0.62
     track_y = {net: round(top + 1.0 + k * TRACK_PITCH, 3) for k, net in enumerate(tracks)}
 
-    def tap_column(x, height, kind):
+    def tap_column(x, height, kind, bulk):
         box(cell, "tap", x, STRIP[0], x + TAP, height)
         box(cell, "psdm" if kind == "n" else "nsdm", x - 0.25, STRIP[0] - 0.125, x + TAP + 0.25, height + 0.125)
         bottom = contact_column(cell, x + TAP / 2, 0, height)
         box(cell, "li", x + TAP / 2 - 0.165, STRIP[0] + 0.04, x + TAP / 2 + 0.165, bottom + 0.1)
-        strap(cell, x + TAP / 2, bottom, track_y["vss" if kind == "n" else "vdd"], reach_x)
+        strap(cell, x + TAP / 2, bottom, track_y[bulk], reach_x)
 
     def implants(model, x1, x2, height):
         box(cell, "nsdm" if kind_of(model) == "n" else "psdm", x1 - 0.25, -0.125, x2 + 0.25, height + 0.125)
@@ -366,32 +379,40 @@ def draw_mos_cell(name, devices, tracks, port_names, sides=None):
             strap(cell, centre, y - 0.06, track_y[net], reach_x)
         return last + w + 0.9
 
+    def group_of(run):
+        kind = kind_of(run[0][1])
+        allowed = ("vss",) if kind == "n" else ("vdd",) + tuple(wells)
+        bulks = {device.nets[3] for device in run}
+        if len(bulks) != 1 or not bulks <= set(allowed):
+            fail(f"{name}: {', '.join(device.name for device in run)} on bulk {', '.join(sorted(bulks))}, "
+                 f"not one of {', '.join(allowed)}")
+        return kind, bulks.pop()
+
     x = 0.0
     groups = []
     neighbour = 0
     for index, run in enumerate(runs):
-        kind = kind_of(run[0][1])
-        for device in run:
-            assert device[4][3] == ("vss" if kind == "n" else "vdd"), device
-        if not groups or groups[-1][0] != kind:
+        kind, bulk = group_of(run)
+        if not groups or groups[-1][:2] != [kind, bulk]:
             if groups:
-                x += GROUP_GAP
-            groups.append([kind, x, x, 0])
+                # two n-wells must stand 1.27 um apart
+                x += WELL_GAP if kind == groups[-1][0] == "p" else GROUP_GAP
+            groups.append([kind, bulk, x, x, 0])
             neighbour = 0
         height = heights[index]
-        tap_column(x, max(height, 0.5, neighbour), kind)
+        tap_column(x, max(height, 0.5, neighbour), kind, bulk)
         x += TAP + TAP_GAP
         x = (draw_stack(x, run) if len(run) > 1 else draw_device(x, run[0])) + TAP_GAP
         following = runs[index + 1] if index + 1 < len(runs) else None
-        if following is None or kind_of(following[0][1]) != kind:
-            tap_column(x, max(height, 0.5), kind)
+        if following is None or group_of(following) != (kind, bulk):
+            tap_column(x, max(height, 0.5), kind, bulk)
             x += TAP
         neighbour = height
-        groups[-1][2] = x
-        groups[-1][3] = max(groups[-1][3], height)
+        groups[-1][3] = x
+        groups[-1][4] = max(groups[-1][4], height)
 
     # tap strip under each group, so that no diffusion lies far from a tap
-    for kind, x1, x2, height in groups:
+    for kind, _, x1, x2, height in groups:
         box(cell, "tap", x1, STRIP[0], x2, STRIP[1])
         box(cell, "psdm" if kind == "n" else "nsdm", x1 - 0.25, STRIP[0] - 0.125, x2 + 0.25, STRIP[1] + 0.125)
         box(cell, "li", x1, STRIP[0] + 0.04, x2, STRIP[1] - 0.04)
@@ -403,9 +424,10 @@ def draw_mos_cell(name, devices, tracks, port_names, sides=None):
             box(cell, "nwell", x1 - 0.3, STRIP[0] - 0.3, x2 + 0.3, height + 0.3)
 
     if strips:
-        draw_bank(cell, strips, track_y, reach_x)
+        draw_bank(cell, strips, track_y, reach_x, slots or STRAP_SLOTS)
 
     # tracks, ports labelled at one end
+    spans = {}
     for net, y in track_y.items():
         if y not in reach_x:
             fail(f"{name}: nothing on the {net} track")
@@ -416,9 +438,11 @@ def draw_mos_cell(name, devices, tracks, port_names, sides=None):
             start = -1.0 if side == "left" else reach_x[y][0] - 0.3
             end = x + 1.0 if side == "right" else reach_x[y][1] + 0.3
         box(cell, "met2", start, y - 0.15, end, y + 0.15)
+        spans[net] = (start, end)
         if net in port_names:
             label(cell, "met2", net, end - 0.2 if side == "right" else -0.8, y)
     TRACK_ENDS[name] = (track_y, x + 1.0)
+    TRACK_SPANS[name] = spans
     return cell
 
 
@@ -431,6 +455,7 @@ RING_GAP = 0.7
 BANK_RIGHT = -0.5
 # strap positions along a head, from the body
 STRAP_SLOTS = (0.5, 1.1, 1.7)
+STRAP_PITCH = 0.4
 
 
 def tap_ring(cell, x1, y1, x2, y2):
@@ -448,95 +473,115 @@ def tap_ring(cell, x1, y1, x2, y2):
             box(cell, "licon", x + 0.12, y, x + 0.29, y + 0.17)
 
 
-def draw_bank(cell, strips, track_y, reach_x):
+def draw_bank(cell, strips, track_y, reach_x, slots):
     """High-resistance poly strips stacked left of the row, joined end to end on li.
 
     Each strip is the kit's res_high_po: a body of the netlist's w and l under the poly
-    resistor marker, and at each end a 2.08 um head with a 0.19 by 2.0 um licon slot.
+    resistor marker, and at each end a 2.08 um head with 0.19 by 2.0 um licon slots at a
+    0.71 um pitch across it. The bodies end together on the right.
     """
     bulk = strips[0].nets[-1]
-    if len({(strip.type, strip.w, strip.l) for strip in strips}) != 1 or not strips[0].type.startswith("res_high_po"):
-        fail(f"{cell.name}: the bank is drawn for res_high_po strips of one size")
+    if not all(strip.type.startswith("res_high_po") for strip in strips):
+        fail(f"{cell.name}: the bank is drawn for res_high_po strips")
     if any(strip.nets[-1] != bulk for strip in strips):
         fail(f"{cell.name}: the bank's strips are not all on one body net")
-    width, length = strips[0].w, strips[0].l
-    pitch = width + RES_SPACE
 
-    # left and right nets of each strip, joins alternating between the two ends
+    # left and right nets of each strip, a run of strips that share nets joined at alternate ends
     ends = [tuple(strip.nets[:2]) for strip in strips]
-    chain = [k for k, strip in enumerate(strips) if set(strip.nets[:2]) != {bulk}]
-    for position, k in enumerate(chain):
-        first, second = ends[k]
-        if position == 0:
-            following = strips[chain[1]].nets[:2] if len(chain) > 1 else ()
-            ends[k] = (second, first) if second in following else (first, second)
+    chains = []
+    for k, strip in enumerate(strips):
+        if set(strip.nets[:2]) == {bulk}:
             continue
-        join = (position - 1) % 2
-        shared = ends[chain[position - 1]][join]
-        if shared not in (first, second):
-            fail(f"{cell.name}: {strips[chain[position - 1]].name} and {strips[k].name} share no net")
-        other = second if shared == first else first
-        ends[k] = (shared, other) if join == 0 else (other, shared)
+        if chains and chains[-1][-1] == k - 1 and set(strips[k - 1].nets[:2]) & set(strip.nets[:2]) - {bulk}:
+            chains[-1].append(k)
+        else:
+            chains.append([k])
+    for chain in chains:
+        for position, k in enumerate(chain):
+            first, second = ends[k]
+            if position == 0:
+                following = strips[chain[1]].nets[:2] if len(chain) > 1 else ()
+                ends[k] = (second, first) if second in following else (first, second)
+                continue
+            join = (position - 1) % 2
+            shared = ends[chain[position - 1]][join]
+            if shared not in (first, second):
+                fail(f"{cell.name}: {strips[chain[position - 1]].name} and {strips[k].name} "
+                     f"do not share the net at their {('left', 'right')[join]} ends")
+            other = second if shared == first else first
+            ends[k] = (shared, other) if join == 0 else (other, shared)
 
     body_right = BANK_RIGHT - TAP - RING_GAP - RES_HEAD
-    body_left = body_right - length
-    head_x = {0: (body_left - RES_HEAD, body_left + 0.08), 1: (body_right - 0.08, body_right + RES_HEAD)}
+    heads = [{0: (body_right - strip.l - RES_HEAD, body_right - strip.l + 0.08),
+              1: (body_right - 0.08, body_right + RES_HEAD)} for strip in strips]
+    left = min(head[0][0] for head in heads)
     y0 = STRIP[1] + RING_GAP
-    strip_y = [round(y0 + k * pitch, 3) for k in range(len(strips))]
-    top = strip_y[-1] + width
+    strip_y = []
+    for strip in strips:
+        strip_y.append(round(y0 + sum(other.w + RES_SPACE for other in strips[:len(strip_y)]), 3))
+    top = strip_y[-1] + strips[-1].w
 
     # strips
-    for y in strip_y:
-        box(cell, "poly", head_x[0][0], y, head_x[1][1], y + width)
-        box(cell, "polyres", body_left, y, body_right, y + width)
-        for side, (x1, x2) in head_x.items():
+    for strip, y, head in zip(strips, strip_y, heads):
+        body_left = head[0][1] - 0.08
+        box(cell, "poly", head[0][0], y, head[1][1], y + strip.w)
+        box(cell, "polyres", body_left, y, body_right, y + strip.w)
+        for side, (x1, x2) in head.items():
             slot_x = body_left - RES_CONTACT if side == 0 else body_right
-            cuts_y = contact_rows(y - 0.02, y + width + 0.02, 0.19, 0.71)
-            for cut_y in cuts_y:
+            for cut_y in contact_rows(y - 0.02, y + strip.w + 0.02, 0.19, 0.71):
                 box(cell, "licon", slot_x, cut_y, slot_x + RES_CONTACT, cut_y + 0.19)
-            box(cell, "li", x1, y, x2, y + width)
-    box(cell, "rpm", head_x[0][0] - 0.2, y0 - 0.2, head_x[1][1] + 0.2, top + 0.2)
-    box(cell, "psdm", head_x[0][0] - 0.11, y0 - 0.11, head_x[1][1] + 0.11, top + 0.11)
-    box(cell, "npc", head_x[0][0] - 0.095, y0 - 0.095, head_x[1][1] + 0.095, top + 0.095)
-    ring = (head_x[0][0] - RING_GAP - TAP, STRIP[0], BANK_RIGHT, top + RING_GAP + TAP)
+            box(cell, "li", x1, y, x2, y + strip.w)
+    box(cell, "rpm", left - 0.2, y0 - 0.2, heads[0][1][1] + 0.2, top + 0.2)
+    box(cell, "psdm", left - 0.11, y0 - 0.11, heads[0][1][1] + 0.11, top + 0.11)
+    box(cell, "npc", left - 0.095, y0 - 0.095, heads[0][1][1] + 0.095, top + 0.095)
+    ring = (left - RING_GAP - TAP, STRIP[0], BANK_RIGHT, top + RING_GAP + TAP)
     tap_ring(cell, *ring)
     box(cell, "tap", BANK_RIGHT - TAP, STRIP[0], 0.2, STRIP[1])
     box(cell, "psdm", BANK_RIGHT - TAP, STRIP[0] - 0.125, 0.0, ring[3] + 0.125)
     box(cell, "li", BANK_RIGHT - TAP, STRIP[0] + 0.04, 0.2, STRIP[1] - 0.04)
 
+    def column(side, first, last):
+        # heads joined on li must stand one above the other
+        if len({heads[k][side] for k in range(first, last + 1)}) != 1:
+            fail(f"{cell.name}: {strips[first].name} to {strips[last].name} are joined on li but their heads differ")
+        return heads[first][side]
+
     # ends: body runs at the bottom and top go to the ring, equal neighbours are joined, the rest strap up
     straps = []
-    for side, (x1, x2) in head_x.items():
+    for side in (0, 1):
         nets = [pair[side] for pair in ends]
         low = next((k for k, net in enumerate(nets) if net != bulk), len(nets))
         high = next((k for k, net in enumerate(reversed(nets)) if net != bulk), len(nets))
         if low:
-            box(cell, "li", x1, STRIP[0] + 0.04, x2, strip_y[low - 1] + width)
+            x1, x2 = column(side, 0, low - 1)
+            box(cell, "li", x1, STRIP[0] + 0.04, x2, strip_y[low - 1] + strips[low - 1].w)
         if high:
+            x1, x2 = column(side, len(nets) - high, len(nets) - 1)
             box(cell, "li", x1, strip_y[len(nets) - high], x2, ring[3] - 0.04)
         k = low
         while k < len(nets) - high:
             group = k
             while group + 1 < len(nets) and nets[group + 1] == nets[k]:
                 group += 1
-            box(cell, "li", x1, strip_y[k], x2, strip_y[group] + width)
+            x1, x2 = column(side, k, group)
+            box(cell, "li", x1, strip_y[k], x2, strip_y[group] + strips[group].w)
             if nets[k] in track_y:
-                straps.append((side, strip_y[k] + width / 2, nets[k]))
+                straps.append((side, k, strip_y[k] + strips[k].w / 2, nets[k]))
             elif group == k:
                 fail(f"{cell.name}: bank net {nets[k]} has no neighbour to join and no track")
             k = group + 1
 
     # straps on their own slot along the head, one mcon each
-    used = {}
-    for side, y, net in straps:
+    used = []
+    for side, k, y, net in straps:
         y_track = track_y[net]
         span = (min(y, y_track) - 0.3, max(y, y_track) + 0.3)
-        slot = next((slot for slot in STRAP_SLOTS
-                     if all(span[1] < other[0] or span[0] > other[1] for other in used.get((side, slot), []))), None)
-        if slot is None:
+        places = [heads[k][0][1] - slot if side == 0 else heads[k][1][0] + slot for slot in slots]
+        x = next((x for x in places if all(abs(x - other_x) > STRAP_PITCH - 1e-6 or span[1] < other[0] or span[0] > other[1]
+                                           for other_x, other in used)), None)
+        if x is None:
             fail(f"{cell.name}: no free strap slot for bank net {net}")
-        used.setdefault((side, slot), []).append(span)
-        x = head_x[side][1] - slot if side == 0 else head_x[side][0] + slot
+        used.append((x, span))
         box(cell, "mcon", x - 0.085, y - 0.085, x + 0.085, y + 0.085)
         strap(cell, x, y + (0.145 if y_track < y else -0.145), y_track, reach_x)
 
@@ -606,6 +651,143 @@ OTA_TRACKS = [
     "vdd", "vss", "ibias", "vbn", "vcn", "ncas", "vcp", "pcas", "tail",
     "topa", "topb", "mirror", "foldb", "folda", "out", "inp", "inn",
 ]
+
+
+# buffer amplifier
+
+# the nmos row stands right of the resistor bank, the pmos row is mirrored above it, so the two
+# bundles of tracks meet in the middle and shared nets cross between them on metal 3
+BUFFER_NMOS = [
+    "xcsw", "xnsw", "xncp", "xncn", "xnbleed2", "xnbleed1", "xnd", "xntail",
+    "dummy1", "xmn1_a", "xmn2_a", "xmn2_b", "xmn1_b", "dummy2",
+    "xnc1", "xnb1", "xnb2", "xnc2", "xno",
+    "dummy5", "xrdl", "xrdr", "dummy6", "xrf", "xrsw", "xrcn", "xrz",
+]
+# the sources on ibf side by side, the pair and the switch in the n-well on tail
+BUFFER_PMOS = [
+    "xpin", "xcf", "xpcp", "xpsw", "xpcn", "xptail", "xpt1", "xpt2", "xpo", "xpc1", "xpc2",
+    "xmsw", "dummy3", "xmp1_a", "xmp2_a", "xmp2_b", "xmp1_b", "dummy4",
+]
+BUFFER_AMP = cell_devices("buffer_amp", BUFFER_NMOS + BUFFER_PMOS + ["xcc"], dummies={
+    "dummy1": "xmn1", "dummy2": "xmn2", "dummy3": "xmp1", "dummy4": "xmp2", "dummy5": "xrdl", "dummy6": "xrdr",
+}, parts={"xmn1": 2, "xmn2": 2, "xmp1": 2, "xmp2": 2}, source="buffer")
+BUFFER_NMOS_PORTS = ["vss", "out", "inn", "inp"]
+BUFFER_PMOS_PORTS = ["vdd", "ibias"]
+# inp on the track next to the other bundle in each row, so no strap crosses it
+BUFFER_NMOS_TRACKS = [
+    "vss", "cnsrc", "degl", "degr", "nsrc", "comp", "out", "first", "vcn", "vcp", "vsw", "vswf",
+    "nd", "ibf", "ibias", "mirror", "foldl", "foldr", "topl", "topr", "inn", "inp",
+]
+BUFFER_PMOS_TRACKS = [
+    "vdd", "tail", "ibf", "vcp", "topl", "topr", "mirror", "first", "out", "vcn", "vsw", "nd",
+    "vswf", "ibias", "foldl", "foldr", "inn", "inp",
+]
+# five straps fit along a head at the least metal-1 pitch
+BUFFER_STRAP_SLOTS = (0.3, 0.7, 1.1, 1.5, 1.9)
+BUNDLE_GAP = 1.2
+JUMPER_PITCH = 1.0
+MIM_MARGIN = 0.2
+MIM_GAP = 3.5
+
+
+def draw_buffer_mim(cell, device, x, y):
+    """One MIM capacitor of the netlist's w and l, the capm's lower left corner at (x, y).
+
+    The bottom plate is metal 3, 0.2 um larger than the capm on every side as in the kit's
+    own cell. The top plate takes a column of via3 along the right edge of the capm under a
+    metal-4 strip, which is returned.
+    """
+    box(cell, "capm", x, y, x + device.w, y + device.l)
+    box(cell, "met3", x - MIM_MARGIN, y - MIM_MARGIN, x + device.w + MIM_MARGIN, y + device.l + MIM_MARGIN)
+    right = x + device.w
+    cuts(cell, "via3", right - 0.6, y, right, y + device.l, 0.2, 0.2, 0.2)
+    strip = (right - 0.7, y + 0.1, right - 0.1, y + device.l - 0.1)
+    box(cell, "met4", *strip)
+    return strip
+
+
+def draw_buffer_amp():
+    nmos_devices = [device for device in BUFFER_AMP if device.name in BUFFER_NMOS]
+    pmos_devices = [device for device in BUFFER_AMP if device.name in BUFFER_PMOS]
+    (capacitor,) = [device for device in BUFFER_AMP if device.type.startswith("cap_mim")]
+    nmos = draw_mos_cell("buffer_amp_nmos", nmos_devices, BUFFER_NMOS_TRACKS, BUFFER_NMOS_PORTS,
+                         {net: "right" for net in BUFFER_NMOS_PORTS}, slots=BUFFER_STRAP_SLOTS)
+    pmos = draw_mos_cell("buffer_amp_pmos", pmos_devices, BUFFER_PMOS_TRACKS, BUFFER_PMOS_PORTS,
+                         {net: "right" for net in BUFFER_PMOS_PORTS}, wells=("tail",))
+    nmos_tracks, _ = TRACK_ENDS["buffer_amp_nmos"]
+    pmos_tracks, _ = TRACK_ENDS["buffer_amp_pmos"]
+
+    # pmos row mirrored above the nmos row, its left end over the bank's ring
+    cell = layout.create_cell("buffer_amp")
+    pmos_x = snap(nmos.dbbox().left - pmos.dbbox().left)
+    pmos_y = snap(max(nmos_tracks.values()) + BUNDLE_GAP + max(pmos_tracks.values()))
+    cell.insert(db.CellInstArray(nmos.cell_index(), db.Trans()))
+    cell.insert(db.CellInstArray(pmos.cell_index(), db.Trans(db.Trans.M0, nm(pmos_x), nm(pmos_y))))
+    rows = {
+        "nmos": ({net: y for net, y in nmos_tracks.items()},
+                 dict(TRACK_SPANS["buffer_amp_nmos"])),
+        "pmos": ({net: round(pmos_y - y, 3) for net, y in pmos_tracks.items()},
+                 {net: (pmos_x + a, pmos_x + b) for net, (a, b) in TRACK_SPANS["buffer_amp_pmos"].items()}),
+    }
+
+    def reach(row, net, x):
+        # lengthen a track on its own height to cover x
+        y = rows[row][0][net]
+        start, end = rows[row][1][net]
+        if x - 0.4 < start or x + 0.4 > end:
+            box(cell, "met2", min(start, x - 0.4), y - 0.15, max(end, x + 0.4), y + 0.15)
+            rows[row][1][net] = (min(start, x - 0.4), max(end, x + 0.4))
+
+    # shared nets cross between the bundles on metal 3, where both tracks are or nearly are
+    used = []
+    left, right = nmos.dbbox().left, max(nmos.dbbox().right, pmos_x + pmos.dbbox().right)
+    for net in BUFFER_NMOS_TRACKS:
+        if net not in pmos_tracks:
+            continue
+        spans = [rows[row][1][net] for row in rows]
+
+        def cost(x):
+            return sum(max(0.0, start + 0.5 - x) + max(0.0, x - end + 0.5) for start, end in spans)
+
+        places = [snap(left + 0.5 * k) for k in range(int((right - left) / 0.5))]
+        places = [x for x in places if all(abs(x - other) >= JUMPER_PITCH for other in used)]
+        if not places:
+            fail(f"buffer_amp: no room for the riser of {net}")
+        middle = (max(start for start, _ in spans) + min(end for _, end in spans)) / 2
+        x = min(places, key=lambda x: (round(cost(x), 3), abs(x - middle)))
+        used.append(x)
+        for row in rows:
+            reach(row, net, x)
+            y = rows[row][0][net]
+            box(cell, "via2", x - 0.1, y - 0.1, x + 0.1, y + 0.1)
+        box(cell, "met3", x - 0.2, rows["nmos"][0][net] - 0.3, x + 0.2, rows["pmos"][0][net] + 0.3)
+
+    # ports leave at the right end
+    owners = {"nmos": BUFFER_NMOS_PORTS, "pmos": BUFFER_PMOS_PORTS}
+    for row, ports in owners.items():
+        for net in ports:
+            reach(row, net, right + 0.6)
+
+    # miller capacitor left of the bank, its plates joined to the comp and out tracks
+    plate_right = left - MIM_GAP
+    bottom = min(nmos.dbbox().bottom, pmos_y - pmos.dbbox().top)
+    x, y = plate_right - MIM_MARGIN - capacitor.w, bottom + MIM_MARGIN
+    strip = draw_buffer_mim(cell, capacitor, x, y)
+    top_net, bottom_net = capacitor.nets
+    out_x, comp_x = snap(x + capacitor.w + 0.8), snap(x + capacitor.w + 2.2)
+    out_y, comp_y = rows["nmos"][0][bottom_net], rows["nmos"][0][top_net]
+    if not (strip[1] + 0.4 < comp_y < strip[3] - 0.4 and y < out_y < y + capacitor.l):
+        fail("buffer_amp: the capacitor's plates do not reach the comp and out tracks")
+    reach("nmos", top_net, comp_x)
+    via_stack(cell, comp_x, comp_y, "met4")
+    box(cell, "met4", strip[0], comp_y - 0.4, comp_x + 0.4, comp_y + 0.4)
+    reach("nmos", bottom_net, out_x)
+    box(cell, "via2", out_x - 0.1, out_y - 0.1, out_x + 0.1, out_y + 0.1)
+    box(cell, "met3", plate_right - 0.1, out_y - 0.4, out_x + 0.4, out_y + 0.4)
+
+    cell.flatten(-1, True)
+    TRACK_ENDS["buffer_amp"] = ({net: rows[row][0][net] for row, ports in owners.items() for net in ports}, right + 1.0)
+    return cell
 
 
 # core
@@ -751,7 +933,7 @@ def main():
         draw_mos_cell("ota", OTA, OTA_TRACKS, OTA_PORTS),
     ]
     core = draw_core({cell.name: cell for cell in cells})
-    for cell in cells + [core]:
+    for cell in cells + [core, draw_buffer_amp()]:
         write(cell, folder)
         box_um = cell.dbbox()
         print(f"{cell.name}: {box_um.width():.2f} x {box_um.height():.2f} um")

@@ -88,7 +88,7 @@ The project needs ngspice 45 with XSPICE d_cosim, Icarus Verilog, OpenROAD-flow-
 | Folder | Contents |
 |---|---|
 | `spice/` | one subcircuit a block, and the whole channel |
-| `layout/` | the script that draws the integrator core, and its plot |
+| `layout/` | the script that draws the integrator core and the buffer amplifier, and the core's plot |
 | `rtl/` | the sequencer |
 | `model/` | the real-number model, its testbench under the sequencer, the parameter fit, the model bench and the long records |
 | `flow/` | the sequencer's OpenROAD flow script, constraints and layout plot |
