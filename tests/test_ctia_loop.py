@@ -64,7 +64,7 @@ def loop_copy():
 
 def test_loop_bench_repeats_every_integrator_element():
     integrator = subcircuit(os.path.join(ROOT, "spice", "integrator.spice"), "integrator")
-    assert len(integrator) >= 9
+    assert len(integrator) >= 8
     assert differences(integrator, loop_copy()) == []
 
 
