@@ -24,10 +24,11 @@ xlane0 vdd 0 in0 sum vpark sel_gate run lane_switch
 xlane1 vdd 0 in1 sum vpark 0 run lane_switch
 xlane2 vdd 0 in2 sum vpark 0 run lane_switch
 xlane3 vdd 0 in3 sum vpark 0 run lane_switch
+* core routes of sum and out, from the extracted core less its leaves
 csum_wire sum 0 18f
-cout_wire out 0 6f
+cout_wire out 0 9f
 xinjector vdd 0 vtest tbot 0 test_injector
-cwire_tbot tbot 0 10f
+cwire_tbot tbot 0 2f
 
 * sequencer lines
 rret ret ret_gate 2k
@@ -47,16 +48,17 @@ cpd3 in3 0 1p
 * Hold 0 belongs to the lane being integrated and hold 3 to the lane read out
 * meanwhile. The bus is kept near mid-range through 1 GOhm so that it has an
 * operating point while no read switch joins it to the integrator output.
-cwire_out_int out 0 40f
+* top-level wiring of the drawn channel, from its extraction less the blocks' own
+cwire_out_int out 0 23f
 xhold0 vdd 0 out bus sh_gate rd_own_gate sample_hold
 xhold1 vdd 0 out bus 0 0 sample_hold
 xhold2 vdd 0 out bus 0 0 sample_hold
 xhold3 vdd 0 out bus 0 rd_last_gate sample_hold
-cwire_bus bus 0 40f
+cwire_bus bus 0 39f
 vbus_level bus_level 0 0.8
 rbus_level bus_level bus 1g
 xbuffer vdd 0 bus adc ib_buf buffer
-cwire_out adc 0 30f
+cwire_out adc 0 5f
 cadc adc 0 2p
 
 * loop break

@@ -25,10 +25,10 @@ xhold_low vdd 0 in_low bus_low sh_low rd_low sample_hold
 xother_low1 vdd 0 other_low bus_low track_low 0 sample_hold
 xother_low2 vdd 0 other_low bus_low track_low 0 sample_hold
 xother_low3 vdd 0 other_low bus_low track_low 0 sample_hold
-cbus_low bus_low 0 40f
+cbus_low bus_low 0 39f
 xbias_low vdd 0 vdd ib_low bias
 xbuf_low vdd 0 bus_low out_low ib_low buffer
-cadc_low out_low 0 2.03p
+cadc_low out_low 0 2.005p
 
 * held 1.2 V, other lanes at 0.4 V
 vin_high in_high_src 0 pwl(0 1.2 12.2u 1.2 12.3u 0.4)
@@ -39,10 +39,10 @@ xhold_high vdd 0 in_high bus_high sh_high rd_high sample_hold
 xother_high1 vdd 0 other_high bus_high track_high 0 sample_hold
 xother_high2 vdd 0 other_high bus_high track_high 0 sample_hold
 xother_high3 vdd 0 other_high bus_high track_high 0 sample_hold
-cbus_high bus_high 0 40f
+cbus_high bus_high 0 39f
 xbias_high vdd 0 vdd ib_high bias
 xbuf_high vdd 0 bus_high out_high ib_high buffer
-cadc_high out_high 0 2.03p
+cadc_high out_high 0 2.005p
 
 .control
 set num_threads=1

@@ -6,11 +6,11 @@ nevctia buffer step response on the ADC load, for the model's buffer time consta
 vsupply vdd 0 pwl(0 0 1u {vdd})
 vin source 0 pwl(0 0.4 5u 0.4 5.001u 1.2 10u 1.2 10.001u 0.4)
 rsource source inp 1k
-cwire_bus inp 0 40f
+cwire_bus inp 0 39f
 
 xbias vdd 0 vdd ib_buf bias
 xbuffer vdd 0 inp out ib_buf buffer
-cwire_out out 0 30f
+cwire_out out 0 5f
 cadc out 0 2p
 
 .control

@@ -27,8 +27,8 @@ rsel0 sel0_src sel0 2k
 
 xintegrator vdd 0 in0 in1 in2 in3 vref vpark 0 out sel0 0 0 0 ret ib_ota trip integrator
 
-* the tracking hold and the output wire of the channel, as one capacitor
-cload out 0 2.04p
+* the tracking hold, the four holds' input wiring and the top-level route, as one capacitor
+cload out 0 2.1p
 
 .control
 set num_threads=1

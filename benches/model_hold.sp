@@ -51,12 +51,12 @@ xhold0 vdd 0 in bus sh0 rd0 sample_hold
 xhold1 vdd 0 in bus sh1 rd1 sample_hold
 xhold2 vdd 0 in bus sh2 0 sample_hold
 xhold3 vdd 0 in bus sh3 0 sample_hold
-cwire_in in 0 40f
-cwire_bus bus 0 40f
+cwire_in in 0 32f
+cwire_bus bus 0 39f
 
 xbias vdd 0 vdd ib_buf bias
 xbuffer vdd 0 bus out ib_buf buffer
-cwire_out out 0 30f
+cwire_out out 0 5f
 cadc out 0 2p
 
 .control

@@ -33,8 +33,8 @@ rsh0 high sh0 2k
 
 xintegrator vdd 0 in0 in1 in2 in3 vref vpark 0 out sel0 0 0 0 ret ib_ota trip integrator
 xhold0 vdd 0 out bus sh0 0 sample_hold
-cbus bus 0 40f
-cwire_out out 0 40f
+cbus bus 0 39f
+cwire_out out 0 23f
 
 .control
 set num_threads=1
