@@ -78,7 +78,7 @@ def test_loop_bench_has_the_drawn_wire_loads():
 
 def test_a_changed_or_added_element_is_found():
     copy = loop_copy()
-    integrator = ["csum_wire sum vss 60f", "cout_wire out vss 6f", "xclamp vdd vss sum out clamp"]
+    integrator = ["csum_wire sum vss 60f", "cout_wire out vss 9f", "xclamp vdd vss sum out clamp"]
     assert differences(integrator, copy) == ["csum_wire", "xclamp"]
 
 
