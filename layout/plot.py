@@ -38,10 +38,16 @@ def render(source, target, style, width, height, prepare=None):
     view.save_image(target, width, height)
 
 
+PLOTS = [("build/layout/integrator.gds", "doc/core_layout.png", 1000, 500),
+         ("build/layout/channel.gds", "doc/channel_layout.png", 1000, 520)]
+
+
 def main():
-    source = sys.argv[1] if len(sys.argv) > 1 else "build/layout/integrator.gds"
-    target = sys.argv[2] if len(sys.argv) > 2 else "doc/core_layout.png"
-    render(source, target, STYLE, 1000, 500)
+    if len(sys.argv) > 2:
+        render(sys.argv[1], sys.argv[2], STYLE, 1000, 500)
+        return
+    for source, target, width, height in PLOTS:
+        render(source, target, STYLE, width, height)
 
 
 if __name__ == "__main__":

@@ -157,6 +157,33 @@ The OTA, the reset switch and the over-range comparator are stacked at the left,
 | sum | 11.3 | | 169.1 | 180.4 |
 | out | 23.5 | 39.0 | | 62.5 |
 
+## Channel
+
+The channel cell (479.8 x 248.4 um) places the integrator core at its upper left with the origin at the array's lower left corner. The four sample-and-holds are stacked right of the array, 34 um apart with hold 0 at the bottom, their ports facing the array. The bias (ports at its right end, 22 um left of the array) and the test injector (ports at its right end under tbot) stand in a row 8 um under the core, and the buffer amplifier stands under that row with its right end at x = 82 um.
+
+Between the array and the holds one column of metal-3 risers, 1.5 um apart, carries from left to right OUT_INT, VSS, the bus, VDD and then sh0, rd0 to sh3, rd3, and further down the buffer's output, its bias current and the two test pins:
+
+| Riser | x (um) | Joins |
+|---|---|---|
+| OUT_INT | 83.2 | a metal-3 tab on the right column of the array, whose dummies have both plates on out, and the four holds' in |
+| VSS, VDD | 84.7, 87.7 | the four holds, the buffer and the metal-4 supply lines above and under the core |
+| bus | 86.2 | the four holds' bus and the buffer's inp |
+| sh0 to rd3 | 89.2 to 99.7 | each hold's sh or rd, up to a pin on the upper edge |
+| OUT | 89.2 | the buffer's out and inn, down to a pin on the lower edge |
+| ib_buf | 90.7 | the bias's ib_buf, led under the bias and injector row on metal 2, to the buffer's ibias |
+| VTEST, TSTEP | 92.2, 93.7 | the injector's vtest and tstep, down to pins on the lower edge |
+
+Every port of spice/channel.spice is labelled on metal in the channel cell. The lane inputs, the selects and VREF leave on metal 2 at the left edge, RET, VPARK and TRIP on the core's risers at the upper edge, and the sh and rd lines at the upper edge. VDD and VSS are labelled on their metal-4 lines above the core, which join the core's own supply risers to the hold column. Two more metal-4 lines under the core join them to the bias and the injector. The OTA's bias current reaches the core's ibias riser from the bias's right end under the core, and Ctest's bottom plate runs 12 um from the array to the injector. `core.py` prints the channel's size and its four top-level routes:
+
+| Net | metal 2 (um) | metal 3 (um) | total (um) |
+|---|---|---|---|
+| OUT_INT | 77.2 | 105.4 | 182.6 |
+| bus | 127.8 | 173.4 | 301.3 |
+| OUT | 131.3 | 37.1 | 168.3 |
+| TBOT | 1.8 | 10.6 | 12.4 |
+
+The buffer amplifier's NMOS-row ports (vss, out, inn, inp) end 57.6 um short of its right edge, under the longer PMOS row, so their top-level tracks cross that empty part of the cell. `make layout` then writes `channel.lef` with Magic (`lef.tcl`), whose pins are the labelled shapes and whose other metal is an obstruction.
+
 ## Sign-off
 
 `signoff run signoff/core.toml` judges the five cells: DRC in the PDK's KLayout deck and in Magic's full rules, LVS, extraction of capacitance, and the OTA's lowest DC gain over 0.4 to 1.2 V output in the extracted core with the comparator's input on out (benches/core_ota.sp, with a 10 uA bench bias current in place of the bias block). Every cell has zero DRC errors in both decks and matches its schematic (11, 38, 9, 20 and 49 devices). The figures below come from that run on the layout described here.
