@@ -32,7 +32,7 @@ cload out 0 2.1p
 
 .control
 set num_threads=1
-save out vdd xintegrator.xreset.gn xintegrator.xreset.gp xintegrator.xlane0.sn xintegrator.xlane0.sp
+save out vdd xintegrator.xreset_gn xintegrator.xreset_gp xintegrator.xlane0_sn xintegrator.xlane0_sp
 
 * dark slot
 tran 5n 17.8u 0 2n
@@ -42,10 +42,10 @@ meas tran reset_level find v(out) at=9.95u
 meas tran start_level find v(out) at=10.3u
 meas tran before_deselect find v(out) at=16.95u
 meas tran after_deselect find v(out) at=17.45u
-meas tran reset_n_off when v(xintegrator.xreset.gn)=$&half fall=1 from=9.9u
-meas tran reset_p_off when v(xintegrator.xreset.gp)=$&half rise=1 from=9.9u
-meas tran select_n_off when v(xintegrator.xlane0.sn)=$&half fall=1 from=16.9u
-meas tran select_p_off when v(xintegrator.xlane0.sp)=$&half rise=1 from=16.9u
+meas tran reset_n_off when v(xintegrator.xreset_gn)=$&half fall=1 from=9.9u
+meas tran reset_p_off when v(xintegrator.xreset_gp)=$&half rise=1 from=9.9u
+meas tran select_n_off when v(xintegrator.xlane0_sn)=$&half fall=1 from=16.9u
+meas tran select_p_off when v(xintegrator.xlane0_sp)=$&half rise=1 from=16.9u
 let select_pedestal = after_deselect - before_deselect
 
 * a switch is open once the later of its two gates has crossed half the supply

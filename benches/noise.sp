@@ -41,10 +41,10 @@ cadc out 0 2p
 * held level
 * A noiseless 10 GOhm path across Cint gives the integrator an operating point with no
 * lane selected, and iservo sets its output to the held level. The corner with Cint lies
-* near 5 Hz. Both reach the summing node by its flattened name, xchannel.xintegrator.sum. rquiet
+* near 5 Hz. Both reach the summing node by its name in the channel's extraction, xchannel.xintegrator_sum. rquiet
 * gives the bus, and a hold that is read but not driven, the same level.
-rdc xchannel.xintegrator.sum xchannel.out_int 10g noisy=0
-iservo xchannel.xintegrator.sum 0 0
+rdc xchannel.xintegrator_sum xchannel.out_int 10g noisy=0
+iservo xchannel.xintegrator_sum 0 0
 rquiet xchannel.bus quiet 10g noisy=0
 vquiet quiet 0 0.4
 
@@ -112,7 +112,7 @@ foreach level 0.4 0.8 1.2
     let const.servo = const.servo + (const.target - v(xchannel.out_int))/const.servo_r
   end
   alter iservo dc=$&servo
-  noise v(xchannel.xhold0.hold) vref_source dec 20 $&band_low_hz $&band_high_hz
+  noise v(xchannel.xhold0_hold) vref_source dec 20 $&band_low_hz $&band_high_hz
   let const.hold_uv[const.index] = 1e6*onoise_total
 
   alter vsh0 dc=0

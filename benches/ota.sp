@@ -49,7 +49,7 @@ eerror error 0 xchannel.out_int target 1
 rerror error error_lp 1e9
 cerror error_lp 0 1e-3
 eservo servo vref error_lp 0 1
-vac xchannel.xintegrator.sum servo dc 0 ac 1
+vac xchannel.xintegrator_sum servo dc 0 ac 1
 
 .control
 set num_threads=1
