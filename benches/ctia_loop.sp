@@ -1,5 +1,8 @@
 CTIA loop gain opened at the OTA output in reset, integrate, read and sample
 
+* the buffer around buffer_amp, which is the drawn cell
+.include $ROOT/spice/buffer.spice
+
 * One copy of the integrator core for each state. The copy repeats the
 * integrator's netlist with a break between the OTA output and the rest of the
 * loop, where a series voltage source and a shunt current source inject in turn.

@@ -1,5 +1,8 @@
 hold droop through the buffer over one four-lane cycle
 
+* the buffer around buffer_amp, which is the drawn cell
+.include $ROOT/spice/buffer.spice
+
 * each case samples a level on one hold, opens sh at 12 us and keeps reading it for 32 us,
 * while the integrator output moves to the other end of the range and the three other
 * holds on the bus sit at that other end behind their open read switches

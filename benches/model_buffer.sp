@@ -1,5 +1,8 @@
 nevctia buffer step response on the ADC load, for the model's buffer time constant
 
+* the buffer around buffer_amp, which is the drawn cell
+.include $ROOT/spice/buffer.spice
+
 * The input steps from dark to full scale at 5 us and back at 10 us with 1 ns edges,
 * as the bus does when the read passes from one hold to the next.
 

@@ -1,5 +1,8 @@
 nevctia sample-and-hold from a stiff source at fifteen levels, for the model's hold pedestal
 
+* the buffer around buffer_amp, which is the drawn cell
+.include $ROOT/spice/buffer.spice
+
 * Holds 0 and 1 take turns as the lane being integrated and the lane read before it. Each
 * 4 us slot follows the last 1.75 us of a real slot: the hold tracks the source from the
 * reset level, its read switch joins the bus 1.75 us before the sample while the source
