@@ -21,7 +21,9 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save out valid lane0 lane1 test rd0 rd1 rd2 rd3 i(vsupply)
-tran 5n 92u 0 20n uic
+* at most a 10 ns step, because at ss, 1.62 V, 95 C a 20 ns step made ngspice back up past
+* the sequencer's time and stop with a time reversal in the Icarus shim
+tran 5n 92u 0 10n uic
 wrdata channel.txt out valid lane0 lane1 test rd0 rd1 rd2 rd3 i(vsupply)
 .endc
 .end

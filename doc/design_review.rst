@@ -367,3 +367,61 @@ The over-range comparator, the read in the middle of cycle 12 and the sample swi
      - ``overrange`` at fs, 1.62 V, 95 C in ``make crossings``.
 
 Cases worked in the same review without a failure: the latch at power-up and under reset, a trip right after reset and in cycle 15, the synchroniser's capture of trip, the half-cycle read's break-before-make, continuity of the held value between a lane that just trips and one that does not, the 0.1 V margin at the three corners, ss with low R and C at 1.62 V and -40 C, ff with high R and C at 1.98 V and 95 C, the fast corner, sf and tt at 1.62 V and 95 C, test mode and the order in which the dummies switch.
+
+Review of the drawn channel and the model from block runs
+---------------------------------------------------------
+
+Two faults were found in the verification before the channel was drawn. The real-number model took its dark levels, hold pedestal, droop and buffer time constant from a run of the whole transistor channel at 0, 200 and 400 nA, and fitted a free integration-window term that made its 400 nA rise equal the channel's. The agreement row then compared the model with the same channel at currents that had been used to fit it, so a uniform gain error such as a wrong Cint was absorbed by the window term and still passed. Every parameter now comes from a block testbench (the architecture document, Real-number model), the window is the 14 cycles plus the measured turn-off delays of the select and reset switches, and the agreement adds a test-mode frame. The model bench also failed when the checkout's path held a capital letter, because ngspice lowercases the deck and the d_cosim path to the sequencer was lost. Its composed decks now name every file relative to the run folder (``model`` in ``signoff/channel.toml``, and a test in ``tests/test_model.py`` that composes a deck under a folder with capitals).
+
+The drawn channel and the model were then reviewed by a reviewer given only the specification and the changed plan, working by hand. The coupling figures in the third column are read from the channel's extraction in the ``signoff run signoff/layout.toml`` on commit b271a82 (the layout has not changed since), a bus of about 2.1 pF and Cint of 3.5 pF.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 30 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covering run
+   * - TSTEP, TRIP or RET running beside the floating read bus would kick a held reading by 0.86 mV for each fF of coupling, 0.86% of the 0.1 V test step.
+     - serious
+     - No change. The bus couples 0.11 fF to TSTEP, 0.16 fF to VTEST and nothing to TRIP or RET, since the test pins leave the injector on their own risers 6 to 7.5 um from the bus riser. A TSTEP edge moves the bus by about 0.09 mV.
+     - ``testmode`` on the extracted channel at the three corners and in 16 mismatch samples (row test_gain, test_gain_mismatch).
+   * - Ctest's bottom plate crossing the summing-node wiring would add 0.29% to the test step for each fF, and a test error judged against the extracted Ctest would hide it.
+     - serious
+     - No change. tbot leaves the array's lower edge and runs 12.4 um to the injector under the core, so it crosses no summing-node wiring at the top level. Its coupling to sum is 1.17 fF, of which 1.2 fF was already in the array alone. The test error is judged against the drawn 1:10 unit ratio.
+     - ``testmode`` as above.
+   * - No run would judge INL and swing on the drawn channel, and a stimulus in rising order would mix lane offsets into the INL.
+     - serious
+     - No change. The linearity testbench (12 currents over three frames, INL fitted on its own readings) runs on the extracted channel at every corner, and the swing row at slow.
+     - ``linearity`` (rows inl, swing).
+   * - The bus and OUT risers beside the array would step during integration and kick the summing node.
+     - moderate
+     - No change. The array's right column is five dummies with both plates on out, and the extracted summing node couples to neither the bus nor OUT.
+     - ``readout`` on the extracted channel (row residue).
+   * - A model built from blocks can still carry a uniform gain error inside the 3 mV window, because the top-level wiring is not in the array's Cint.
+     - moderate
+     - Partly met. The agreement bench prints each reading of model and transistors. At tt the model reads 0.5 to 0.9 mV below the drawn channel in every lane, and the rise from dark to 400 nA agrees within 0.1 mV (0.013%), so the difference is an offset per lane rather than gain. No gain-ratio figure with a limit of its own was added.
+     - ``model`` at the three corners (row model_agreement).
+   * - The hold pedestal is taken from a stiff source, while in the channel OUT_INT is driven by the OTA, and the droop depends on OUT_INT as well as on the held level.
+     - moderate
+     - Open. The pedestal table comes from ``benches/model_hold.sp`` and droop from ``benches/droop.sp``. The agreement at the three corners bounds the effect within full scale, but the hot low-supply crossings are not compared with the model.
+     - ``model`` at the three corners.
+   * - After a bright or stopped lane the reset has not finished, and a dark or test-mode slot starts high. The model's reset is ideal.
+     - moderate
+     - Open for test mode. A test-mode slot after a lane at about 1.1 V read 5.9 mV high at slow, and one after 1.03 V read 1.5 mV high (``benches/model_channel.sp`` with the test frame after the lit frames, schematic hold and buffer). The agreement frame now follows the dark frame, as test mode is used, and the case stands in ``signoff/pending``. In normal mode a dark lane after a full-scale lane moves by at most 0.122 mV (row residue).
+     - ``readout`` (row residue), the model bench run recorded in ``signoff/pending``.
+   * - The top-level wiring capacitors in the testbenches that repeat part of the channel can drift from the drawn layout, and the buffer's feedback tie lies outside its block testbenches.
+     - moderate
+     - Partly met. The capacitors (sum 18 fF, out 9 fF, OUT_INT 23 fF, bus 39 fF, OUT 5 fF, tbot 2 fF) were taken by hand from the extraction of b271a82 less the blocks' own wiring, and nothing checks them against a later layout. The channel benches themselves simulate the extraction, so their rows see any change. The tie is drawn in the channel and checked by the channel's LVS, and buffer_amp is the drawn cell in both configurations.
+     - ``signoff run signoff/layout.toml`` (channel LVS).
+   * - A capacitance-only extraction misses the resistance of the VSS riser that the hold bottom plates share with the drivers, about 7 Ohm, which could bounce the holds by about 1.4 mV as they open.
+     - moderate
+     - Open. Every extraction is capacitance only, and no resistive extraction of the supplies was run. The datasheet states it.
+     - none
+   * - Csum measured in an unspecified state would leave out the photodiode.
+     - minor
+     - No change. ``benches/model_core.sp`` steps VREF 1 us into the integration with lane 0 selected and 1 pF on its input, and gives 1.574 pF at tt.
+     - ``model`` at the three corners.
+
+The new layout fault ``tests/faults/hold_top_plate_open.patch`` leaves out the metal-4 join between the hold capacitor's top-plate contact and the hold track, and fails LVS of sample_hold and of the channel in ``signoff run signoff/layout.toml``.
