@@ -20,7 +20,7 @@ Block diagram
    sequencer (CLK, RST_N, TEST_MODE, trip) --> ret, sel, sh, rd, tstep --> switches
                                            --> VALID, LANE[1:0], TEST, OVER --> ADC controller
 
-The integrator core (OTA, capacitor array, reset switch, over-range comparator and lane switches) is drawn and is simulated from its extracted layout. The bias, buffer, sample-and-holds and test injector are simulated from their schematics. The blocks are described in the architecture document.
+Every block is drawn, and the channel is delivered as one cell with its GDS, LEF and extracted netlist (Layout, below). The channel is simulated from its extraction as one cell, capacitance only, with its top-level wiring. The blocks are described in the architecture document.
 
 Pins
 ----
@@ -415,11 +415,41 @@ Main curves
 
 .. figure:: core_layout.png
 
-   Integrator core layout: OTA, capacitor array, reset switch and lane switches.
+   Integrator core layout: OTA, capacitor array, reset switch, over-range comparator and lane switches.
+
+.. figure:: channel_layout.png
+
+   Channel layout, 479.8 by 248.4 um: the integrator core at the upper left, the four sample-and-holds right of the array, the bias and test injector under the core and the buffer amplifier at the bottom.
 
 .. figure:: sequencer_layout.png
 
    Routed sequencer on sky130hd from the stock OpenROAD flow (``make flow``).
+
+Layout
+------
+
+The channel is one cell of 479.8 by 248.4 um, drawn on the kit's layers up to metal 4 with MIM capacitors, and ``make layout`` writes its GDS and a LEF abstract from Magic in which every pin is its labelled metal and all other metal is an obstruction. The cell has zero DRC errors in the kit's KLayout deck and in Magic's full rules and matches ``spice/channel.spice`` in LVS (342 devices, 25 pins).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Edge
+     - Layer
+     - Pins
+   * - left
+     - metal 2
+     - VREF, IN0 to IN3, SEL0 to SEL3
+   * - upper
+     - metal 3
+     - TRIP, RET, VPARK, SH0, RD0 to SH3, RD3
+   * - lower
+     - metal 3
+     - OUT, VTEST, TSTEP
+   * - over the core
+     - metal 4
+     - VDD, VSS
+
+VDD and VSS are lines of 1.2 um across the top of the core, which the level above joins to its supplies. OUT is a pin of the buffer's output. The route from it to the ADC is the user's, and its capacitance adds to the 2 pF load.
 
 Known limits
 ------------

@@ -1,5 +1,6 @@
 """Model bench: block runs, model parameters, the model under the sequencer, and the transistor channel."""
 
+import concurrent.futures
 import math
 import os
 import re
@@ -26,6 +27,8 @@ BLOCK_DECKS = {
     "noise": "benches/noise.sp",
 }
 CHANNEL_DECK = "benches/model_channel.sp"
+# the channel run takes as long as the block runs together, so it starts with them
+PARALLEL_RUNS = 4
 CHANNEL_STOP = 148e-6
 MODEL_SOURCES = ("rtl/sequencer.sv", "model/channel_model.sv", "model/model_tb.sv")
 FRAME = 32e-6
@@ -254,23 +257,25 @@ def main():
         return 2
 
     try:
-        # block runs
-        logs = {}
+        # block runs and the transistor channel, side by side
+        targets = {}
         for name, deck in BLOCK_DECKS.items():
-            target = os.path.join(workdir, f"block_{name}.sp")
-            compose(deck, header, netlist, target)
-            logs[name] = ngspice(target, workdir)
+            targets[name] = os.path.join(workdir, f"block_{name}.sp")
+            compose(deck, header, netlist, targets[name])
+        channel_deck = os.path.join(workdir, "channel.sp")
+        compose(CHANNEL_DECK, header, netlist, channel_deck)
+        targets["channel"] = channel_deck
+        with concurrent.futures.ThreadPoolExecutor(max_workers=PARALLEL_RUNS) as pool:
+            runs = {name: pool.submit(ngspice, target, workdir) for name, target in targets.items()}
+            logs = {name: run.result() for name, run in runs.items()}
         values, gain_table, pedestal_table = fit.parameters(logs)
         noise = fit.figure(logs["noise"], "held_uv") * 1e-6
         params_path = os.path.join(workdir, "model.params")
         fit.write(params_path, values, gain_table, pedestal_table)
 
-        # transistor channel
+        # transistor channel readings
         deck = deck_params(os.path.join(ROOT, CHANNEL_DECK))
         plan = agreement_frames(deck)
-        channel_deck = os.path.join(workdir, "channel.sp")
-        compose(CHANNEL_DECK, header, netlist, channel_deck)
-        ngspice(channel_deck, workdir)
         channel = frames(held_readings(read_table(os.path.join(workdir, "channel.txt")), vdd), len(plan))
         check_plan(plan, channel, "transistor")
 

@@ -186,7 +186,7 @@ The buffer amplifier's NMOS-row ports (vss, out, inn, inp) end 57.6 um short of 
 
 ## Sign-off
 
-`signoff run signoff/core.toml` judges the five cells: DRC in the PDK's KLayout deck and in Magic's full rules, LVS, extraction of capacitance, and the OTA's lowest DC gain over 0.4 to 1.2 V output in the extracted core with the comparator's input on out (benches/core_ota.sp, with a 10 uA bench bias current in place of the bias block). Every cell has zero DRC errors in both decks and matches its schematic (11, 38, 9, 20 and 49 devices). The figures below come from that run on the layout described here.
+`signoff run signoff/core.toml` judges the five core cells: DRC in the PDK's KLayout deck and in Magic's full rules, LVS, extraction of capacitance, and the OTA's lowest DC gain over 0.4 to 1.2 V output in the extracted core with the comparator's input on out (benches/core_ota.sp, with a 10 uA bench bias current in place of the bias block). Every cell has zero DRC errors in both decks and matches its schematic (11, 38, 9, 20 and 49 devices).
 
 | Corner | Lowest OTA gain, extracted layout (dB) |
 |---|---|
@@ -194,10 +194,10 @@ The buffer amplifier's NMOS-row ports (vss, out, inn, inp) end 57.6 um short of 
 | slow | 65.12 |
 | fast | 65.36 |
 
-buffer_amp is listed in `signoff/layout.toml` with the other channel blocks. Checked alone, it has zero DRC errors in both decks and matches its schematic. The extracted cell adds 14 fF between comp and out, 0.2% of xcc.
+The gains were measured before the comparator took its 25-strip divider and were not taken again for this table; the CI run's figures are in the README.
 
-The planted fault `tests/faults/cint_top_plate_open.patch` leaves out the top-plate contact of one Cint unit and must fail LVS.
+`signoff run signoff/layout.toml` judges the four other leaves and the channel in the same way, with the channel's LEF, and one row on the channel extracted as one cell: the gain error of the four-lane steps at the three corners, within 20%. Every cell has zero DRC errors in both decks and matches its schematic (sample_hold 21, buffer_amp 36, bias 15 and test_injector 15 devices after merging, and 342 in the channel), and the LEF has 25 pins. The extracted wiring is 159.6 fF in sample_hold, 1445 fF in buffer_amp, 101.3 fF in bias, 91.9 fF in test_injector and 4729 fF in the channel. `signoff/channel.toml` lists every leaf, the integrator and the channel with its layout, so a testbench that includes the channel or the integrator simulates that level's own extraction.
 
-`signoff/layout.toml` lists the three channel blocks with the buffer. `signoff run` on a configuration of the three drawn here alone shows zero DRC errors in both decks for each of them and an LVS match (21, 15 and 15 devices, the bias's dummy strips dropped). The planted fault `tests/faults/hold_top_plate_open.patch` leaves out the metal-4 join between the hold capacitor's top-plate contact and the hold track and must fail LVS.
+The planted fault `tests/faults/cint_top_plate_open.patch` leaves out the top-plate contact of one Cint unit and must fail LVS in `signoff/core.toml`, and `tests/faults/hold_top_plate_open.patch` leaves out the metal-4 join between the hold capacitor's top-plate contact and the hold track and must fail LVS in `signoff/layout.toml`.
 
 The extracted array adds 11.4 fF between its sum and out wiring, 0.33% of Cint, and 1.2 fF between sum and tbot, 0.33% of Ctest (`signoff extract signoff/core.toml cap_array`). The other cells' wiring on sum is 3.9 fF in the reset switch, 5.3 fF in each lane switch and 3.2 fF in the comparator.
