@@ -193,7 +193,7 @@ Operating conditions
 Electrical characteristics
 --------------------------
 
-Min and max are taken over the corners tt (1.8 V, 27 C), slow (ss, 1.62 V, -40 C, high R and C) and fast (ff, 1.98 V, 95 C, low R and C), and typical is tt. Offsets are untrimmed. The source column says what each figure simulates: "core extracted, rest schematic" has the five core leaves from their extracted layout and the bias, buffer, sample-and-holds and test injector from their schematics, "schematic" has no drawn block in the circuit, and "model" is the real-number model with parameters from the block runs at that corner. Every figure comes from the ``signoff run signoff/channel.toml`` of the CI run on a clean clone of commit 02b4e15 that the run record describes (its values.csv and the testbenches' logs).csv and the testbenches' logs).
+Min and max are taken over the corners tt (1.8 V, 27 C), slow (ss, 1.62 V, -40 C, high R and C) and fast (ff, 1.98 V, 95 C, low R and C), and typical is tt. Offsets are untrimmed. The source column says what each figure simulates: "channel extracted" has the whole channel, or the integrator core, from its extraction as one cell (capacitance only), "blocks extracted" has single blocks from their own extraction with the top-level wiring as capacitors, and "model" is the real-number model with parameters from the block runs at that corner. Every figure comes from the ``signoff run signoff/channel.toml`` of the CI run on a clean clone of commit ce6ae15 that the run record describes (its values.csv and the testbenches' logs).
 
 .. list-table::
    :header-rows: 1
@@ -205,153 +205,154 @@ Min and max are taken over the corners tt (1.8 V, 27 C), slow (ss, 1.62 V, -40 C
      - Unit
      - Source
    * - Transfer, held output rise per nA (7 us over the Cint that the linearity bench measures, times its fitted gain)
-     - 1.762
-     - 1.992
-     - 2.270
+     - 1.761
+     - 1.991
+     - 2.269
      - mV/nA
-     - core extracted, rest schematic
+     - channel extracted
    * - Gain error of four rising steps against I·7us/3.5pF (steps bench)
-     - -12.0
-     - -0.46
-     - 13.5
+     - -12.06
+     - -0.51
+     - 13.49
      - %
-     - core extracted, rest schematic
+     - channel extracted
    * - Dark level (steps bench)
-     - 0.4010
-     - 0.4012
      - 0.4016
+     - 0.4018
+     - 0.4023
      - V
-     - core extracted, rest schematic
+     - channel extracted
    * - Integration nonlinearity, 0.4 to 1.2 V
-     - 0.020
-     - 0.020
-     - 0.025
+     - 0.038
+     - 0.038
+     - 0.041
      - % FS
-     - core extracted, rest schematic
+     - channel extracted
    * - Linear held-output swing at slow
      - 0.865
      -
      -
      - V
-     - core extracted, rest schematic
+     - channel extracted
    * - OTA DC gain over 0.4 to 1.2 V, in the channel
      - 63.9
      - 66.0
      -
      - dB
-     - core extracted, rest schematic
+     - channel extracted
    * - Residue after a full-scale lane
      -
-     - 0.035
-     - 0.122
+     - 0.411
+     - 0.448
      - mV
-     - core extracted, rest schematic
+     - channel extracted
    * - Full-scale reading after a full-scale lane, against after a dark one
      -
      - 0.011
-     - 0.022
+     - 0.091
      - mV
-     - core extracted, rest schematic
+     - channel extracted
    * - Dark lanes beside a lane at 10 times full scale
      -
-     - 0.034
-     - 0.491
+     - 0.965
+     - 1.662
      - mV
-     - core extracted, rest schematic
+     - channel extracted
    * - Largest fall of a reading below the next dimmer one, 0.9 to 10 times full scale
      -
-     - -1.50
-     - -0.40
+     - -1.47
+     - -0.56
      - mV
-     - core extracted, rest schematic
+     - channel extracted
+   * - Settling of OUT on 2 pF to 0.5 mV
+     -
+     - 1.93
+     - 1.97
+     - us
+     - channel extracted
    * - Lowest reading from twice full scale up, less the full-scale reading
-     - 0.175
+     - 0.176
      - 0.311
      -
      - V
-     - core extracted, rest schematic
-   * - Settling of OUT on 2 pF to 0.5 mV
-     -
-     - 1.48
-     - 1.58
-     - us
-     - core extracted, rest schematic
+     - channel extracted
    * - Held-output noise, estimate from .noise plus kT/C, worst of 0.4, 0.8 and 1.2 V
      -
-     - 164.1
+     - 159.2
      -
      - uV rms
-     - core extracted, rest schematic
+     - channel extracted
    * - Test-mode gain error against Ctest·VTEST/Cint
-     - -0.33
-     - -0.15
-     - -0.13
+     - -0.37
+     - -0.29
+     - -0.27
      - %
-     - core extracted, rest schematic
+     - channel extracted
    * - Test-mode gain error, 16 mismatch samples at tt
-     - -0.24
+     - -0.39
      -
-     - 0.08
+     - -0.17
      - %
-     - core extracted, rest schematic
+     - channel extracted
    * - Supply current, mean over a frame (the limit of 200 uA applies at tt)
      -
      - 174.0
      -
      - uA
-     - core extracted, rest schematic
+     - channel extracted
    * - Hold droop over 32 us at 95 C
-     - 0.065
-     - 0.072
-     - 0.076
+     - 0.133
+     - 0.147
+     - 0.162
      - mV
-     - schematic
+     - blocks extracted
    * - Buffer hand-over voltage
      - 0.751
      - 0.751
-     - 0.764
+     - 0.761
      - V
-     - schematic
+     - blocks extracted
    * - Buffer hand-over step, mismatch sigma at tt
      -
-     - 0.59
+     - 0.75
      -
      - mV
-     - schematic
+     - blocks extracted
    * - CTIA loop phase margin over reset, integrate, sample and a stopped lane
-     - 62.0
-     - 65.4
+     - 62.9
+     - 66.3
      -
      - deg
-     - core extracted, rest schematic
+     - blocks extracted
    * - Buffer loop phase margin on 2 pF at 0.4, 0.75 and 1.2 V
-     - 68.6
-     - 72.8
+     - 67.5
+     - 71.9
      -
      - deg
-     - schematic
+     - blocks extracted
    * - Bias start-up after the supply reaches 90%
      -
-     - 0
-     - 0.13
+     - 0.00
+     - 0.16
      - us
-     - schematic
-   * - Model against transistors, five currents 0 to 400 nA and twice full scale
+     - blocks extracted
+   * - Model against transistors, a dark and a test-mode frame, five currents 0 to 400 nA and twice full scale
      -
-     - 0.84
-     - 1.21
+     - 0.89
+     - 1.05
      - mV
-     - model against core extracted, rest schematic
+     - model against channel extracted
    * - Dynamic range, linear swing over held-output noise
-     - 76.3
      - 76.5
-     - 76.6
+     - 76.8
+     - 76.8
      - dB
      - model
 
+
 The spread of the gain over the corners is that of the MIM capacitance, which moves by up to 13% with the kit's capacitor corners. The supply current is limited at typical only, where it is 174 uA.
 
-At 1.62 V and 95 C, which the three corners never visit, the slow and fast processes give an OTA gain in the channel of 65.1 and 64.9 dB, settling in 1.56 and 1.80 us, residue of 0.066 and 0.011 mV, read history of 0.037 and 0.007 mV, droop of 0.076 and 0.093 mV, overload residue of 0.083 and 0.919 mV, a largest fall of -1.64 and -0.02 mV and an over-range margin of 0.292 and 0.119 V (same run).
+At 1.62 V and 95 C, which the three corners never visit, the slow and fast processes give an OTA gain in the channel of 65.1 and 64.9 dB, settling in 1.84 and 1.94 us, residue of 0.359 and 0.451 mV, read history of 0.013 and 0.014 mV, droop of 0.162 and 0.187 mV, overload residue of 0.83 and 3.64 mV, a largest fall of -1.61 and -0.09 mV and an over-range margin of 0.292 and 0.119 V (same run).
 
 A lane above full scale is stopped by the over-range comparator once its output, with the summing node's dip added, reaches the trip level, and it is parked until the next reset. Its reading is the trip level plus what the output gains while the switch opens, and it rises slowly with the current, so a lane at twice full scale or more reads at least 0.1 V above a full-scale lane and never below a dimmer lane. The trip level follows the supply and the bias current: 1.27 V at slow, 1.50 V at tt and 1.72 V at fast, and 1.39 and 1.42 V at ss and ff with 1.62 V and 95 C. OVER is set for such a reading.
 
@@ -395,23 +396,23 @@ Main curves
 
 .. figure:: overrange.png
 
-   Held output from dark to ten times full scale at tt, slow and fast, from the linearity and over-range testbenches of the CI run (core extracted, rest schematic).
+   Held output from dark to ten times full scale at tt, slow and fast, from the linearity and over-range testbenches of the CI run (channel extracted).
 
 .. figure:: transfer.png
 
-   Held output and INL against lane current at the three corners (linearity bench, 12 currents over three frames, core extracted).
+   Held output and INL against lane current at the three corners (linearity bench, 12 currents over three frames, channel extracted).
 
 .. figure:: steps.png
 
-   Held output of the four-lane steps at typical (steps bench, core extracted): a dark frame, then 100, 200, 300 and 400 nA on lanes 0 to 3.
+   Held output of the four-lane steps at typical (steps bench, channel extracted): a dark frame, then 100, 200, 300 and 400 nA on lanes 0 to 3.
 
 .. figure:: testmode.png
 
-   Test mode at typical (testmode bench, core extracted): a dark frame, then a test-mode frame with a step of 0.1 V expected.
+   Test mode at typical (testmode bench, channel extracted): a dark frame, then a test-mode frame with a step of 0.1 V expected.
 
 .. figure:: noise.png
 
-   Held-output noise terms at typical, an estimate from .noise plus kT/C (noise bench, core extracted).
+   Held-output noise terms at typical, an estimate from .noise plus kT/C (noise bench, channel extracted).
 
 .. figure:: core_layout.png
 
@@ -454,6 +455,12 @@ VDD and VSS are lines of 1.2 um across the top of the core, which the level abov
 Known limits
 ------------
 
-At fs, 1.62 V, 95 C, a crossing that the three corners do not visit (``make crossings``), a lane at ten times full scale moves the dark lane read during its slot by 5.5 mV, through the open low-Vt sample and read switches at the stopped level, and the stopped lane's own reading drifts by several millivolts during VALID. With low capacitance at 1.62 V and -40 C on the ss process, and on sf at 1.62 V and -40 C, a lane at twice full scale reads only 0.004 and 0.080 V above a full-scale lane, though never below a dimmer one.
+A dark lane read while the next lane is integrated follows the integrator output by about 0.08% of its move, through wiring capacitance inside each sample-and-hold and between the bus and OUT_INT. Beside a lane at ten times full scale, which the comparator stops at the trip level, a dark reading moves by 0.97, 1.12 and 1.66 mV at tt, slow and fast and by 3.6 mV at ff, 1.62 V, 95 C, against the 1 mV of the overload row. For lanes within full scale the residue is at most 0.45 mV and the output settles within 1.97 us.
+
+At fs, 1.62 V, 95 C, a crossing that the three corners do not visit (``make crossings`` on commit 02b4e15, before the channel was drawn), a lane at ten times full scale moved the dark lane read during its slot by 5.5 mV, through the open low-Vt sample and read switches at the stopped level, and the stopped lane's own reading drifts by several millivolts during VALID. With low capacitance at 1.62 V and -40 C on the ss process, and on sf at 1.62 V and -40 C, a lane at twice full scale read only 0.004 and 0.080 V above a full-scale lane, though never below a dimmer one (same run).
+
+A test-mode slot read right after a bright lane reads high, by 5.9 mV at slow after a lane at about 1.1 V, because Ctest's bottom plate rises while the reset is still pulling the output down. Test mode must be run with the lanes dark, as a production test does.
+
+Every figure comes from an extraction of capacitance only. The resistance of the supply and ground wiring is not simulated.
 
 A second integrating-capacitor range for high-power lanes is not provided.

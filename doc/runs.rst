@@ -1,7 +1,121 @@
 Run record
 ==========
 
-The leaves of the integrator core (ota, cap_array, reset_switch, lane_switch and, from commit 02b4e15, overrange) are simulated from their extracted layout, capacitance only, and every other block (bias, buffer, sample-and-hold and test injector) from its schematic. Every figure below comes from ngspice with the kit's combined models through ``signoff``, and names its run and whether it comes from the schematic alone or from the real-number model. Each run is named by the commit it ran on.
+Every block of the channel is drawn, and from commit ce6ae15 every testbench simulates extracted layout, capacitance only: a testbench of the whole channel or of the integrator core simulates that level's extraction as one cell, and a block testbench the block's own. Before that only the leaves of the integrator core were extracted and the other blocks were simulated from their schematics with estimated wire loads. Every figure below comes from ngspice with the kit's combined models through ``signoff``, and names its run. Each run is named by the commit it ran on.
+
+Drawn channel
+-------------
+
+The CI run on a clean clone of commit ce6ae15 (``bash .ci/run`` with an empty HOME) passed 271 unit tests and the sequencer testbench with 0 failures in 57934 checks and 0 unknown outputs after reset. ``signoff run signoff/channel.toml`` ended SIGNOFF OPEN (lock 2 of 2, spec 32 of 34, faults 4 of 4), with the two overload rows open in ``signoff/pending``, and ``signoff run signoff/core.toml`` and ``signoff run signoff/layout.toml`` ended SIGNOFF PASS. The three configurations ran at once. The run took 24 min 25 s of wall time and 129 CPU-minutes (7647 s user, 121 s system) on 8 cores, of which the channel's spec took 892 s and its faults 532 s. The README's results table, the datasheet and the curves from ``doc/plots.py`` come from this run. After it, the model bench was changed to run its block testbenches and its channel run side by side, which took the slow corner from 263 s in the CI run to 171 s alone, with the same figures.
+
+Every drawn cell has zero DRC errors in the kit's KLayout deck and in Magic and matches its schematic in LVS: ota 38, cap_array 11, reset_switch 9, lane_switch 20 and overrange 49 devices (``signoff/core.toml``), sample_hold 21, buffer_amp 36, bias 15, test_injector 15 and the channel 342 (``signoff/layout.toml``). The channel's LEF has 25 pins and passes signoff's check. The row on the channel in ``signoff/layout.toml`` gives a four-lane gain error of -0.51, -12.06 and 13.49% at tt, slow and fast, the same as the steps testbench of ``signoff/channel.toml``, which simulates the same extraction.
+
+The locked rows with the channel extracted, and the figures before, are in the README's results table. The rows that moved most are the residue (0.411 to 0.448 mV against 0.008 to 0.122 mV), the settling (1.93 to 1.97 us against 1.43 to 1.58 us) and the overload residue (0.965 to 1.662 mV against 0.034 to 0.491 mV), all through the coupling of the held reading to the integrator output that the design-failure note "Held reading follows the integrator output once the channel is drawn" describes. The noise fell from 164.1 to 159.2 uV, and the droop at 95 C rose from 0.065 to 0.076 mV to 0.133 to 0.162 mV, because the drawn switches have larger junctions than the schematic's.
+
+The model takes its parameters from these block testbenches at each corner, with the blocks extracted:
+
+.. list-table::
+   :header-rows: 1
+
+At fast the fit of the buffer's offset puts the hand-over at the lower end of its search range (0.50 V) with a step of 0.12 mV, while ``benches/buffer_dc.sp`` itself gives 0.754 V. The model's agreement, model less transistors at every reading (mV), is:
+
+   * - Parameter
+     - Block testbench
+     - tt
+     - slow
+     - fast
+   * - Cint (pF)
+     - ``benches/model_capacitors.sp``
+     - 3.5121
+     - 3.9709
+     - 3.0824
+   * - Ctest (fF)
+     - ``benches/model_capacitors.sp``
+     - 351.2
+     - 397.1
+     - 308.3
+   * - Csum (pF)
+     - ``benches/model_core.sp``
+     - 1.574
+     - 1.633
+     - 1.522
+   * - reset level (V)
+     - ``benches/model_core.sp``
+     - 0.4004
+     - 0.4003
+     - 0.4006
+   * - start level (V)
+     - ``benches/model_core.sp``
+     - 0.4007
+     - 0.4005
+     - 0.4010
+   * - select pedestal (mV)
+     - ``benches/model_core.sp``
+     - 0.567
+     - 0.371
+     - 0.815
+   * - reset switch turn-off (ns)
+     - ``benches/model_core.sp``
+     - 0.84
+     - 1.18
+     - 0.64
+   * - select switch turn-off (ns)
+     - ``benches/model_core.sp``
+     - 1.52
+     - 2.16
+     - 1.16
+   * - droop at 0.4 V (V/s)
+     - ``benches/droop.sp``
+     - 5.43
+     - 4.58
+     - 0.85
+   * - droop slope (V/s per V)
+     - ``benches/droop.sp``
+     - -7.88
+     - -7.83
+     - -6.25
+   * - buffer offset (mV)
+     - ``benches/buffer_dc.sp``
+     - -0.019
+     - -0.017
+     - -0.137
+   * - buffer hand-over (V)
+     - ``benches/buffer_dc.sp``
+     - 0.74
+     - 0.76
+     - 0.50
+   * - buffer hand-over step (mV)
+     - ``benches/buffer_dc.sp``
+     - 0.028
+     - 0.029
+     - 0.123
+   * - buffer time constant (ns)
+     - ``benches/model_buffer.sp``
+     - 344
+     - 578
+     - 210
+   * - trip level (V)
+     - ``benches/overrange_dc.sp``
+     - 1.500
+     - 1.268
+     - 1.717
+   * - trip delay (ns)
+     - ``benches/overrange_dc.sp``
+     - 33.3
+     - 61.8
+     - 27.1
+   * - OTA gain at 0.4, 0.8, 1.2 and 1.6 V (dB)
+     - ``benches/ota.sp``
+     - 66.0, 68.1, 68.1, 66.4
+     - 63.9, 64.8, 64.2, 54.8
+     - 64.8, 70.3, 70.8, 70.3
+   * - hold pedestal at 0.4, 0.8 and 1.2 V (mV)
+     - ``benches/model_hold.sp``
+     - 0.008, -0.234, -0.131
+     - -0.158, -0.239, -0.110
+     - -0.025, -0.235, -0.149
+
+The model reads 0.5 to 1.0 mV below the drawn channel in every lane while the rise from dark to 400 nA agrees within about 0.1 mV, and lane 3, which is read while lane 0 is integrated, reads lowest. agreement_mv is 0.885, 0.943 and 1.052 mV at tt, slow and fast. With the planted park fault (patch applied to a copy of commit 4e07303) the model bench at slow gave 863 mV, and the same fault failed the row in the CI run.
 
 Over-range comparator
 ---------------------

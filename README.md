@@ -17,37 +17,41 @@ nevctia is a four-lane received-power monitor front end for a quad optical trans
 
 ## Results
 
-The five leaves of the integrator core (OTA, capacitor array, reset switch, over-range comparator and lane switches) are drawn and simulated from their extracted layout (capacitance only). The bias, buffer, sample-and-holds and test injector are still simulated from their schematics. Every figure below comes from one CI run on a clean clone of commit 02b4e15 (`bash .ci/run` with an empty HOME, `signoff run signoff/channel.toml` SIGNOFF PASS with 34 of 34 spec items and 4 of 4 faults, `signoff run signoff/core.toml` SIGNOFF PASS), in ngspice with the kit's combined models, at the three corners of the specification: tt (1.8 V, 27 C), slow (ss, 1.62 V, -40 C, high R and C) and fast (ff, 1.98 V, 95 C, low R and C). The source column says what each testbench simulates: "core extracted, rest schematic" for the whole channel or the integrator with its holds and buffer, "schematic" for a testbench that holds none of the drawn leaves, and "model" for the real-number model.
+Every block of the channel is drawn, and every testbench simulates extracted layout (capacitance only). A testbench of the whole channel or of the integrator core simulates that level's extraction as one cell, top-level wiring included, and a testbench of one block simulates the block's own extraction. Every figure below comes from one CI run on a clean clone of commit ce6ae15 (`bash .ci/run` with an empty HOME), in ngspice with the kit's combined models, at the three corners of the specification: tt (1.8 V, 27 C), slow (ss, 1.62 V, -40 C, high R and C) and fast (ff, 1.98 V, 95 C, low R and C). The source column says what each testbench simulates: "channel extracted" for the whole channel or the integrator with its holds and buffer, "blocks extracted" for a testbench of single blocks, and "model" for the real-number model. The "before" column gives tt, slow and fast from the CI run on commit 02b4e15, with the integrator core's leaves extracted and the other blocks from their schematics, joined by estimated wire loads.
 
-| Row | Limit | tt | slow | fast | Source | Status |
-|---|---|---|---|---|---|---|
-| Integration nonlinearity, 0.4 to 1.2 V (% FS) | at most 0.5 | 0.020 | 0.025 | 0.024 | core extracted, rest schematic | met |
-| Linear held-output swing (V) | at least 0.8 at slow | | 0.865 | | core extracted, rest schematic | met |
-| OTA DC gain over 0.4 to 1.2 V, in the channel (dB) | at least 60 | 66.0 | 63.9 | 64.8 | core extracted, rest schematic | met |
-| Residue after a full-scale lane (mV) | at most 1 | 0.035 | 0.122 | 0.008 | core extracted, rest schematic | met |
-| Settling on 2 pF to 0.5 mV (us) | at most 2 | 1.48 | 1.58 | 1.43 | core extracted, rest schematic | met |
-| Held-output noise, estimate from .noise and kT/C (uV rms) | at most 200 at tt | 164.1 | | | core extracted, rest schematic | met |
-| Test-mode gain error (%) | within 1 | -0.15 | -0.33 | -0.13 | core extracted, rest schematic | met |
-| Test-mode gain error, 16 mismatch samples (%) | within 1 | -0.24 to 0.08 | | | core extracted, rest schematic | met |
-| Supply current (uA) | at most 200 at tt | 174 | | | core extracted, rest schematic | met |
-| Hold droop over 32 us at 95 C (mV), stretch | at most 0.5 | 0.072 | 0.076 | 0.065 | schematic | met |
-| Gain error of four rising steps (%) | within 3 at tt, 20 at every corner | -0.46 | -12.0 | 13.5 | core extracted, rest schematic | met |
-| CTIA loop phase margin, with the stopped state (deg) | at least 60 | 65.4 | 69.7 | 62.0 | core extracted, rest schematic | met |
-| Buffer loop phase margin at 0.4, 0.75 and 1.2 V (deg) | at least 60 | 72.8 | 75.3 | 68.6 | schematic | met |
-| Bias start-up (us) | at most 10 | 0 | 0.13 | 0 | schematic | met |
-| Buffer hand-over (V) | 0.6 to 0.8 | 0.751 | 0.764 | 0.755 | schematic | met |
-| Buffer hand-over step, mismatch sigma (mV) | at most 1 | 0.59 | | | schematic | met |
-| Full-scale lane read after a full-scale lane rather than a dark one (mV) | at most 1 | 0.011 | 0.022 | 0.001 | core extracted, rest schematic | met |
-| Dark lanes beside a lane at ten times full scale (mV) | at most 1 | 0.034 | 0.491 | 0.143 | core extracted, rest schematic | met |
-| Largest fall of a reading below the next dimmer one, 0.9 to 10 times full scale (mV) | at most 1 | -1.50 | -0.40 | -1.09 | core extracted, rest schematic | met |
-| Lowest reading from twice full scale up, less the full-scale reading (V) | at least 0.1 | 0.311 | 0.175 | 0.417 | core extracted, rest schematic | met |
-| Model against transistors, five currents and twice full scale (mV) | at most 3 | 0.84 | 0.33 | 1.21 | model against core extracted, rest schematic | met |
-| Dynamic range on the model (dB), stretch | at least 74 | 76.5 | 76.3 | 76.6 | model | met |
-| Sequencer testbench around the model: failures / checks | 0 / at least 1000 | 0 / 57934 | | | RTL in Icarus | met |
-| Sequencer outputs unknown after reset | 0 | 0 | | | RTL in Icarus | met |
-| Routed sequencer, worst setup / hold slack over the flow's slow and fast corners (ns) | at least 0 | 3.77 / 0.10 | | | routed sequencer | met, 0 violations |
+| Row | Limit | tt | slow | fast | Source | Before | Status |
+|---|---|---|---|---|---|---|---|
+| Integration nonlinearity, 0.4 to 1.2 V (% FS) | at most 0.5 | 0.038 | 0.040 | 0.041 | channel extracted | 0.020, 0.025, 0.024 | met |
+| Linear held-output swing (V) | at least 0.8 at slow | | 0.865 | | channel extracted | 0.865 | met |
+| OTA DC gain over 0.4 to 1.2 V, in the channel (dB) | at least 60 | 66.0 | 63.9 | 64.8 | channel extracted | 66.0, 63.9, 64.8 | met |
+| Residue after a full-scale lane (mV) | at most 1 | 0.411 | 0.432 | 0.448 | channel extracted | 0.035, 0.122, 0.008 | met |
+| Settling on 2 pF to 0.5 mV (us) | at most 2 | 1.93 | 1.96 | 1.97 | channel extracted | 1.48, 1.58, 1.43 | met |
+| Held-output noise, estimate from .noise and kT/C (uV rms) | at most 200 at tt | 159.2 | | | channel extracted | 164.1 | met |
+| Test-mode gain error (%) | within 1 | -0.29 | -0.37 | -0.27 | channel extracted | -0.15, -0.33, -0.13 | met |
+| Test-mode gain error, 16 mismatch samples (%) | within 1 | -0.39 to -0.17 | | | channel extracted | -0.24 to 0.08 | met |
+| Supply current (uA) | at most 200 at tt | 174 | | | channel extracted | 174 | met |
+| Hold droop over 32 us at 95 C (mV), stretch | at most 0.5 | 0.147 | 0.162 | 0.133 | blocks extracted | 0.072, 0.076, 0.065 | met |
+| Gain error of four rising steps (%) | within 3 at tt, 20 at every corner | -0.51 | -12.1 | 13.5 | channel extracted | -0.46, -12.0, 13.5 | met |
+| CTIA loop phase margin, with the stopped state (deg) | at least 60 | 66.3 | 70.5 | 62.9 | blocks extracted | 65.4, 69.7, 62.0 | met |
+| Buffer loop phase margin at 0.4, 0.75 and 1.2 V (deg) | at least 60 | 71.9 | 74.5 | 67.5 | blocks extracted | 72.8, 75.3, 68.6 | met |
+| Bias start-up (us) | at most 10 | 0.00 | 0.16 | 0.00 | blocks extracted | 0, 0.13, 0 | met |
+| Buffer hand-over (V) | 0.6 to 0.8 | 0.751 | 0.761 | 0.754 | blocks extracted | 0.751, 0.764, 0.755 | met |
+| Buffer hand-over step, mismatch sigma (mV) | at most 1 | 0.75 | | | blocks extracted | 0.59 | met |
+| Full-scale lane read after a full-scale lane rather than a dark one (mV) | at most 1 | 0.011 | 0.091 | 0.020 | channel extracted | 0.011, 0.022, 0.001 | met |
+| Dark lanes beside a lane at ten times full scale (mV) | at most 1 | 0.965 | 1.122 | 1.662 | channel extracted | 0.034, 0.491, 0.143 | missed at slow and fast, in signoff/pending |
+| Largest fall of a reading below the next dimmer one, 0.9 to 10 times full scale (mV) | at most 1 | -1.47 | -0.56 | -1.06 | channel extracted | -1.50, -0.40, -1.09 | met |
+| Lowest reading from twice full scale up, less the full-scale reading (V) | at least 0.1 | 0.311 | 0.176 | 0.417 | channel extracted | 0.311, 0.175, 0.417 | met |
+| Model against transistors, a dark and a test-mode frame, five currents and twice full scale (mV) | at most 3 | 0.89 | 0.94 | 1.05 | model against channel extracted | 0.84, 0.33, 1.21 | met |
+| Dynamic range on the model (dB), stretch | at least 74 | 76.8 | 76.5 | 76.8 | model | 76.5, 76.3, 76.6 | met |
+| Sequencer testbench around the model: failures / checks | 0 / at least 1000 | 0 / 57934 | | | RTL in Icarus | 0 / 57934 | met |
+| Sequencer outputs unknown after reset | 0 | 0 | | | RTL in Icarus | 0 | met |
+| Routed sequencer, worst setup / hold slack over the flow's slow and fast corners (ns) | at least 0 | 3.77 / 0.10 | | | routed sequencer | 3.77 / 0.10 | met, 0 violations |
 
-A lane above full scale is stopped by the over-range comparator and reads at least 0.1 V above a full-scale lane, and a brighter lane never reads more than 1 mV below a dimmer one. The sequencer's OVER output flags such a reading. At 1.62 V and 95 C, which the three corners never visit, project rows hold the slow and fast processes to the same limits (ss / ff): OTA gain in the channel 65.1 / 64.9 dB, settling 1.56 / 1.80 us, residue 0.066 / 0.011 mV, read history 0.037 / 0.007 mV, droop 0.076 / 0.093 mV, overload residue 0.083 / 0.919 mV, largest fall -1.64 / -0.02 mV and over-range margin 0.292 / 0.119 V. The planted faults (a missing unit of the integrating capacitor, an unconnected park switch, a test step during reset and an over-range latch set from the comparator's first stage) each fail their row in the same run. `signoff run signoff/core.toml` passes on the five drawn leaves: zero DRC errors in KLayout and Magic, LVS match, and an OTA gain of at least 60 dB in the drawn core. The items in `signoff/pending` stand outside every row: the overload case at fs, 1.62 V, 95 C, the over-range margin at ss with low R and C, and the noise aim.
+`signoff run signoff/channel.toml` ended SIGNOFF OPEN with 32 of 34 spec items and 4 of 4 planted faults, `signoff run signoff/core.toml` and `signoff run signoff/layout.toml` SIGNOFF PASS. The two open items are the overload row and its hot low-supply twin. Drawn, a dark lane read while the next lane ramps to the trip level follows the integrator output by about 0.08%, through 0.89 fF inside each sample-and-hold between its hold node and its input and 0.74 fF between the bus and OUT_INT (design-failure note "Held reading follows the integrator output once the channel is drawn"). The same path raises the residue and the settling time, which stay within their rows.
+
+A lane above full scale is stopped by the over-range comparator and reads at least 0.1 V above a full-scale lane, and a brighter lane never reads more than 1 mV below a dimmer one. The sequencer's OVER output flags such a reading. At 1.62 V and 95 C, which the three corners never visit, project rows hold the slow and fast processes to the same limits (ss / ff): OTA gain in the channel 65.1 / 64.9 dB, settling 1.84 / 1.94 us, residue 0.359 / 0.451 mV, read history 0.013 / 0.014 mV, droop 0.162 / 0.187 mV, overload residue 0.83 / 3.64 mV (open), largest fall -1.61 / -0.09 mV and over-range margin 0.292 / 0.119 V. The planted faults (a missing unit of the integrating capacitor, an unconnected park switch drawn into the schematic and the core, a test step during reset and an over-range latch set from the comparator's first stage) each fail their row in the same run, and so do the two layout faults (a Cint unit's top plate and a hold capacitor's top plate left unconnected) in LVS.
+
+Every drawn cell and the channel have zero DRC errors in the kit's KLayout deck and in Magic and match their schematics in LVS (channel 342 devices, 25 pins), and the channel's LEF passes signoff's check. `signoff/layout.toml` also holds one row on the channel extracted as one cell: the gain error of the four-lane steps, -0.51, -12.06 and 13.49% at tt, slow and fast, within 20%. The whole CI run took 24 min 25 s of wall time and 129 CPU-minutes on 8 cores, over the 20-minute aim. `signoff/pending` also lists the overload case at fs, 1.62 V, 95 C, the over-range margin at ss with low R and C, the noise aim and a test-mode slot read after a bright lane.
 
 The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives the pins, the timing of a slot, the operating conditions, the electrical characteristics and the main curves. The run record in [doc/runs.rst](doc/runs.rst) holds the crossing tables, the noise terms and CPU times. The design and its timing are described in [doc/architecture.rst](doc/architecture.rst), the review of the plan in [doc/design_review.rst](doc/design_review.rst), the layout in [layout/README.md](layout/README.md), and every design failure met so far in [doc/failures/](doc/failures/). After `make check` the figures of each run are in `build/signoff/channel/spec/table.md`.
 
@@ -55,7 +59,7 @@ The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives the pins, the timin
 
 ![over-range transfer at tt, slow and fast](doc/overrange.png)
 
-![integrator core layout](doc/core_layout.png)
+![channel layout](doc/channel_layout.png)
 
 ## Use
 
@@ -81,7 +85,7 @@ Both set-up commands install pytest, NumPy and matplotlib from PyPI on first use
 
 ## Tools
 
-The project needs ngspice 45 with XSPICE d_cosim, Icarus Verilog, OpenROAD-flow-scripts with OpenROAD and Yosys (in `$FLOW_HOME`, else `/opt/orfs/flow`), Python 3 with NumPy and matplotlib, the klayout Python module (from `$PYTHON_EXE` where it is set, else installed from PyPI by `make layout`), Magic and netgen for the extraction that signoff runs, the SKY130 kit in `$PDK_ROOT`, and `signoff`, the sign-off command installed on the build machine. `signoff run` judges every row of the specification over the corners and the mismatch run and prints a verdict as its last line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure stands in `signoff/pending`, the list of what is not met or not built yet, which `make check` prints after each run.
+The project needs ngspice 45 with XSPICE d_cosim, Icarus Verilog, OpenROAD-flow-scripts with OpenROAD and Yosys (in `$FLOW_HOME`, else `/opt/orfs/flow`), Python 3 with NumPy and matplotlib, the klayout Python module (from `$PYTHON_EXE` where it is set, else installed from PyPI by `make layout`), Magic for the channel's LEF and, with netgen, for the extraction that signoff runs, the SKY130 kit in `$PDK_ROOT`, and `signoff`, the sign-off command installed on the build machine. `signoff run` judges every row of the specification over the corners and the mismatch run and prints a verdict as its last line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure stands in `signoff/pending`, the list of what is not met or not built yet, which `make check` prints after each run.
 
 ## Files
 
@@ -94,6 +98,6 @@ The project needs ngspice 45 with XSPICE d_cosim, Icarus Verilog, OpenROAD-flow-
 | `flow/` | the sequencer's OpenROAD flow script, constraints and layout plot |
 | `benches/` | the ngspice testbenches and their measurement scripts |
 | `tb/` | the sequencer's self-checking testbench around the model, and its reset test |
-| `signoff/` | the sign-off configurations (channel and drawn core), the locked limits and the pending list |
+| `signoff/` | the sign-off configurations (the channel, the drawn core and the other drawn blocks with the channel cell), the locked limits and the pending list |
 | `tests/` | unit tests of the measurement scripts and of the layout's netlist reader, with planted faults in `tests/faults/` |
 | `doc/` | datasheet, architecture, design review, design failures, run records and the datasheet's plots with their generator |

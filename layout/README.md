@@ -194,9 +194,9 @@ The buffer amplifier's NMOS-row ports (vss, out, inn, inp) end 57.6 um short of 
 | slow | 65.12 |
 | fast | 65.36 |
 
-The gains were measured before the comparator took its 25-strip divider and were not taken again for this table; the CI run's figures are in the README.
+The gains come from the CI run on a clean clone of commit ce6ae15.
 
-`signoff run signoff/layout.toml` judges the four other leaves and the channel in the same way, with the channel's LEF, and one row on the channel extracted as one cell: the gain error of the four-lane steps at the three corners, within 20%. Every cell has zero DRC errors in both decks and matches its schematic (sample_hold 21, buffer_amp 36, bias 15 and test_injector 15 devices after merging, and 342 in the channel), and the LEF has 25 pins. The extracted wiring is 159.6 fF in sample_hold, 1445 fF in buffer_amp, 101.3 fF in bias, 91.9 fF in test_injector and 4729 fF in the channel. `signoff/channel.toml` lists every leaf, the integrator and the channel with its layout, so a testbench that includes the channel or the integrator simulates that level's own extraction.
+`signoff run signoff/layout.toml` judges the four other leaves and the channel in the same way, with the channel's LEF, and one row on the channel extracted as one cell: the gain error of the four-lane steps at the three corners, within 20%. Every cell has zero DRC errors in both decks and matches its schematic (sample_hold 21, buffer_amp 36, bias 15 and test_injector 15 devices after merging, and 342 in the channel), and the LEF has 25 pins. The extracted wiring (signoff run signoff/layout.toml on commit b271a82, whose layout is the same) is 159.6 fF in sample_hold, 1445 fF in buffer_amp, 101.3 fF in bias, 91.9 fF in test_injector and 4729 fF in the channel. `signoff/channel.toml` lists every leaf, the integrator and the channel with its layout, so a testbench that includes the channel or the integrator simulates that level's own extraction.
 
 The planted fault `tests/faults/cint_top_plate_open.patch` leaves out the top-plate contact of one Cint unit and must fail LVS in `signoff/core.toml`, and `tests/faults/hold_top_plate_open.patch` leaves out the metal-4 join between the hold capacitor's top-plate contact and the hold track and must fail LVS in `signoff/layout.toml`.
 
