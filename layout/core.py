@@ -673,8 +673,10 @@ OTA_TRACKS = [
 MIM_ENCLOSURE = 0.2
 # the facing side's margin takes two via2 down to the bottom plate's track
 MIM_CONTACT_SIDE = 1.1
-# top-plate pad to capm, above the 1.34 um capm to unrelated met3 rule
-MIM_GAP = 1.6
+# top-plate pad to capm
+# Magic asks 1.34 um between a capm and unrelated metal 3. The cells were drawn, checked and
+# extracted with the pad 3.5 um off, the buffer's plate gap, which this value once shared.
+MIM_GAP = 3.5
 MIM_ROW_GAP = 0.6
 
 
@@ -831,8 +833,7 @@ BUFFER_PMOS_TRACKS = [
 BUFFER_STRAP_SLOTS = (0.3, 0.7, 1.1, 1.5, 1.9)
 BUNDLE_GAP = 1.2
 JUMPER_PITCH = 1.0
-MIM_MARGIN = 0.2
-MIM_GAP = 3.5
+BUFFER_MIM_GAP = 3.5
 
 
 def draw_buffer_mim(cell, device, x, y):
@@ -843,7 +844,7 @@ def draw_buffer_mim(cell, device, x, y):
     metal-4 strip, which is returned.
     """
     box(cell, "capm", x, y, x + device.w, y + device.l)
-    box(cell, "met3", x - MIM_MARGIN, y - MIM_MARGIN, x + device.w + MIM_MARGIN, y + device.l + MIM_MARGIN)
+    box(cell, "met3", x - MIM_ENCLOSURE, y - MIM_ENCLOSURE, x + device.w + MIM_ENCLOSURE, y + device.l + MIM_ENCLOSURE)
     right = x + device.w
     cuts(cell, "via3", right - 0.6, y, right, y + device.l, 0.2, 0.2, 0.2)
     strip = (right - 0.7, y + 0.1, right - 0.1, y + device.l - 0.1)
@@ -914,9 +915,9 @@ def draw_buffer_amp():
             reach(row, net, right + 0.6)
 
     # miller capacitor left of the bank, its plates joined to the comp and out tracks
-    plate_right = left - MIM_GAP
+    plate_right = left - BUFFER_MIM_GAP
     bottom = min(nmos.dbbox().bottom, pmos_y - pmos.dbbox().top)
-    x, y = plate_right - MIM_MARGIN - capacitor.w, bottom + MIM_MARGIN
+    x, y = plate_right - MIM_ENCLOSURE - capacitor.w, bottom + MIM_ENCLOSURE
     strip = draw_buffer_mim(cell, capacitor, x, y)
     top_net, bottom_net = capacitor.nets
     out_x, comp_x = snap(x + capacitor.w + 0.8), snap(x + capacitor.w + 2.2)

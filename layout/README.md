@@ -83,7 +83,7 @@ A row cell can hold one MIM capacitor. It stands beyond the end of the row away 
 | top-plate join | metal 4, 0.8 um wide, out to a via stack (via2, a 0.8 um metal-3 pad, via3) at the end of the top plate's track |
 | bottom-plate join | two via2 in the wide margin, 0.45 and 0.85 um from the capm, on the bottom plate's track, which ends under the margin |
 
-The pad stands 1.6 um from the capm, because Magic asks 1.34 um between a capm and unrelated metal 3, and the KLayout deck 1.2 um from the capm grown by 0.14 um. As in the array, metal 4 covers only the contact, so little metal 4 lies over the bottom plate.
+The pad stands 3.5 um from the capm, more than the 1.34 um that Magic asks between a capm and unrelated metal 3 and the 1.2 um that the KLayout deck asks from the capm grown by 0.14 um. As in the array, metal 4 covers only the contact, so little metal 4 lies over the bottom plate.
 
 ### Sample-and-hold
 
