@@ -206,11 +206,12 @@ def check_plan(plan, grouped, source):
 def point_lines(plan, modelled, channel):
     lines = []
     for number, ((currents, test), group_model, group_channel) in enumerate(zip(plan, modelled, channel)):
-        for lane, (model, transistor) in enumerate(zip(group_model, group_channel)):
+        pairs = zip(group_model, group_channel, differences(group_model, group_channel))
+        for lane, (model, transistor, difference) in enumerate(pairs):
             mode = ", test" if test else ""
             lines.append(f"# frame {number} lane {lane} {1e9 * currents[lane]:.0f} nA{mode}: "
                          f"model {model.value:.5f} V, transistors {transistor.value:.5f} V, "
-                         f"difference {1e3 * (model.value - transistor.value):+.3f} mV")
+                         f"difference {1e3 * difference:+.3f} mV")
     return lines
 
 
