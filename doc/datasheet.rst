@@ -429,7 +429,7 @@ Main curves
 Layout
 ------
 
-The channel is one cell of 479.8 by 248.4 um, drawn on the kit's layers up to metal 4 with MIM capacitors, and ``make layout`` writes its GDS and a LEF abstract from Magic in which every pin is its labelled metal and all other metal is an obstruction. The cell has zero DRC errors in the kit's KLayout deck and in Magic's full rules and matches ``spice/channel.spice`` in LVS (342 devices, 25 pins).
+The channel is one cell of 479.8 by 248.4 um, drawn on the kit's layers up to metal 4 with MIM capacitors, and ``make layout`` writes its GDS and a LEF abstract from Magic in which every pin is its labelled metal and all other metal is an obstruction. The cell has zero DRC errors in the kit's KLayout deck and in Magic's full rules and matches ``spice/channel.spice`` in LVS (342 devices, 25 pins), in ``signoff run signoff/layout.toml`` of the CI run on commit ce6ae15.
 
 .. list-table::
    :header-rows: 1
@@ -455,11 +455,11 @@ VDD and VSS are lines of 1.2 um across the top of the core, which the level abov
 Known limits
 ------------
 
-A dark lane read while the next lane is integrated follows the integrator output by about 0.08% of its move, through wiring capacitance inside each sample-and-hold and between the bus and OUT_INT. Beside a lane at ten times full scale, which the comparator stops at the trip level, a dark reading moves by 0.97, 1.12 and 1.66 mV at tt, slow and fast and by 3.6 mV at ff, 1.62 V, 95 C, against the 1 mV of the overload row. For lanes within full scale the residue is at most 0.45 mV and the output settles within 1.97 us.
+A dark lane read while the next lane is integrated follows the integrator output by about 0.08% of its move, through wiring capacitance inside each sample-and-hold and between the bus and OUT_INT. Beside a lane at ten times full scale, which the comparator stops at the trip level, a dark reading moves by 0.97, 1.12 and 1.66 mV at tt, slow and fast and by 3.6 mV at ff, 1.62 V, 95 C, against the 1 mV of the overload row. For lanes within full scale the residue is at most 0.45 mV and the output settles within 1.97 us (CI run on ce6ae15, channel extracted). At 1.62 V and -40 C the output settles only in 2.89 us on the ss process with low R and C and in 2.22 us on fs (readout at the crossings on commit 261a4a2, outside CI).
 
 At fs, 1.62 V, 95 C, a crossing that the three corners do not visit (``make crossings`` on commit 02b4e15, before the channel was drawn), a lane at ten times full scale moved the dark lane read during its slot by 5.5 mV, through the open low-Vt sample and read switches at the stopped level, and the stopped lane's own reading drifts by several millivolts during VALID. With low capacitance at 1.62 V and -40 C on the ss process, and on sf at 1.62 V and -40 C, a lane at twice full scale read only 0.004 and 0.080 V above a full-scale lane, though never below a dimmer one (same run).
 
-A test-mode slot read right after a bright lane reads high, by 5.9 mV at slow after a lane at about 1.1 V, because Ctest's bottom plate rises while the reset is still pulling the output down. Test mode must be run with the lanes dark, as a production test does.
+A test-mode slot read right after a bright lane reads high, by 5.9 mV at slow after a lane at about 1.1 V (model bench with its test frame after the lit frames, core extracted, hold and buffer from their schematics, outside CI), because Ctest's bottom plate rises while the reset is still pulling the output down. Test mode must be run with the lanes dark, as a production test does.
 
 Every figure comes from an extraction of capacitance only. The resistance of the supply and ground wiring is not simulated.
 

@@ -12,7 +12,9 @@ Every drawn cell has zero DRC errors in the kit's KLayout deck and in Magic and 
 
 The locked rows with the channel extracted, and the figures before, are in the README's results table. The rows that moved most are the residue (0.411 to 0.448 mV against 0.008 to 0.122 mV), the settling (1.93 to 1.97 us against 1.43 to 1.58 us) and the overload residue (0.965 to 1.662 mV against 0.034 to 0.491 mV), all through the coupling of the held reading to the integrator output that the design-failure note "Held reading follows the integrator output once the channel is drawn" describes. The noise fell from 164.1 to 159.2 uV, and the droop at 95 C rose from 0.065 to 0.076 mV to 0.133 to 0.162 mV, because the drawn switches have larger junctions than the schematic's.
 
-``make crossings`` on commit 261a4a2 (the drawn channel, 8 cores, outside CI) ran the block testbenches (ota, ctia_loop, buffer_loop, buffer_dc, startup and droop) and the switch timing at the twelve crossings, each block from its extraction. The only row missed is the CTIA loop's margin at fs, 1.62 V, 95 C, 59.9 degrees against the row's 60 and within the crossing limit of 45 (59.1 before the channel was drawn). Elsewhere the CTIA loop keeps 62.8 to 71.1 degrees, the buffer loop 66.7 to 75.4 degrees, the hand-over lies between 0.704 and 0.792 V with a step of at most 0.067 mV, the lowest OTA gain is 63.1 dB (sf, 1.62 V, -40 C) and the droop at 95 C at most 0.216 mV (fs, 1.62 V). The channel testbenches (readout, testmode, overload and over-range) were not run at the crossings on the drawn channel. The figures are in ``build/crossings/figures.txt`` of that run.
+``make crossings`` on commit 261a4a2 (the drawn channel, 8 cores, outside CI) ran the block testbenches (ota, ctia_loop, buffer_loop, buffer_dc, startup and droop) and the switch timing at the twelve crossings, each block from its extraction. The only row missed is the CTIA loop's margin at fs, 1.62 V, 95 C, 59.9 degrees against the row's 60 and within the crossing limit of 45 (59.1 before the channel was drawn). Elsewhere the CTIA loop keeps 62.8 to 71.1 degrees, the buffer loop 66.7 to 75.4 degrees, the hand-over lies between 0.704 and 0.792 V with a step of at most 0.067 mV, the lowest OTA gain is 63.1 dB (sf, 1.62 V, -40 C) and the droop at 95 C at most 0.216 mV (fs, 1.62 V). The figures are in ``build/crossings/figures.txt`` of that run.
+
+The readout and testmode testbenches then ran at the same twelve crossings on the drawn channel through ``signoff sim`` (commit 261a4a2, outside CI). The test-mode gain error lies between -0.37 and -0.26%, the residue between 0.337 and 0.594 mV and the read history at most 0.091 mV. The settling misses its 2 us at ss with low R and C, 1.62 V, -40 C (2.89 us) and at fs, 1.62 V, -40 C (2.22 us), and is 1.84 to 2.00 us elsewhere. Both misses stand in ``signoff/pending``. The overload and over-range testbenches were not run at the crossings on the drawn channel.
 
 The model takes its parameters from these block testbenches at each corner, with the blocks extracted:
 

@@ -4,7 +4,7 @@ Held reading follows the integrator output once the channel is drawn
 Cause
 -----
 
-The read of a lane overlaps the next lane's integration, so OUT_INT moves while the held value is on the bus. On the schematic with estimated wire loads nothing joined the two, and the dark lanes beside a lane at ten times full scale moved by 0.034, 0.491 and 0.143 mV at tt, slow and fast (CI run on 02b4e15). With the whole channel extracted (CI run on a clean clone of commit ce6ae15) they move by 0.965, 1.122 and 1.662 mV, and by 3.64 mV at ff, 1.62 V, 95 C, and the row overload_residue is missed at slow and fast. The worst case is lane 3 of the dark frame, read while lane 0 of the next frame ramps to the trip level, which it reads 1.1 mV (tt) and 1.8 mV (fast) above the other dark lanes. The residue rises from 0.035 to 0.41 mV and the settling time from 1.48 to 1.97 us at fast for the same reason, both still within their rows.
+The read of a lane overlaps the next lane's integration, so OUT_INT moves while the held value is on the bus. On the schematic with estimated wire loads nothing joined the two, and the dark lanes beside a lane at ten times full scale moved by 0.034, 0.491 and 0.143 mV at tt, slow and fast (CI run on 02b4e15). With the whole channel extracted (CI run on a clean clone of commit ce6ae15) they move by 0.965, 1.122 and 1.662 mV, and by 3.64 mV at ff, 1.62 V, 95 C, and the row overload_residue is missed at slow and fast. The worst case is lane 3 of the dark frame, read while lane 0 of the next frame ramps to the trip level, which it reads 1.1 mV (tt) and 1.8 mV (fast) above the other dark lanes. The residue rises from 0.035 to 0.41 mV and the settling time from 1.48 to 1.97 us at fast for the same reason, both still within their rows at the three corners. At the crossings the settling misses 2 us at ss with low R and C, 1.62 V, -40 C (2.89 us) and at fs, 1.62 V, -40 C (2.22 us).
 
 The extraction of the channel gives two paths for OUT_INT:
 
