@@ -6,7 +6,7 @@ Every block of the channel is drawn, and from commit ce6ae15 every testbench sim
 Drawn channel
 -------------
 
-The CI run on a clean clone of commit ce6ae15 (``bash .ci/run`` with an empty HOME) passed 271 unit tests and the sequencer testbench with 0 failures in 57934 checks and 0 unknown outputs after reset. ``signoff run signoff/channel.toml`` ended SIGNOFF OPEN (lock 2 of 2, spec 32 of 34, faults 4 of 4), with the two overload rows open in ``signoff/pending``, and ``signoff run signoff/core.toml`` and ``signoff run signoff/layout.toml`` ended SIGNOFF PASS. The three configurations ran at once. The run took 24 min 25 s of wall time and 129 CPU-minutes (7647 s user, 121 s system) on 8 cores, of which the channel's spec took 892 s and its faults 532 s. The README's results table, the datasheet and the curves from ``doc/plots.py`` come from this run. After it, the model bench was changed to run its block testbenches and its channel run side by side, which took the slow corner from 263 s in the CI run to 171 s alone. A second CI run on a clean clone of commit 9d6cd17 gave every figure of values.csv unchanged and the same verdicts, in 18 min 22 s of wall time and 109 CPU-minutes (6453 s user, 107 s system), with the channel's spec in 749 s and its faults in 309 s.
+The CI run on a clean clone of commit ce6ae15 (``bash .ci/run`` with an empty HOME) passed 271 unit tests and the sequencer testbench with 0 failures in 57934 checks and 0 unknown outputs after reset. ``signoff run signoff/channel.toml`` ended SIGNOFF OPEN (lock 2 of 2, spec 32 of 34, faults 4 of 4), with the two overload rows open in ``signoff/pending``, and ``signoff run signoff/core.toml`` and ``signoff run signoff/layout.toml`` ended SIGNOFF PASS. The three configurations ran at once. The run took 24 min 25 s of wall time and 129 CPU-minutes (7647 s user, 121 s system) on 8 cores, of which the channel's spec took 892 s and its faults 532 s. The README's results table, the datasheet and the curves from ``doc/plots.py`` come from this run. After it, the model bench was changed to run its block testbenches and its channel run side by side, which took the slow corner from 263 s in the CI run to 171 s alone. A second CI run on a clean clone of commit 9d6cd17 gave every figure of values.csv unchanged and the same verdicts, in 18 min 22 s of wall time and 109 CPU-minutes (6453 s user, 107 s system), with the channel's spec in 749 s and its faults in 309 s. A third CI run on a clean clone of commit b928390 gave the same values.csv and verdicts in 21 min 26 s of wall time and 122 CPU-minutes (7188 s user, 124 s system), with the channel's spec in 822 s and its faults in 414 s.
 
 Every drawn cell has zero DRC errors in the kit's KLayout deck and in Magic and matches its schematic in LVS: ota 38, cap_array 11, reset_switch 9, lane_switch 20 and overrange 49 devices (``signoff/core.toml``), sample_hold 21, buffer_amp 36, bias 15, test_injector 15 and the channel 342 (``signoff/layout.toml``). The channel's LEF has 25 pins and passes signoff's check. The row on the channel in ``signoff/layout.toml`` gives a four-lane gain error of -0.51, -12.06 and 13.49% at tt, slow and fast, the same as the steps testbench of ``signoff/channel.toml``, which simulates the same extraction.
 

@@ -51,7 +51,7 @@ Every block of the channel is drawn, and every testbench simulates extracted lay
 
 A lane above full scale is stopped by the over-range comparator and reads at least 0.1 V above a full-scale lane, and a brighter lane never reads more than 1 mV below a dimmer one. The sequencer's OVER output flags such a reading. At 1.62 V and 95 C, which the three corners never visit, project rows hold the slow and fast processes to the same limits (ss / ff): OTA gain in the channel 65.1 / 64.9 dB, settling 1.84 / 1.94 us, residue 0.359 / 0.451 mV, read history 0.013 / 0.014 mV, droop 0.162 / 0.187 mV, overload residue 0.83 / 3.64 mV (open), largest fall -1.61 / -0.09 mV and over-range margin 0.292 / 0.119 V. The planted faults (a missing unit of the integrating capacitor, an unconnected park switch drawn into the schematic and the core, a test step during reset and an over-range latch set from the comparator's first stage) each fail their row in the same run, and so do the two layout faults (a Cint unit's top plate and a hold capacitor's top plate left unconnected) in LVS.
 
-Every drawn cell and the channel have zero DRC errors in the kit's KLayout deck and in Magic and match their schematics in LVS (channel 342 devices, 25 pins), and the channel's LEF passes signoff's check. `signoff/layout.toml` also holds one row on the channel extracted as one cell: the gain error of the four-lane steps, -0.51, -12.06 and 13.49% at tt, slow and fast, within 20%. A second CI run on a clean clone of commit 9d6cd17, after the model bench was made to run its block testbenches side by side, gave the same figures in 18 min 22 s of wall time and 109 CPU-minutes on 8 cores. `signoff/pending` also lists the settling at two cold low-supply crossings (2.89 and 2.22 us on the drawn channel), the overload case at fs, 1.62 V, 95 C, the over-range margin at ss with low R and C, the noise aim and a test-mode slot read after a bright lane.
+Every drawn cell and the channel have zero DRC errors in the kit's KLayout deck and in Magic and match their schematics in LVS (channel 342 devices, 25 pins), and the channel's LEF passes signoff's check. `signoff/layout.toml` also holds one row on the channel extracted as one cell: the gain error of the four-lane steps, -0.51, -12.06 and 13.49% at tt, slow and fast, within 20%. A second CI run on a clean clone of commit 9d6cd17, after the model bench was made to run its block testbenches side by side, gave the same figures in 18 min 22 s of wall time and 109 CPU-minutes on 8 cores, and a third on commit b928390 (layout constants renamed with the GDS unchanged, records) gave them again in 21 min 26 s and 122 CPU-minutes, so the run's time lies near the 20-minute aim and can exceed it. `signoff/pending` also lists the settling at two cold low-supply crossings (2.89 and 2.22 us on the drawn channel), the overload case at fs, 1.62 V, 95 C, the over-range margin at ss with low R and C, the noise aim and a test-mode slot read after a bright lane.
 
 The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives the pins, the timing of a slot, the operating conditions, the electrical characteristics and the main curves. The run record in [doc/runs.rst](doc/runs.rst) holds the crossing tables, the noise terms and CPU times. The design and its timing are described in [doc/architecture.rst](doc/architecture.rst), the review of the plan in [doc/design_review.rst](doc/design_review.rst), the layout in [layout/README.md](layout/README.md), and every design failure met so far in [doc/failures/](doc/failures/). After `make check` the figures of each run are in `build/signoff/channel/spec/table.md`.
 
