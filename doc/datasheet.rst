@@ -252,7 +252,7 @@ Min and max are taken over the corners tt (1.8 V, 27 C), slow (ss, 1.62 V, -40 C
      - 0.091
      - mV
      - channel extracted
-   * - Dark lanes beside a lane at 10 times full scale
+   * - Dark lanes beside a lane at 10 times full scale, each dark in the frame before (see Known limits)
      -
      - 0.965
      - 1.662
@@ -354,7 +354,7 @@ The spread of the gain over the corners is that of the MIM capacitance, which mo
 
 At 1.62 V and 95 C, which the three corners never visit, the slow and fast processes give an OTA gain in the channel of 65.1 and 64.9 dB, settling in 1.84 and 1.94 us, residue of 0.359 and 0.451 mV, read history of 0.013 and 0.014 mV, droop of 0.162 and 0.187 mV, overload residue of 0.83 and 3.64 mV, a largest fall of -1.61 and -0.09 mV and an over-range margin of 0.292 and 0.119 V (same run).
 
-A lane above full scale is stopped by the over-range comparator once its output, with the summing node's dip added, reaches the trip level, and it is parked until the next reset. Its reading is the trip level plus what the output gains while the switch opens, and it rises slowly with the current, so a lane at twice full scale or more reads at least 0.1 V above a full-scale lane and never below a dimmer lane. The trip level follows the supply and the bias current: 1.27 V at slow, 1.50 V at tt and 1.72 V at fast, and 1.39 and 1.42 V at ss and ff with 1.62 V and 95 C. OVER is set for such a reading.
+At the three corners, a lane above full scale is stopped by the over-range comparator once its output, with the summing node's dip added, reaches the trip level, and it is parked until the next reset. Its reading is the trip level plus what the output gains while the switch opens, and it rises slowly with the current, so a lane at twice full scale or more reads at least 0.1 V above a full-scale lane and never below a dimmer lane. The trip level follows the supply and the bias current: 1.27 V at slow, 1.50 V at tt and 1.72 V at fast, and 1.39 and 1.42 V at ss and ff with 1.62 V and 95 C. OVER is set for such a reading.
 
 Sequencer
 ---------
@@ -455,9 +455,9 @@ VDD and VSS are lines of 1.2 um across the top of the core, which the level abov
 Known limits
 ------------
 
-A dark lane read while the next lane is integrated follows the integrator output by about 0.08% of its move, through wiring capacitance inside each sample-and-hold and between the bus and OUT_INT. Beside a lane at ten times full scale, which the comparator stops at the trip level, a dark reading moves by 0.97, 1.12 and 1.66 mV at tt, slow and fast and by 3.6 mV at ff, 1.62 V, 95 C, against the 1 mV of the overload row. For lanes within full scale the residue is at most 0.45 mV and the output settles within 1.97 us (CI run on ce6ae15, channel extracted). At 1.62 V and -40 C the output settles only in 2.89 us on the ss process with low R and C and in 2.22 us on fs (readout at the crossings on commit 261a4a2, outside CI).
+A dark lane read while the next lane is integrated follows the integrator output by about 0.08% of its move, through wiring capacitance inside each sample-and-hold and between the bus and OUT_INT. Beside a lane at ten times full scale, which the comparator stops at the trip level, a dark reading moves by 0.97, 1.12 and 1.66 mV at tt, slow and fast and by 3.6 mV at ff, 1.62 V, 95 C, against the 1 mV of the overload row. These figures hold where the dark lane was dark in the frame before or the lane read before it was not stopped. A dark lane that was itself above full scale in the frame before, read right after such a lane, fails the row by several times at slow, because the 500 ns reset does not bring the integrator output and that lane's hold back from near the trip level. For lanes within full scale the residue is at most 0.45 mV and the output settles within 1.97 us (CI run on ce6ae15, channel extracted). At 1.62 V and -40 C the output settles only in 2.89 us on the ss process with low R and C and in 2.22 us on fs (readout at the crossings on commit 261a4a2, outside CI).
 
-At fs, 1.62 V, 95 C, a crossing that the three corners do not visit (``make crossings`` on commit 02b4e15, before the channel was drawn), a lane at ten times full scale moved the dark lane read during its slot by 5.5 mV, through the open low-Vt sample and read switches at the stopped level, and the stopped lane's own reading drifts by several millivolts during VALID. With low capacitance at 1.62 V and -40 C on the ss process, and on sf at 1.62 V and -40 C, a lane at twice full scale read only 0.004 and 0.080 V above a full-scale lane, though never below a dimmer one (same run).
+At fs, 1.62 V, 95 C, a crossing that the three corners do not visit (``make crossings`` on commit 02b4e15, before the channel was drawn), a lane at ten times full scale moved the dark lane read during its slot by 5.5 mV, through the open low-Vt sample and read switches at the stopped level, and the stopped lane's own reading drifts by several millivolts during VALID. On sf at 1.62 V and -40 C a lane at twice full scale read only 0.080 V above a full-scale lane, though never below a dimmer one (same run). On the drawn channel at ss, 1.62 V, -40 C with low R and C, a full-scale lane already reaches the trip level, so it is stopped a few millivolts below its line and its reading carries OVER; the margin row fails there.
 
 A test-mode slot read right after a bright lane reads high, by 5.9 mV at slow after a lane at about 1.1 V (model bench with its test frame after the lit frames, core extracted, hold and buffer from their schematics, outside CI), because Ctest's bottom plate rises while the reset is still pulling the output down. Test mode must be run with the lanes dark, as a production test does.
 

@@ -38,7 +38,7 @@ Every block of the channel is drawn, and every testbench simulates extracted lay
 | Buffer hand-over (V) | 0.6 to 0.8 | 0.751 | 0.761 | 0.754 | blocks extracted | 0.751, 0.764, 0.755 | met |
 | Buffer hand-over step, mismatch sigma (mV) | at most 1 | 0.75 | | | blocks extracted | 0.59 | met |
 | Full-scale lane read after a full-scale lane rather than a dark one (mV) | at most 1 | 0.011 | 0.091 | 0.020 | channel extracted | 0.011, 0.022, 0.001 | met |
-| Dark lanes beside a lane at ten times full scale (mV) | at most 1 | 0.965 | 1.122 | 1.662 | channel extracted | 0.034, 0.491, 0.143 | missed at slow and fast, in signoff/pending |
+| Dark lanes beside a lane at ten times full scale, each dark in the frame before (mV) | at most 1 | 0.965 | 1.122 | 1.662 | channel extracted | 0.034, 0.491, 0.143 | missed at slow and fast, in signoff/pending. These figures hold where the dark lane was dark in the frame before or the lane read before it was not stopped. A dark lane that was itself above full scale in the frame before, read right after such a lane, fails the row by several times at slow, because the 500 ns reset does not bring the integrator output and that lane's hold back from near the trip level. |
 | Largest fall of a reading below the next dimmer one, 0.9 to 10 times full scale (mV) | at most 1 | -1.47 | -0.56 | -1.06 | channel extracted | -1.50, -0.40, -1.09 | met |
 | Lowest reading from twice full scale up, less the full-scale reading (V) | at least 0.1 | 0.311 | 0.176 | 0.417 | channel extracted | 0.311, 0.175, 0.417 | met |
 | Model against transistors, a dark and a test-mode frame, five currents and twice full scale (mV) | at most 3 | 0.89 | 0.94 | 1.05 | model against channel extracted | 0.84, 0.33, 1.21 | met |
@@ -49,7 +49,7 @@ Every block of the channel is drawn, and every testbench simulates extracted lay
 
 `signoff run signoff/channel.toml` ended SIGNOFF OPEN with 32 of 34 spec items and 4 of 4 planted faults, `signoff run signoff/core.toml` and `signoff run signoff/layout.toml` SIGNOFF PASS. The two open items are the overload row and its hot low-supply twin. Drawn, a dark lane read while the next lane ramps to the trip level follows the integrator output by about 0.08%, through 0.89 fF inside each sample-and-hold between its hold node and its input and 0.74 fF between the bus and OUT_INT (design-failure note "Held reading follows the integrator output once the channel is drawn"). The same path raises the residue and the settling time, which stay within their rows.
 
-A lane above full scale is stopped by the over-range comparator and reads at least 0.1 V above a full-scale lane, and a brighter lane never reads more than 1 mV below a dimmer one. The sequencer's OVER output flags such a reading. At 1.62 V and 95 C, which the three corners never visit, project rows hold the slow and fast processes to the same limits (ss / ff): OTA gain in the channel 65.1 / 64.9 dB, settling 1.84 / 1.94 us, residue 0.359 / 0.451 mV, read history 0.013 / 0.014 mV, droop 0.162 / 0.187 mV, overload residue 0.83 / 3.64 mV (open), largest fall -1.61 / -0.09 mV and over-range margin 0.292 / 0.119 V. The planted faults (a missing unit of the integrating capacitor, an unconnected park switch drawn into the schematic and the core, a test step during reset and an over-range latch set from the comparator's first stage) each fail their row in the same run, and so do the two layout faults (a Cint unit's top plate and a hold capacitor's top plate left unconnected) in LVS.
+At the three corners, a lane above full scale is stopped by the over-range comparator and reads at least 0.1 V above a full-scale lane, and a brighter lane never reads more than 1 mV below a dimmer one. The sequencer's OVER output flags such a reading. At 1.62 V and 95 C, which the three corners never visit, project rows hold the slow and fast processes to the same limits (ss / ff): OTA gain in the channel 65.1 / 64.9 dB, settling 1.84 / 1.94 us, residue 0.359 / 0.451 mV, read history 0.013 / 0.014 mV, droop 0.162 / 0.187 mV, overload residue 0.83 / 3.64 mV (open), largest fall -1.61 / -0.09 mV and over-range margin 0.292 / 0.119 V. The planted faults (a missing unit of the integrating capacitor, an unconnected park switch drawn into the schematic and the core, a test step during reset and an over-range latch set from the comparator's first stage) each fail their row in the same run, and so do the two layout faults (a Cint unit's top plate and a hold capacitor's top plate left unconnected) in LVS.
 
 Every drawn cell and the channel have zero DRC errors in the kit's KLayout deck and in Magic and match their schematics in LVS (channel 342 devices, 25 pins), and the channel's LEF passes signoff's check. `signoff/layout.toml` also holds one row on the channel extracted as one cell: the gain error of the four-lane steps, -0.51, -12.06 and 13.49% at tt, slow and fast, within 20%. A second CI run on a clean clone of commit 9d6cd17, after the model bench was made to run its block testbenches side by side, gave the same figures in 18 min 22 s of wall time and 109 CPU-minutes on 8 cores, and a third on commit b928390 (layout constants renamed with the GDS unchanged, records) gave them again in 21 min 26 s and 122 CPU-minutes, so the run's time lies near the 20-minute aim and can exceed it. `signoff/pending` also lists the settling at two cold low-supply crossings (2.89 and 2.22 us on the drawn channel), the overload case at fs, 1.62 V, 95 C, the over-range margin at ss with low R and C, the noise aim and a test-mode slot read after a bright lane.
 
